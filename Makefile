@@ -7,11 +7,29 @@ PYTHON ?= python3
 BLOCKS := unit_array regulating_ota latch_driver trim_array strongarm_comparator thermometer_decoder
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean
+.PHONY: all netlists generated rtl stimuli test clean
 
-all: netlists
+all: netlists rtl stimuli
 
 netlists: $(NETLISTS)
+
+# generated schematics, committed beside their scripts
+generated:
+	$(PYTHON) scripts/gen_unit_array.py
+	$(PYTHON) scripts/gen_trim_array.py
+	$(PYTHON) scripts/gen_thermometer_decoder.py
+
+rtl: build/rtl/nunitsteer_ctrl.vvp
+
+build/rtl/nunitsteer_ctrl.vvp: rtl/nunitsteer_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+stimuli: build/function.stim build/power.stim build/trim.stim
+
+build/%.stim: measure/stimulus.py
+	@mkdir -p build
+	$(PYTHON) measure/stimulus.py $* $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

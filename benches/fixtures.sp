@@ -1,0 +1,19 @@
+* nunitsteer bench fixtures
+
+* OUTPUT LOAD: 1 kohm res_high_po and 2 pF MIM
+.subckt output_load out vss
+xr out vss vss sky130_fd_pr__res_high_po_5p73 l=16.5
+xc out vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+.ends output_load
+
+* DIGITAL INPUT: a kit buffer gives every logic input real edges
+.subckt drive in out vdd vss
+xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
+.ends drive
+
+* 0.5 V REFERENCE through 1 kohm
+.subckt reference_source vref vss
+vsource source vss 0.5
+xr source vref vss sky130_fd_pr__res_high_po_5p73 l=16.5
+xc vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends reference_source

@@ -1,0 +1,39 @@
+* nunitsteer startup: supply ramp from 0 V over 10 us, CLK static, code 255
+.include spice/nunitsteer.spice
+.include benches/fixtures.sp
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vss vss 0 0
+iref vdd iref 10u
+xvref vref vss reference_source
+
+* CLOCK LOW, CODE 255, UNTRIMMED CODE 14
+xclk vss clk vdd vss drive
+xd0 vdd d0 vdd vss drive
+xd1 vdd d1 vdd vss drive
+xd2 vdd d2 vdd vss drive
+xd3 vdd d3 vdd vss drive
+xd4 vdd d4 vdd vss drive
+xd5 vdd d5 vdd vss drive
+xd6 vdd d6 vdd vss drive
+xd7 vdd d7 vdd vss drive
+xt0 vss trim0 vdd vss drive
+xt1 vdd trim1 vdd vss drive
+xt2 vdd trim2 vdd vss drive
+xt3 vdd trim3 vdd vss drive
+xt4 vss trim4 vdd vss drive
+xsearch vss search vdd vss drive
+xcmpclk vss cmp_clk vdd vss drive
+xcmpout cmp_out cmp_load vdd vss drive
+
+xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out
++ iref vref ioutp ioutn nunitsteer
+xloadp ioutp vss output_load
+xloadn ioutn vss output_load
+
+.control
+tran 10n 25u uic
+linearize v(vdd) v(ioutp) v(xdut.xr) v(xdut.xa) v(xdut.vreg)
+write wave.raw v(vdd) v(ioutp) v(xdut.xr) v(xdut.xa) v(xdut.vreg)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements that read ngspice results for nunitsteer."""

@@ -1,0 +1,62 @@
+"""Figures of the dc bench: linearity of both outputs and the sizing rules at full scale."""
+
+import os
+import sys
+
+from measure import linearity, sizing_rules
+
+CODES = 256
+
+
+def sweep_levels(raw_path, trace):
+    from spicelib import RawRead
+
+    raw = RawRead(raw_path, verbose=False)
+    if trace not in raw.get_trace_names():
+        raise KeyError(f"{raw_path} has no {trace}")
+    levels = [float(value) for value in raw.get_trace(trace).get_wave(0)]
+    if len(levels) != CODES:
+        raise ValueError(f"{raw_path}: {trace} has {len(levels)} points, not {CODES}")
+    return levels
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    # LINEARITY
+    results = {}
+    for output in ("ioutp", "ioutn"):
+        results[output] = linearity.summary(sweep_levels(os.path.join(folder, "sweep.raw"), f"v({output})"))
+        print(f"{output}_inl_lsb = {results[output]['inl_lsb']:.4f}")
+        print(f"{output}_dnl_lsb = {results[output]['dnl_lsb']:.4f}")
+    print(f"inl_lsb = {max(r['inl_lsb'] for r in results.values()):.4f}")
+    print(f"dnl_lsb = {max(r['dnl_lsb'] for r in results.values()):.4f}")
+
+    # SIZING RULES AT FULL SCALE
+    devices, voltages = sizing_rules.load(os.path.join(folder, "devices.json"),
+                                          os.path.join(folder, "probe.raw"))
+    report = sizing_rules.evaluate(devices, voltages)
+    for violation in report["violations"]:
+        print(f"violation: {violation}")
+    print(f"sizing_violations = {len(report['violations'])}")
+    print(f"sat_margin_mv = {report['sat_margin_mv']:.2f}")
+    print(f"worst saturation margin at {report['sat_margin_device']}")
+    print(f"mirror_overdrive_mv = {report['mirror_overdrive_mv']:.2f}")
+    print(f"drain_difference_mv = {report['drain_difference_mv']:.3f}")
+    print(f"worst drain difference at {report['drain_difference_net']}")
+    for role, count in sorted(report["counts"].items()):
+        print(f"checked {count} {role} devices")
+
+    # LEVELS
+    for net in ("vreg", "vbc", "vbp", "xr", "xa"):
+        print(f"{net}_v = {sizing_rules.level(voltages, 'xdut.' + net):.4f}")
+    for segment in range(19):
+        print(f"cd{segment}_v = {sizing_rules.level(voltages, f'xdut.cd{segment}'):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, ValueError, OSError) as error:
+        print(f"dc_post: {error}", file=sys.stderr)
+        sys.exit(1)

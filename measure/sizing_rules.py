@@ -1,0 +1,159 @@
+"""Sizing rules of the unit array and its reference, read from one operating point.
+
+Devices are found by their terminal nets, not their names, so an extracted and renumbered
+array is checked the same way as the schematic.
+"""
+
+import json
+import math
+from dataclasses import dataclass
+
+SATURATION_MIN_MV = 50.0
+# 0.2 V of overdrive keeps the unit current spread within 1 % (2 sigma_VT / Vov, 30 um2 unit)
+OVERDRIVE_MIN_MV = 200.0
+DRAIN_DIFFERENCE_MAX_MV = 10.0
+BIAS_SATURATION_MIN_MV = 0.0
+
+
+@dataclass
+class Device:
+    name: str
+    device: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    vds: float
+    vgs: float
+    vth: float
+    vdsat: float
+
+    @property
+    def label(self):
+        name = self.name[2:] if self.name.startswith("m.") else self.name
+        return name.rsplit(".msky130_fd_pr__", 1)[0]
+
+    @property
+    def saturation_mv(self):
+        return 1000.0 * (abs(self.vds) - abs(self.vdsat))
+
+    @property
+    def overdrive_mv(self):
+        return 1000.0 * (abs(self.vgs) - abs(self.vth))
+
+
+def base(net):
+    return net.rsplit(".", 1)[-1].lower()
+
+
+def classify(device):
+    """Role of a device in the rules, or None for devices the rules leave alone."""
+    gate, drain, source = base(device.gate), base(device.drain), base(device.source)
+    if device.device == "pfet_01v8" and gate == "vbp" and source == "vdd" and drain != "vdd":
+        return "reference" if drain == "xr" else "unit"
+    if device.device == "pfet_01v8_lvt" and gate in ("vbc", "vreg") and source != "vdd":
+        return "cascode"
+    if drain == "vreg":
+        return "ota_output"
+    if device.device.startswith("nfet") and drain in ("vbp", "ibo", "vbc") and device.overdrive_mv > 0:
+        return "sink"
+    return None
+
+
+@dataclass
+class Violation:
+    device: str
+    role: str
+    rule: str
+    value_mv: float
+    limit_mv: float
+
+    def __str__(self):
+        return (f"{self.device} ({self.role}): {self.rule} {self.value_mv:.1f} mV against "
+                f"{self.limit_mv:.0f} mV")
+
+
+def evaluate(devices, voltages):
+    """Figures and violations of one full-scale operating point."""
+    roles = {}
+    for device in devices:
+        role = classify(device)
+        if role:
+            roles.setdefault(role, []).append(device)
+    for needed in ("unit", "reference", "cascode"):
+        if not roles.get(needed):
+            raise ValueError(f"no {needed} device found by its nets")
+
+    violations = []
+    for role in ("unit", "reference", "cascode"):
+        for device in roles[role]:
+            if device.saturation_mv < SATURATION_MIN_MV:
+                violations.append(Violation(device.label, role, "saturation margin",
+                                            device.saturation_mv, SATURATION_MIN_MV))
+    for role in ("unit", "reference"):
+        for device in roles[role]:
+            if device.overdrive_mv < OVERDRIVE_MIN_MV:
+                violations.append(Violation(device.label, role, "mirror overdrive",
+                                            device.overdrive_mv, OVERDRIVE_MIN_MV))
+    for role in ("ota_output", "sink"):
+        for device in roles.get(role, []):
+            if device.saturation_mv < BIAS_SATURATION_MIN_MV:
+                violations.append(Violation(device.label, role, "saturation margin",
+                                            device.saturation_mv, BIAS_SATURATION_MIN_MV))
+
+    reference_net = roles["reference"][0].drain
+    reference_level = level(voltages, reference_net)
+    differences = {}
+    for device in roles["unit"]:
+        differences[device.drain] = 1000.0 * (level(voltages, device.drain) - reference_level)
+    worst_net = max(differences, key=lambda net: abs(differences[net]))
+    for net, difference in differences.items():
+        if abs(difference) > DRAIN_DIFFERENCE_MAX_MV:
+            violations.append(Violation(net, "unit drain", "drain difference to XR",
+                                        difference, DRAIN_DIFFERENCE_MAX_MV))
+
+    checked = roles["unit"] + roles["reference"] + roles["cascode"]
+    overdrive = roles["unit"] + roles["reference"]
+    return {
+        "sat_margin_mv": min(device.saturation_mv for device in checked),
+        "sat_margin_device": min(checked, key=lambda device: device.saturation_mv).label,
+        "mirror_overdrive_mv": min(device.overdrive_mv for device in overdrive),
+        "drain_difference_mv": abs(differences[worst_net]),
+        "drain_difference_net": worst_net,
+        "drain_differences_mv": differences,
+        "violations": violations,
+        "counts": {role: len(members) for role, members in roles.items()},
+    }
+
+
+def level(voltages, net):
+    key = f"v({net})"
+    if key not in voltages:
+        raise KeyError(f"no voltage for net {net} in the operating point")
+    return voltages[key]
+
+
+def load(device_map_path, raw_path):
+    """Devices with their operating point, and the node voltages, from probe_list's files."""
+    from spicelib import RawRead
+
+    with open(device_map_path) as handle:
+        entries = json.load(handle)
+    raw = RawRead(raw_path, verbose=False)
+    names = set(raw.get_trace_names())
+
+    def value(trace):
+        if trace not in names:
+            raise KeyError(f"{raw_path} has no {trace}")
+        number = float(raw.get_trace(trace).get_wave(0)[0])
+        if not math.isfinite(number):
+            raise ValueError(f"{raw_path}: {trace} is not a number")
+        return number
+
+    devices = []
+    for index, entry in enumerate(entries):
+        devices.append(Device(entry["name"], entry["device"], entry["drain"], entry["gate"],
+                              entry["source"], entry["bulk"],
+                              *(value(f"d{index}_{p}") for p in ("vds", "vgs", "vth", "vdsat"))))
+    voltages = {name.lower(): value(name) for name in names if name.lower().startswith("v(")}
+    return devices, voltages

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Type out xschem/thermometer_decoder.sch: kit static CMOS cells decoding D7..D4 into 15 thermometer lines, and three buffers on each of D3..D0 to match their delay."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from xschem_writer import Schematic  # noqa: E402
+
+SUPPLIES = "VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__"
+
+# PARTIAL TERMS OF D6..D4
+PARTIALS = [
+    ("or2_1", "O10", "D5", "D4"),
+    ("and2_1", "A10", "D5", "D4"),
+    ("or2_1", "O21", "D6", "D5"),
+    ("and2_1", "A21", "D6", "D5"),
+    ("or2_1", "O210", "D6", "O10"),
+    ("or2_1", "OA", "D6", "A10"),
+    ("and2_1", "AO", "D6", "O10"),
+    ("and2_1", "A210", "A21", "D4"),
+]
+
+# line k is high when D7..D4 exceeds k; the lower half ORs D7 in, the upper half ANDs it
+LOWER = ["O210", "O21", "OA", "D6", "AO", "A21", "A210"]
+
+
+def build():
+    sch = Schematic("scripts/gen_thermometer_decoder.py")
+    sch.port("VDD")
+    sch.port("VSS")
+    for bit in range(8):
+        sch.port(f"D{bit}", "in")
+    for line in range(19):
+        sch.port(f"S{line}", "out")
+
+    sch.text(0, -340, "Kit cells at unit drive: each line loads one latch input, and half a clock period is 25 ns")
+
+    def cell(kind, name, x, y, output, *inputs):
+        pins = {"X": output}
+        pins.update(dict(zip("AB", inputs)))
+        sch.device(f"sky130_stdcells/{kind}.sym", x, y, f"name={name} {SUPPLIES}", pins)
+
+    cell("buf_2", "XB7", 0, 0, "D7B", "D7")
+    sch.text(0, -60, "buf_2: D7 fans out to 15 gates")
+
+    for index, (kind, output, first, second) in enumerate(PARTIALS):
+        cell(kind, f"XP{index}", 300, 150 * index, output, first, second)
+
+    for line, term in enumerate(LOWER):
+        cell("or2_1", f"XT{line}", 600, 150 * line, f"S{line}", "D7B", term)
+    cell("buf_1", "XT7", 600, 150 * 7, "S7", "D7B")
+    for offset, term in enumerate(LOWER):
+        cell("and2_1", f"XT{8 + offset}", 600, 150 * (8 + offset), f"S{8 + offset}", "D7B", term)
+
+    # MATCHED DELAY FOR THE BINARY BITS
+    for bit in range(4):
+        y = 150 * (16 + bit)
+        cell("buf_1", f"XM{bit}A", 0, y, f"DM{bit}A", f"D{bit}")
+        cell("buf_1", f"XM{bit}B", 300, y, f"DM{bit}B", f"DM{bit}A")
+        cell("buf_1", f"XM{bit}C", 600, y, f"S{15 + bit}", f"DM{bit}B")
+    return sch
+
+
+def main():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    sch = build()
+    sch.write(os.path.join(root, "xschem", "thermometer_decoder.sch"))
+    sch.write_symbol(os.path.join(root, "xschem", "thermometer_decoder.sym"), "thermometer_decoder")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Type out xschem/trim_array.sch: the IREF diode, the trimmed ITRIM sink with its gate-switched cells, and the fixed IBO and IBC sinks."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from xschem_writer import Schematic  # noqa: E402
+
+STEP_W, SINK_L = 1.0, 4                 # one step of 15.69 uA / 70 = 0.2241 uA
+IREF_STEPS = 10.0 / (15.69 / 70)        # 44.6 steps make the 10 uA diode
+FIXED_STEPS = 55.5
+BITS = 5
+IBO_STEPS = 5.0 / (15.69 / 70)
+IBC_STEPS = 4.0 / (15.69 / 70)
+SWITCH_W, SWITCH_L = 0.42, 0.15
+
+
+def fingers(steps):
+    return max(1, round(steps * STEP_W / 4))
+
+
+def sink(sch, name, x, y, steps, drain, gate, reason=None):
+    width = round(steps * STEP_W, 3)
+    sch.mos("nfet_01v8", name, x, y, width, SINK_L, drain, gate, "VSS", "VSS", fingers=fingers(steps), reason=reason)
+
+
+def gate_switch(sch, index, x, y, cell_gate, enable, enable_bar):
+    # pass device joins the cell gate to the mirror line, pull-down turns the cell off
+    sch.mos("nfet_01v8", f"MP{index}", x, y, SWITCH_W, SWITCH_L, "NG", enable, cell_gate, "VSS")
+    sch.mos("nfet_01v8", f"MO{index}", x + 150, y, SWITCH_W, SWITCH_L, cell_gate, enable_bar, "VSS", "VSS")
+
+
+def inverter(sch, index, x, y, source, output):
+    sch.mos("pfet_01v8", f"MIP{index}", x, y, 0.84, SWITCH_L, output, source, "VDD", "VDD")
+    sch.mos("nfet_01v8", f"MIN{index}", x + 150, y, SWITCH_W, SWITCH_L, output, source, "VSS", "VSS")
+
+
+def build():
+    sch = Schematic("scripts/gen_trim_array.py")
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("IREF", "inout")]
+    ports += [(f"TRIM{bit}", "in") for bit in range(BITS)]
+    ports += [("SEARCH", "in"), ("ITRIM", "inout"), ("IBO", "inout"), ("IBC", "inout")]
+    for name, direction in ports:
+        sch.port(name, direction)
+
+    sch.text(0, -340, "SINKS: nfet_01v8 L=4, one step W=1 (0.224 uA); long L keeps the output conductance and mismatch low")
+    sch.text(0, -310, "Cells switch their gates, not their drains, so ITRIM keeps saturation with 0.15 V on VBP")
+
+    # REFERENCE DIODE
+    sch.mos("nfet_01v8", "MD", 0, 0, round(IREF_STEPS * STEP_W, 3), SINK_L, "IREF", "IREF", "VSS", "VSS",
+            fingers=fingers(IREF_STEPS), reason="44.6 steps, so 10 uA sets the step")
+    sch.mos("nfet_01v8", "MG", 300, 0, SWITCH_W, SWITCH_L, "NG", "VDD", "IREF", "VSS",
+            reason="always-on copy of the pass device keeps NG equal to the cells' gates")
+
+    # FIXED PART
+    sink(sch, "MF", 600, 0, FIXED_STEPS, "ITRIM", "NG", reason="55.5 steps, the part that no code removes")
+
+    # HALF STEP, OFF DURING THE SEARCH
+    inverter(sch, 5, 0, 300, "SEARCH", "SEARCH_B")
+    gate_switch(sch, 5, 300, 300, "GH", "SEARCH_B", "SEARCH")
+    sch.mos("nfet_01v8", "MH", 600, 300, 0.5 * STEP_W, SINK_L * 1.0, "ITRIM", "GH", "VSS", "VSS",
+            reason="half step so the search rounds to the nearest code")
+
+    # BINARY CELLS
+    for bit in range(BITS):
+        y = 600 + 300 * bit
+        inverter(sch, bit, 0, y, f"TRIM{bit}", f"TRIM{bit}_B")
+        gate_switch(sch, bit, 300, y, f"G{bit}", f"TRIM{bit}", f"TRIM{bit}_B")
+        sink(sch, f"MT{bit}", 600, y, 2 ** bit, "ITRIM", f"G{bit}", reason=f"{2 ** bit} steps")
+
+    # FIXED BIASES
+    sink(sch, "MBO", 900, 0, IBO_STEPS, "IBO", "NG", reason="5 uA for the OTA")
+    sink(sch, "MBC", 900, 300, IBC_STEPS, "IBC", "NG", reason="4 uA for the VBC diode")
+    return sch
+
+
+def main():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    sch = build()
+    sch.write(os.path.join(root, "xschem", "trim_array.sch"))
+    sch.write_symbol(os.path.join(root, "xschem", "trim_array.sym"), "trim_array")
+
+
+if __name__ == "__main__":
+    main()

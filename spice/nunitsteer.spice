@@ -1,0 +1,54 @@
+* nunitsteer top level
+
+.subckt nunitsteer VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH
++ CMP_CLK CMP_OUT IREF VREF IOUTP IOUTN
+
+* REGULATED REFERENCE
+xtrim VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH VBP IBO VBC trim_array
+xota VDD VSS XA XR VREG IBO regulating_ota
+xarray VDD VBP VREG VBC XR XA CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11 CD12 CD13 CD14
++ CD15 CD16 CD17 CD18 unit_array
+
+* LATCH CLOCK
+* The gate closes while SEARCH is high, so the latches stay transparent and the code static
+* through the trim search.
+xsearchinv SEARCH VSS VSS VDD VDD LATCH_EN sky130_fd_sc_hd__inv_2
+xclkin CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
+xclkgate CLKB LATCH_EN VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
+xclktree GCLK VSS VSS VDD VDD LCLK sky130_fd_sc_hd__clkbuf_8
+cwlclk LCLK VSS 150f
+
+* DECODER
+xdecoder VDD VSS D0 D1 D2 D3 D4 D5 D6 D7 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14
++ S15 S16 S17 S18 thermometer_decoder
+
+* SEGMENT LATCHES AND SWITCHES
+xseg0 VDD VSS LCLK S0 CD0 IOUTP IOUTN latch_driver weight=16
+xseg1 VDD VSS LCLK S1 CD1 IOUTP IOUTN latch_driver weight=16
+xseg2 VDD VSS LCLK S2 CD2 IOUTP IOUTN latch_driver weight=16
+xseg3 VDD VSS LCLK S3 CD3 IOUTP IOUTN latch_driver weight=16
+xseg4 VDD VSS LCLK S4 CD4 IOUTP IOUTN latch_driver weight=16
+xseg5 VDD VSS LCLK S5 CD5 IOUTP IOUTN latch_driver weight=16
+xseg6 VDD VSS LCLK S6 CD6 IOUTP IOUTN latch_driver weight=16
+xseg7 VDD VSS LCLK S7 CD7 IOUTP IOUTN latch_driver weight=16
+xseg8 VDD VSS LCLK S8 CD8 IOUTP IOUTN latch_driver weight=16
+xseg9 VDD VSS LCLK S9 CD9 IOUTP IOUTN latch_driver weight=16
+xseg10 VDD VSS LCLK S10 CD10 IOUTP IOUTN latch_driver weight=16
+xseg11 VDD VSS LCLK S11 CD11 IOUTP IOUTN latch_driver weight=16
+xseg12 VDD VSS LCLK S12 CD12 IOUTP IOUTN latch_driver weight=16
+xseg13 VDD VSS LCLK S13 CD13 IOUTP IOUTN latch_driver weight=16
+xseg14 VDD VSS LCLK S14 CD14 IOUTP IOUTN latch_driver weight=16
+xseg15 VDD VSS LCLK S15 CD15 IOUTP IOUTN latch_driver weight=1
+xseg16 VDD VSS LCLK S16 CD16 IOUTP IOUTN latch_driver weight=2
+xseg17 VDD VSS LCLK S17 CD17 IOUTP IOUTN latch_driver weight=4
+xseg18 VDD VSS LCLK S18 CD18 IOUTP IOUTN latch_driver weight=8
+
+* output bus runs past all 19 switch pairs
+cwioutp IOUTP VSS 100f
+cwioutn IOUTN VSS 100f
+
+* FULL-SCALE COMPARATOR
+xcmpclk CMP_CLK VSS VSS VDD VDD CMP_CLKB sky130_fd_sc_hd__buf_2
+xcomparator VDD VSS CMP_CLKB IOUTP VREF CMP_OUT strongarm_comparator
+
+.ends nunitsteer
