@@ -25,7 +25,7 @@ build/rtl/nunitsteer_ctrl.vvp: rtl/nunitsteer_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-stimuli: build/function.stim build/power.stim build/trim.stim
+stimuli: build/function.stim build/power.stim build/trim.stim build/sweep.stim
 
 build/%.stim: measure/stimulus.py
 	@mkdir -p build

@@ -1,4 +1,4 @@
-* nunitsteer dc: trim search and code sweep on operating points
+* nunitsteer dc: trim search on operating points, then a static code sweep
 .include spice/nunitsteer.spice
 .include benches/fixtures.sp
 
@@ -7,16 +7,11 @@ vss vss 0 0
 iref vdd iref 10u
 xvref vref vss reference_source
 
-* CODE: one swept source, split into bits for the input buffers
-vcode code 0 0
-bd0 d0s 0 v = {vdd} * (floor(v(code)/1 + 0.25) - 2 * floor(v(code)/2 + 0.125))
-bd1 d1s 0 v = {vdd} * (floor(v(code)/2 + 0.125) - 2 * floor(v(code)/4 + 0.0625))
-bd2 d2s 0 v = {vdd} * (floor(v(code)/4 + 0.0625) - 2 * floor(v(code)/8 + 0.03125))
-bd3 d3s 0 v = {vdd} * (floor(v(code)/8 + 0.03125) - 2 * floor(v(code)/16 + 0.015625))
-bd4 d4s 0 v = {vdd} * (floor(v(code)/16 + 0.015625) - 2 * floor(v(code)/32 + 0.0078125))
-bd5 d5s 0 v = {vdd} * (floor(v(code)/32 + 0.0078125) - 2 * floor(v(code)/64 + 0.00390625))
-bd6 d6s 0 v = {vdd} * (floor(v(code)/64 + 0.00390625) - 2 * floor(v(code)/128 + 0.001953125))
-bd7 d7s 0 v = {vdd} * (floor(v(code)/128 + 0.001953125) - 2 * floor(v(code)/256 + 0.0009765625))
+* CODE: full scale at the operating points, then every code for 20 ns each
+astim [c7 c6 c5 c4 c3 c2 c1 c0] codes
+.model codes d_source(input_file="$ROOT/build/sweep.stim")
+abits [c7 c6 c5 c4 c3 c2 c1 c0] [d7s d6s d5s d4s d3s d2s d1s d0s] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 xd0 d0s d0 vdd vss drive
 xd1 d1s d1 vdd vss drive
 xd2 d2s d2 vdd vss drive
@@ -48,70 +43,65 @@ xloadp ioutp vss output_load
 xloadn ioutn vss output_load
 
 .control
-let vdd_level = 0
 op
-let vdd_level = v(vdd)
-set high = "$&vdd_level"
+let supply = v(vdd)
+set high = "$&supply"
 
-* TRIM SEARCH AT FULL SCALE, as a tester would do it
-alter vcode = 255
-let decided = 0
+* TRIM SEARCH AT FULL SCALE (the code source starts at 255), as a tester would do it
+* Results are kept in shell variables, because every analysis starts a new plot.
+set decided = 0
 foreach bit 4 3 2 1 0
-  let trial = decided + 2^$bit
-  let remaining = trial
+  let trial = $decided + 2^$bit
+  set trial = "$&trial"
+  let remaining = $trial
   foreach position 4 3 2 1 0
-    let weight = 2^$position
-    if remaining >= weight
+    if remaining >= 2^$position
       alter vt$position = $high
-      let remaining = remaining - weight
+      let remaining = remaining - 2^$position
     else
       alter vt$position = 0
     end
   end
   op
   if v(ioutp) <= 0.5
-    let decided = trial
+    set decided = $trial
+    let level = v(ioutp)
+    set below_level = "$&level"
   end
 end
 
-* round to the nearer of the found code and the next one
-let candidate = decided
-let best = candidate
-foreach step 0 1
-  let trial_code = candidate + $step
-  if trial_code <= 31
-    let remaining = trial_code
-    foreach position 4 3 2 1 0
-      let weight = 2^$position
-      if remaining >= weight
-        alter vt$position = $high
-        let remaining = remaining - weight
-      else
-        alter vt$position = 0
-      end
-    end
-    op
-    let error = abs(v(ioutp) - 0.5)
-    if $step = 0
-      let best_error = error
+* round to the nearer of the found code and the next one, as the half step does in the search
+set best = $decided
+if $decided < 31
+  let next = $decided + 1
+  set next = "$&next"
+  let remaining = $next
+  foreach position 4 3 2 1 0
+    if remaining >= 2^$position
+      alter vt$position = $high
+      let remaining = remaining - 2^$position
     else
-      if error < best_error
-        let best = trial_code
-      end
+      alter vt$position = 0
     end
   end
+  op
+  if $decided = 0
+    set below_level = 0
+  end
+  if v(ioutp) - 0.5 < 0.5 - $below_level
+    set best = $next
+  end
 end
-let remaining = best
+let remaining = $best
 foreach position 4 3 2 1 0
-  let weight = 2^$position
-  if remaining >= weight
+  if remaining >= 2^$position
     alter vt$position = $high
-    let remaining = remaining - weight
+    let remaining = remaining - 2^$position
   else
     alter vt$position = 0
   end
 end
-echo "trim_code = $&best"
+echo "trim_code = $best"
 
 * FULL-SCALE OPERATING POINT FOR THE SIZING RULES
 op
@@ -120,8 +110,9 @@ listing e > devices.lst
 shell python3 $ROOT/measure/probe_list.py devices.lst probe.cir devices.json probe.raw
 source probe.cir
 
-* CODE SWEEP
-dc vcode 0 255 1
+* CODE SWEEP with CLK low: the latches are transparent, so each window ends at the code's operating point
+tran 1n 5.22u
+linearize v(ioutp) v(ioutn)
 write sweep.raw v(ioutp) v(ioutn)
 .endc
 .end

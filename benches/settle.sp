@@ -38,7 +38,7 @@ xloadp ioutp vss output_load
 xloadn ioutn vss output_load
 
 .control
-tran 0.05n 245n
+tran 0.1n 245n
 linearize v(ioutp) v(ioutn) v(clk)
 write wave.raw v(ioutp) v(ioutn) v(clk)
 .endc

@@ -7,7 +7,7 @@ astim [rst_n trim_start c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="$ROOT/build/trim.stim")
 
 .control
-tran 0.5n 11.5u
+tran 1n 11.5u
 meas tran full_scale_untrimmed_v find v(ioutp) at=1.45u
 meas tran full_scale_trimmed_v find v(ioutp) at=11.45u
 meas tran trim_done_v find v(trim_done) at=11.45u

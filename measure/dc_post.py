@@ -3,21 +3,20 @@
 import os
 import sys
 
-from measure import linearity, sizing_rules
-
-CODES = 256
+from measure import linearity, sizing_rules, stimulus
+from measure.function_post import sample
 
 
 def sweep_levels(raw_path, trace):
+    """Output level at the end of each code's window of the sweep."""
     from spicelib import RawRead
 
     raw = RawRead(raw_path, verbose=False)
     if trace not in raw.get_trace_names():
         raise KeyError(f"{raw_path} has no {trace}")
-    levels = [float(value) for value in raw.get_trace(trace).get_wave(0)]
-    if len(levels) != CODES:
-        raise ValueError(f"{raw_path}: {trace} has {len(levels)} points, not {CODES}")
-    return levels
+    times = [float(t) for t in raw.get_trace("time").get_wave(0)]
+    values = [float(v) for v in raw.get_trace(trace).get_wave(0)]
+    return [sample(times, values, t * 1e-9) for t in stimulus.sweep_sample_times_ns()]
 
 
 def main():

@@ -13,6 +13,8 @@ FUNCTION_CODES = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 17, 31, 32, 47, 48, 63, 64, 
 POWER_SEED = 20
 POWER_CODES = 64
 TRIM_START_NS = 1500.0    # the reference settles to the reset trim code first
+SWEEP_START_NS = 100.0    # the dc sweep holds full scale until here, then steps through every code
+SWEEP_STEP_NS = 20.0      # nine output time constants, so a major carry leaves under 0.02 LSB
 
 
 def power_codes():
@@ -48,10 +50,30 @@ def sample_times_ns(count):
     return [first_edge_ns() + (index + 1.5) * PERIOD_NS - 1.0 for index in range(count)]
 
 
+def sweep_stimulus():
+    """d_source lines for code7..code0 of the dc sweep: full scale at the operating point, then 0 to 255."""
+    lines = ["* time code7..code0"]
+
+    def row(time_ns, code):
+        lines.append(f"{time_ns * 1e-9:.4e} " + " ".join(f"{(code >> bit) & 1}s" for bit in range(7, -1, -1)))
+
+    row(0.0, 255)
+    for code in range(256):
+        row(SWEEP_START_NS + code * SWEEP_STEP_NS, code)
+    return "\n".join(lines) + "\n"
+
+
+def sweep_sample_times_ns():
+    """End of each code's window in the dc sweep."""
+    return [SWEEP_START_NS + (code + 1) * SWEEP_STEP_NS - 0.5 for code in range(256)]
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("function", "power", "trim"):
-        raise SystemExit("usage: stimulus.py function|power|trim FILE")
-    if argv[1] == "trim":
+    if len(argv) != 3 or argv[1] not in ("function", "power", "trim", "sweep"):
+        raise SystemExit("usage: stimulus.py function|power|trim|sweep FILE")
+    if argv[1] == "sweep":
+        text = sweep_stimulus()
+    elif argv[1] == "trim":
         text = code_stimulus([255], trim_start_ns=TRIM_START_NS)
     else:
         text = code_stimulus(FUNCTION_CODES if argv[1] == "function" else power_codes())

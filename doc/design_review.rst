@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working concrete cases by hand against the
+specification and the locked limits. No simulation was run for the review itself. Each row below
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Where the covering part is not built yet, the row says so and the part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss_cold at code 255: a standard-threshold cascode or switch leaves the cascode and source
+       margins negative, because pfet_01v8 has a long-channel threshold near 1.16 V cold.
+     - high
+     - Switches and every cascode are pfet_01v8_lvt. Levels come from the devices bench, and the VBC
+       diode is an LVT device so that X tracks the cascode threshold.
+     - devices bench at three corners; dc bench at ss_cold printing each CD and every device's
+       margin (saturation_margin row).
+   * - R2
+     - ss_cold: VREG below the folded cascode's output floor, so the loop rails and XR stays above XA.
+     - high
+     - The reference cascode is LVT in its own n-well tied to XR. Simulated VREG is 0.49 V at
+       ss_cold against an output floor near 0.26 V.
+     - dc bench printing VREG; startup bench at every corner (startup_regulation row); the OTA
+       block bench releases VREG from either rail.
+   * - R3
+     - Every corner: a NAND set-reset latch after a PMOS StrongARM reads 1 after every decision,
+       so the search ends at code 0 or 31.
+     - high
+     - NOR set-reset latch; the control logic reads CMP_OUT two cycles after the comparator clock.
+     - comparator bench at +-2 mV and +-20 mV, read after reset; trim bench.
+   * - R4
+     - ff_hot, load -10.8 %: a search started from the reset code 14 leaves bits 3 to 1 untested
+       and ends 9.5 % off.
+     - medium
+     - Reset loads 14 only as the untrimmed code; trim_start loads 10000, and trial k keeps the
+       decided bits, sets bit k and clears the bits below it.
+     - trim bench at every corner. The self-checking logic bench over every target is not built
+       yet.
+   * - R5
+     - Any corner, 10 samples: a 6 um2 cascode gives 8.6 mV of spread at 3.5 sigma, which with
+       3 mV of OTA offset breaks the 10 mV drain-difference limit.
+     - medium
+     - OTA offset at most 2 mV at 3 sigma; 25 um2 of LVT cascode per unit, scaled by weight.
+     - drain_difference row with 10 samples, the measurement printing X - XR per segment. The
+       200-sample make target is not built yet.
+   * - R6
+     - Model bench at ss_cold without regulation: XR moves 20 to 50 mV from XA and unit currents
+       0.1 to 0.4 % off, up to 1 LSB at full scale.
+     - medium
+     - The model's block run holds the unit array with the trim array, the OTA and the switch pairs.
+     - model bench, not built yet.
+   * - R7
+     - Whole run: the plan's per-run caps added to about 170 CPU-minutes.
+     - medium
+     - The latch clock is gated low during the search; the dc sweep holds each code for 20 ns in
+       one transient instead of solving 256 operating points.
+     - per-bench run times recorded in the README.
+   * - R8
+     - ss_cold, 0 to 255: settling is 18.5 ns from the falling edge that opens the latches but
+       43.5 ns from the rising edge that registers the code.
+     - low
+     - t = 0 is the falling CLK edge; the half-cycle latency is stated with the results.
+     - settle bench, timed from the falling edge of the CLK pin.
+   * - C1
+     - ss, -40 C, 1.62 V with the load 17 % low: trim raises the current to 1.205 of nominal,
+       the source overdrive grows by about 25 mV while the fixed IBC keeps VBC in place, so the
+       source margin falls toward 45 mV.
+     - medium
+     - Open. The VBC diode leaves about 135 mV of source margin at ss_cold before trim, so the
+       case is expected to hold; it has not been simulated yet.
+     - dc run at that crossing, not run yet; listed in ``signoff/pending``.
+   * - C2
+     - Cascodes drawn in a row beside the array: a 2 mV threshold gradient across the row adds
+       about 1 mV at the end segments, which no schematic or extracted run can show.
+     - medium
+     - The layout must split the segment and reference cascodes into unit devices placed
+       symmetrically about the array's centre, with end dummies, and pair the bit-0 cascode with
+       the spare next to the centre.
+     - unit_array layout, not built yet; listed in ``signoff/pending``.
