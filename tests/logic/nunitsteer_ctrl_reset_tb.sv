@@ -1,0 +1,108 @@
+`timescale 1ns / 1ps
+
+module nunitsteer_ctrl_reset_tb;
+
+    localparam real PERIOD = 50.0;
+    localparam real DECISION_DELAY = 3.0;
+
+    logic       clk = 1'b0;
+    logic       rst_n;  // starts unknown so that the first fall is an event
+    logic [7:0] code = 8'h5a;
+    logic       trim_start = 1'b0;
+    logic       cmp_out = 1'b0;
+    logic [7:0] d;
+    logic [4:0] trim;
+    logic       search;
+    logic       latch_enable;
+    logic       cmp_clk;
+    logic       trim_done;
+
+    int unknown_outputs = 0;
+    bit comparator_on = 1'b0;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    nunitsteer_ctrl dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .code(code),
+        .trim_start(trim_start),
+        .cmp_out(cmp_out),
+        .d(d),
+        .trim(trim),
+        .search(search),
+        .latch_enable(latch_enable),
+        .cmp_clk(cmp_clk),
+        .trim_done(trim_done)
+    );
+
+    // Alternating decisions are enough here because the main bench checks the search result.
+    always @(posedge cmp_clk) if (comparator_on) cmp_out <= #DECISION_DELAY (cmp_out !== 1'b1);
+
+    task automatic sample(input string point);
+        logic [16:0] outputs = {d, trim, search, latch_enable, cmp_clk, trim_done};
+        int count = 0;
+        for (int i = 0; i < $bits(outputs); i++)
+            if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
+        if (count > 0)
+            $display("FAIL at %0.1f ns, %s: %0d unknown bits, d = %b, trim = %b, search = %b, latch_enable = %b, cmp_clk = %b, trim_done = %b",
+                     $realtime, point, count, d, trim, search, latch_enable, cmp_clk, trim_done);
+        unknown_outputs += count;
+    endtask
+
+    initial begin
+        // KNOWN INPUTS
+        #1 rst_n = 1'b0;
+        #1 sample("known inputs, in reset before any clock edge");
+        repeat (3) @(negedge clk);
+        sample("known inputs, in reset after three edges");
+        rst_n = 1'b1;
+        #1 sample("known inputs, at release");
+        @(negedge clk) sample("known inputs, one cycle after release");
+        @(negedge clk) sample("known inputs, two cycles after release");
+        repeat (3) @(negedge clk);
+        sample("known inputs, five cycles after release");
+        repeat (15) @(negedge clk);
+        sample("known inputs, twenty cycles after release");
+
+        // UNKNOWN INPUTS
+        code = 8'hxx;
+        trim_start = 1'bx;
+        cmp_out = 1'bx;
+        #(PERIOD / 4) rst_n = 1'b0;
+        #1 sample("unknown inputs, in reset before any clock edge");
+        repeat (3) @(negedge clk);
+        sample("unknown inputs, in reset after three edges");
+
+        // Release with every input unknown. The code is driven before the next edge because d
+        // follows it, trim_start stays unknown for two edges and cmp_out until the first strobe.
+        rst_n = 1'b1;
+        #1 sample("unknown inputs, at release");
+        #(PERIOD / 8) code = 8'h3c;
+        @(negedge clk) sample("unknown inputs, one cycle after release");
+        @(negedge clk) sample("unknown inputs, two cycles after release");
+        trim_start = 1'b0;
+        repeat (3) @(negedge clk);
+        sample("unknown inputs, five cycles after release");
+        repeat (15) @(negedge clk);
+        sample("unknown inputs, twenty cycles after release");
+
+        // SEARCH FROM THE UNKNOWN COMPARATOR STATE
+        comparator_on = 1'b1;
+        trim_start = 1'b1;
+        @(negedge clk) trim_start = 1'b0;
+        sample("search start");
+        repeat (30) @(negedge clk);
+        sample("first strobe");
+        repeat (2) @(negedge clk);
+        sample("first decision");
+        repeat (128) @(negedge clk);
+        sample("end of search");
+        repeat (5) @(negedge clk);
+        sample("five cycles after the search");
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
