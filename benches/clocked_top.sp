@@ -15,7 +15,8 @@ aclk [clk] [clk_d] logic_in
 acmp [cmp_load] [cmp_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 actrl [clk_d rst_n c7 c6 c5 c4 c3 c2 c1 c0 trim_start cmp_d] [q7 q6 q5 q4 q3 q2 q1 q0 qt4 qt3 qt2 qt1 qt0 qsearch qlatch qcmpclk qdone] null nunitsteer_ctrl
-.model nunitsteer_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nunitsteer_ctrl.vvp"] delay=10p
+* the delay stands for the clock-to-output time of the register's kit flip-flops
+.model nunitsteer_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nunitsteer_ctrl.vvp"] delay=300p
 aout [q7 q6 q5 q4 q3 q2 q1 q0 qt4 qt3 qt2 qt1 qt0 qsearch qcmpclk qdone] [b7 b6 b5 b4 b3 b2 b1 b0 bt4 bt3 bt2 bt1 bt0 bsearch bcmpclk trim_done] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 

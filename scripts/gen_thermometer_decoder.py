@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out xschem/thermometer_decoder.sch: kit static CMOS cells decoding D7..D4 into 15 thermometer lines, and three buffers on each of D3..D0 to match their delay."""
+"""Type out xschem/thermometer_decoder.sch: a delay gate on every input, kit static CMOS cells decoding D7..D4 into 15 thermometer lines, and three buffers on each of D3..D0 to match their delay."""
 
 import os
 import sys
@@ -11,18 +11,18 @@ SUPPLIES = "VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__"
 
 # PARTIAL TERMS OF D6..D4
 PARTIALS = [
-    ("or2_1", "O10", "D5", "D4"),
-    ("and2_1", "A10", "D5", "D4"),
-    ("or2_1", "O21", "D6", "D5"),
-    ("and2_1", "A21", "D6", "D5"),
-    ("or2_1", "O210", "D6", "O10"),
-    ("or2_1", "OA", "D6", "A10"),
-    ("and2_1", "AO", "D6", "O10"),
-    ("and2_1", "A210", "A21", "D4"),
+    ("or2_1", "O10", "DD5", "DD4"),
+    ("and2_1", "A10", "DD5", "DD4"),
+    ("or2_1", "O21", "DD6", "DD5"),
+    ("and2_1", "A21", "DD6", "DD5"),
+    ("or2_1", "O210", "DD6", "O10"),
+    ("or2_1", "OA", "DD6", "A10"),
+    ("and2_1", "AO", "DD6", "O10"),
+    ("and2_1", "A210", "A21", "DD4"),
 ]
 
 # line k is high when D7..D4 exceeds k; the lower half ORs D7 in, the upper half ANDs it
-LOWER = ["O210", "O21", "OA", "D6", "AO", "A21", "A210"]
+LOWER = ["O210", "O21", "OA", "DD6", "AO", "A21", "A210"]
 
 
 def build():
@@ -41,7 +41,13 @@ def build():
         pins.update(dict(zip("AB", inputs)))
         sch.device(f"sky130_stdcells/{kind}.sym", x, y, f"name={name} {SUPPLIES}", pins)
 
-    cell("buf_2", "XB7", 0, 0, "D7B", "D7")
+    # The code register and the latch clock share the rising CLK edge, so every input waits in a
+    # delay gate until the latches have closed.
+    for bit in range(8):
+        cell("dlygate4sd3_1", f"XH{bit}", -300, 150 * bit, f"DD{bit}", f"D{bit}")
+    sch.text(-300, -60, "dlygate4sd3_1: hold time against the latch clock")
+
+    cell("buf_2", "XB7", 0, 0, "D7B", "DD7")
     sch.text(0, -60, "buf_2: D7 fans out to 15 gates")
 
     for index, (kind, output, first, second) in enumerate(PARTIALS):
@@ -56,7 +62,7 @@ def build():
     # MATCHED DELAY FOR THE BINARY BITS
     for bit in range(4):
         y = 150 * (16 + bit)
-        cell("buf_1", f"XM{bit}A", 0, y, f"DM{bit}A", f"D{bit}")
+        cell("buf_1", f"XM{bit}A", 0, y, f"DM{bit}A", f"DD{bit}")
         cell("buf_1", f"XM{bit}B", 300, y, f"DM{bit}B", f"DM{bit}A")
         cell("buf_1", f"XM{bit}C", 600, y, f"S{15 + bit}", f"DM{bit}B")
     return sch
