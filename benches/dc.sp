@@ -107,7 +107,7 @@ echo "trim_code = $best"
 op
 echo "full_scale_v = $&v(ioutp)"
 listing e > devices.lst
-shell python3 $ROOT/measure/probe_list.py devices.lst probe.cir devices.json probe.raw
+shell python3 $ROOT/measure/probe_list.py devices.lst probe.cir devices.json probe.raw $curplot
 source probe.cir
 
 * CODE SWEEP with CLK low: the latches are transparent, so each window ends at the code's operating point

@@ -41,7 +41,7 @@ rcd18 cd18 cdbias 1
 
 * TIAN PROBE between the OTA output and the reference cascode gate
 vprobe vreg_ota vreg dc 0 ac 1
-iprobe 0 vreg dc 0 ac 0
+iprobe 0 vreg_ota dc 0 ac 0
 
 .control
 op
@@ -52,14 +52,36 @@ ac dec 40 10 1g
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 10 1g
-let loop = -1/(1-1/(2*(ac1.i(vprobe)*ac2.v(vreg)-ac1.v(vreg)*ac2.i(vprobe))+ac1.v(vreg)+ac2.i(vprobe)))
+* the current is injected at the probe's positive node, which the formula reads
+let loop = -1/(1-1/(2*(ac1.i(vprobe)*ac2.v(vreg_ota)-ac1.v(vreg_ota)*ac2.i(vprobe))+ac1.v(vreg_ota)+ac2.i(vprobe)))
 let loop_db = db(loop)
 let loop_phase = 180 * cph(loop) / pi
-settype decibel loop_db
-meas ac dc_gain_db find loop_db at=10
-meas ac ugf_hz when loop_db=0 cross=1
-meas ac phase_at_ugf find loop_phase when loop_db=0 cross=1
-let phase_margin_deg = 180 + phase_at_ugf
-echo "phase_margin_deg = $&phase_margin_deg"
+let points = length(loop_db)
+let gain_low = loop_db[0]
+echo "dc_gain_db = $&gain_low"
+
+* first frequency where the loop gain falls through 0 dB, phase interpolated there
+let step = 1
+let found = 0
+while step < points
+  let gain = loop_db[step]
+  if gain < 0
+    let found = 1
+    break
+  end
+  let step = step + 1
+end
+if found > 0.5
+  let below = step - 1
+  let share = loop_db[below] / (loop_db[below] - loop_db[step])
+  let ugf = real(frequency[below] + share * (frequency[step] - frequency[below]))
+  let phase = loop_phase[below] + share * (loop_phase[step] - loop_phase[below])
+  let phase_margin_deg = 180 + phase
+  echo "ugf_hz = $&ugf"
+  echo "phase_at_ugf_deg = $&phase"
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  echo "loop gain never falls below 0 dB"
+end
 .endc
 .end

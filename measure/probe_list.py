@@ -7,6 +7,7 @@ import json
 import sys
 
 PARAMETERS = ("vds", "vgs", "vth", "vdsat")
+LEVELS = ("vreg", "vbc", "vbp", "xr", "xa")
 
 
 def read_listing(path):
@@ -31,24 +32,41 @@ def read_listing(path):
     return devices
 
 
-def write_commands(devices, command_path, raw_path):
+def probed_nets(devices):
+    """Nets whose voltage the rules read: every terminal of a MOSFET gated by VBP, and the named levels."""
+    nets = set()
+    for device in devices:
+        if device["gate"].rsplit(".", 1)[-1] == "vbp":
+            nets.update((device["drain"], device["source"]))
+        for terminal in ("drain", "gate", "source"):
+            base = device[terminal].rsplit(".", 1)[-1]
+            if base in LEVELS or (base.startswith("cd") and base[2:].isdigit()):
+                nets.add(device[terminal])
+    return sorted(net for net in nets if "#" not in net and net != "0")
+
+
+def write_commands(devices, command_path, raw_path, plot):
+    """Control lines that copy every device parameter, and the levels of `plot`, into a plot of their own and write it."""
     lines = ["* device probes", ".control",
              # sourcing a file loads it as a circuit of its own, so return to the simulated one
-             "setcirc 2"]
+             "setcirc 2",
+             "setplot new"]
     for index, device in enumerate(devices):
         for parameter in PARAMETERS:
             lines.append(f"let d{index}_{parameter} = @{device['name']}[{parameter}]")
+    for net in probed_nets(devices):
+        lines.append(f"let n_{net.replace('.', '_')} = {plot}.v({net})")
     lines += [f"write {raw_path}", ".endc", ""]
     with open(command_path, "w") as handle:
         handle.write("\n".join(lines))
 
 
 def main(argv):
-    if len(argv) != 5:
-        raise SystemExit("usage: probe_list.py LISTING COMMANDS MAP RAW")
-    listing, commands, device_map, raw = argv[1:]
+    if len(argv) != 6:
+        raise SystemExit("usage: probe_list.py LISTING COMMANDS MAP RAW PLOT")
+    listing, commands, device_map, raw, plot = argv[1:]
     devices = read_listing(listing)
-    write_commands(devices, commands, raw)
+    write_commands(devices, commands, raw, plot)
     with open(device_map, "w") as handle:
         json.dump(devices, handle)
 

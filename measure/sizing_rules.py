@@ -155,5 +155,12 @@ def load(device_map_path, raw_path):
         devices.append(Device(entry["name"], entry["device"], entry["drain"], entry["gate"],
                               entry["source"], entry["bulk"],
                               *(value(f"d{index}_{p}") for p in ("vds", "vgs", "vth", "vdsat"))))
-    voltages = {name.lower(): value(name) for name in names if name.lower().startswith("v(")}
+    voltages = {}
+    for entry in entries:
+        for terminal in ("drain", "gate", "source"):
+            label = "n_" + entry[terminal].replace(".", "_")
+            # ngspice writes a copied node voltage as v(label)
+            for trace in (label, f"v({label})"):
+                if trace in names:
+                    voltages[f"v({entry[terminal]})"] = value(trace)
     return devices, voltages

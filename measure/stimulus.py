@@ -4,7 +4,7 @@ import random
 import sys
 
 PERIOD_NS = 50.0
-RESET_NS = 1500.0         # the reference settles from the operating point to the reset trim code first
+RESET_NS = 2000.0         # the reference settles from the operating point to the reset trim code first
 SETUP_NS = 10.0           # code changes this long before the rising CLK edge that registers it
 
 # every major carry of the binary and the unary part, and both ends
@@ -12,7 +12,7 @@ FUNCTION_CODES = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 17, 31, 32, 47, 48, 63, 64, 
                   127, 128, 129, 159, 160, 191, 192, 223, 224, 239, 240, 254, 255]
 POWER_SEED = 20
 POWER_CODES = 64
-TRIM_START_NS = 2500.0
+TRIM_START_NS = 3000.0
 SWEEP_START_NS = 100.0    # the dc sweep holds full scale until here, then steps through every code
 SWEEP_STEP_NS = 20.0      # nine output time constants, so a major carry leaves under 0.02 LSB
 

@@ -7,17 +7,19 @@ import sys
 sys.path.insert(0, os.path.dirname(__file__))
 from xschem_writer import Schematic  # noqa: E402
 
-STEP_W, SINK_L = 1.0, 4                 # one step of 15.69 uA / 70 = 0.2241 uA
-IREF_STEPS = 10.0 / (15.69 / 70)        # 44.6 steps make the 10 uA diode
+REFERENCE_CURRENT = 16 * 1.961         # uA through the 16 reference units at code 14
+STEP = REFERENCE_CURRENT / 70           # 0.448 uA, 1.43 % of full scale
+STEP_W, SINK_L = 2.0, 4
+IREF_STEPS = 10.0 / STEP                # 22.3 steps make the 10 uA diode
 FIXED_STEPS = 55.5
 BITS = 5
-IBO_STEPS = 5.0 / (15.69 / 70)
-IBC_STEPS = 4.0 / (15.69 / 70)
+IBO_STEPS = 5.0 / STEP
+IBC_STEPS = 4.0 / STEP
 SWITCH_W, SWITCH_L = 0.42, 0.15
 
 
 def fingers(steps):
-    return max(1, round(steps * STEP_W / 4))
+    return max(1, round(steps * STEP_W / 4))  # fingers near 4 um wide
 
 
 def sink(sch, name, x, y, steps, drain, gate, reason=None):
@@ -44,12 +46,12 @@ def build():
     for name, direction in ports:
         sch.port(name, direction)
 
-    sch.text(0, -340, "SINKS: nfet_01v8 L=4, one step W=1 (0.224 uA); long L keeps the output conductance and mismatch low")
+    sch.text(0, -340, "SINKS: nfet_01v8 L=4, one step W=2 (0.448 uA); long L keeps the output conductance and mismatch low")
     sch.text(0, -310, "Cells switch their gates, not their drains, so ITRIM keeps saturation with 0.15 V on VBP")
 
     # REFERENCE DIODE
     sch.mos("nfet_01v8", "MD", 0, 0, round(IREF_STEPS * STEP_W, 3), SINK_L, "IREF", "IREF", "VSS", "VSS",
-            fingers=fingers(IREF_STEPS), reason="44.6 steps, so 10 uA sets the step")
+            fingers=fingers(IREF_STEPS), reason="22.3 steps, so 10 uA sets the step")
     sch.mos("nfet_01v8", "MG", 300, 0, SWITCH_W, SWITCH_L, "NG", "VDD", "IREF", "VSS",
             reason="always-on copy of the pass device keeps NG equal to the cells' gates")
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out xschem/unit_array.sch: 255 unit sources, 8 reference units, one spare, 19 cascodes, the reference cascode and the VBC diode."""
+"""Type out xschem/unit_array.sch: 255 unit sources, 16 reference units, one spare, 19 cascodes, the reference cascode and the VBC diode."""
 
 import os
 import sys
@@ -12,7 +12,7 @@ BINARY_WEIGHTS = [1, 2, 4, 8]           # S15..S18 are bits 0..3
 CENTRE_SEGMENT = 7                      # its cascode node is XA
 UNIT_W, UNIT_L = 5, 6                   # pfet_01v8
 CASCODE_W, CASCODE_L = 10, 2.5          # pfet_01v8_lvt, per unit
-REFERENCE_UNITS = 8
+REFERENCE_UNITS = 16                    # twice the unit gm of 8, so VBP settles within a trim trial
 
 
 def weights():
@@ -60,7 +60,7 @@ def build():
     row += 300
     sch.mos("pfet_01v8_lvt", "MCR", 0, row, CASCODE_W * REFERENCE_UNITS, CASCODE_L, "VBP", "VREG", "XR", "XR",
             fingers=REFERENCE_UNITS,
-            reason="8 unit cascodes; own n-well on XR drops body effect, so VREG keeps 0.1 V above the OTA floor at ss_cold")
+            reason="one unit cascode for each reference unit; own n-well on XR drops body effect, so VREG keeps 0.1 V above the OTA floor at ss_cold")
 
     # VBC DIODE
     sch.mos("pfet_01v8_lvt", "MBC", 400, row, 1.5, 4, "IBC", "IBC", "VDD", "VDD",

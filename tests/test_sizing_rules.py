@@ -102,9 +102,10 @@ def test_listing_is_read_by_terminal_nets(tmp_path):
     assert [d["name"] for d in devices] == ["m.xa.msky130_fd_pr__pfet_01v8", "m.xb.msky130_fd_pr__pfet_01v8"]
     assert devices[1]["drain"] == "x2" and devices[1]["gate"] == "vbp" and devices[1]["source"] == "vdd"
     commands = tmp_path / "probe.cir"
-    probe_list.write_commands(devices, commands, "probe.raw")
+    probe_list.write_commands(devices, commands, "probe.raw", "op2")
     text = commands.read_text()
     assert "let d1_vdsat = @m.xb.msky130_fd_pr__pfet_01v8[vdsat]" in text
+    assert "let n_x2 = op2.v(x2)" in text
     assert text.rstrip().endswith(".endc")
 
 
