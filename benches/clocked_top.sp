@@ -6,8 +6,9 @@ vss vss 0 0
 iref vdd iref 10u
 xvref vref vss reference_source
 
-* CLOCK: 20 MHz, rising edges at 20 ns + k 50 ns
-vclk clks 0 pulse(0 {vdd} 20n 100p 100p 24.9n 50n)
+* CLOCK: 20 MHz, rising edges at 20 ns + k 50 ns from 1970 ns on (measure/stimulus.py), held low
+* before that, so the reference settles to the reset trim code at little cost
+vclk clks 0 pulse(0 {vdd} 1970n 100p 100p 24.9n 50n)
 xclk clks clk vdd vss drive
 
 * CONTROL LOGIC

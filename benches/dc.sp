@@ -111,7 +111,7 @@ shell python3 $ROOT/measure/probe_list.py devices.lst probe.cir devices.json pro
 source probe.cir
 
 * CODE SWEEP with CLK low: the latches are transparent, so each window ends at the code's operating point
-tran 1n 5.22u
+tran 5n 5.31u
 linearize v(ioutp) v(ioutn)
 write sweep.raw v(ioutp) v(ioutn)
 .endc

@@ -7,7 +7,7 @@ astim [rst_n trim_start c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="$ROOT/build/function.stim")
 
 .control
-tran 1n 3.7u
+tran 5n 3.7u
 linearize v(ioutp) v(ioutn)
 write wave.raw v(ioutp) v(ioutn)
 .endc

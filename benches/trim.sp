@@ -7,7 +7,7 @@ astim [rst_n trim_start c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="$ROOT/build/trim.stim")
 
 .control
-tran 1n 12.5u
+tran 10n 12.5u
 meas tran full_scale_untrimmed_v find v(ioutp) at=2.95u
 meas tran full_scale_trimmed_v find v(ioutp) at=12.45u
 meas tran trim_done_v find v(trim_done) at=12.45u

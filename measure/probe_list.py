@@ -24,7 +24,7 @@ def read_listing(path):
                 continue
             devices.append({
                 "name": name,
-                "device": leaf[1:],
+                "device": leaf[len("msky130_fd_pr__"):],
                 "drain": fields[3], "gate": fields[4], "source": fields[5], "bulk": fields[6],
             })
     if not devices:

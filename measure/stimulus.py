@@ -4,6 +4,7 @@ import random
 import sys
 
 PERIOD_NS = 50.0
+CLOCK_DELAY_NS = 20.0     # rising CLK edges at CLOCK_DELAY_NS + k PERIOD_NS
 RESET_NS = 2000.0         # the reference settles from the operating point to the reset trim code first
 SETUP_NS = 10.0           # code changes this long before the rising CLK edge that registers it
 
@@ -15,6 +16,7 @@ POWER_CODES = 64
 TRIM_START_NS = 3000.0
 SWEEP_START_NS = 100.0    # the dc sweep holds full scale until here, then steps through every code
 SWEEP_STEP_NS = 20.0      # nine output time constants, so a major carry leaves under 0.02 LSB
+SWEEP_FIRST_NS = 100.0    # code 0 follows the full-scale step, so it is held longer
 
 
 def power_codes():
@@ -22,9 +24,14 @@ def power_codes():
     return [generator.randrange(256) for _ in range(POWER_CODES)]
 
 
+def clock_start_ns():
+    """First rising CLK edge; the clock is held low before it, so the preamble costs little to simulate."""
+    return RESET_NS - PERIOD_NS + CLOCK_DELAY_NS
+
+
 def first_edge_ns():
     """Time of the first rising CLK edge that registers a code."""
-    return RESET_NS + PERIOD_NS
+    return RESET_NS + PERIOD_NS + CLOCK_DELAY_NS
 
 
 def code_stimulus(codes, trim_start_ns=None):
@@ -58,14 +65,15 @@ def sweep_stimulus():
         lines.append(f"{time_ns * 1e-9:.4e} " + " ".join(f"{(code >> bit) & 1}s" for bit in range(7, -1, -1)))
 
     row(0.0, 255)
-    for code in range(256):
-        row(SWEEP_START_NS + code * SWEEP_STEP_NS, code)
+    row(SWEEP_START_NS, 0)
+    for code in range(1, 256):
+        row(SWEEP_START_NS + SWEEP_FIRST_NS + (code - 1) * SWEEP_STEP_NS, code)
     return "\n".join(lines) + "\n"
 
 
 def sweep_sample_times_ns():
     """End of each code's window in the dc sweep."""
-    return [SWEEP_START_NS + (code + 1) * SWEEP_STEP_NS - 0.5 for code in range(256)]
+    return [SWEEP_START_NS + SWEEP_FIRST_NS + code * SWEEP_STEP_NS - 0.5 for code in range(256)]
 
 
 def main(argv):

@@ -101,6 +101,7 @@ def test_listing_is_read_by_terminal_nets(tmp_path):
     devices = probe_list.read_listing(os.path.join(CASES, "listing_two_units.txt"))
     assert [d["name"] for d in devices] == ["m.xa.msky130_fd_pr__pfet_01v8", "m.xb.msky130_fd_pr__pfet_01v8"]
     assert devices[1]["drain"] == "x2" and devices[1]["gate"] == "vbp" and devices[1]["source"] == "vdd"
+    assert devices[0]["device"] == "pfet_01v8"
     commands = tmp_path / "probe.cir"
     probe_list.write_commands(devices, commands, "probe.raw", "op2")
     text = commands.read_text()
