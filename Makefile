@@ -37,7 +37,8 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-test: netlists
+test: all
+	bash tests/logic/run.sh
 	$(PYTHON) -m pytest -q tests
 
 clean:

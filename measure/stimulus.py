@@ -42,7 +42,9 @@ def code_stimulus(codes, trim_start_ns=None):
         bits = " ".join(f"{(code >> bit) & 1}s" for bit in range(7, -1, -1))
         lines.append(f"{time_ns * 1e-9:.4e} {1 if reset_released else 0}s {1 if start else 0}s {bits}")
 
-    row(0.0, False, False, 0)
+    # rst_n falls after the start, so the register sees the edge of its asynchronous reset
+    row(0.0, True, False, 0)
+    row(RESET_NS / 20, False, False, 0)
     row(RESET_NS / 2, True, False, 0)
     for index, code in enumerate(codes):
         row(first_edge_ns() + index * PERIOD_NS - SETUP_NS, True, False, code)
