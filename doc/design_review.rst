@@ -27,8 +27,8 @@ covers it. Where the covering part is not built yet, the row says so and the par
    * - R2
      - ss_cold: VREG below the folded cascode's output floor, so the loop rails and XR stays above XA.
      - high
-     - The reference cascode is LVT in its own n-well tied to XR. Simulated VREG is 0.49 V at
-       ss_cold against an output floor near 0.26 V.
+     - The reference cascode is LVT in its own n-well tied to XR. The loop bench puts VREG at
+       0.497 V at ss_cold, and the sizing rules check that the OTA's output devices stay saturated.
      - dc bench printing VREG; startup bench at every corner (startup_regulation row); the OTA
        block bench releases VREG from either rail.
    * - R3
@@ -62,7 +62,8 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - Whole run: the plan's per-run caps added to about 170 CPU-minutes.
      - medium
      - The latch clock is gated low during the search; the dc sweep holds each code for 20 ns in
-       one transient instead of solving 256 operating points.
+       one transient instead of solving 256 operating points. The runs are still longer than the
+       plan's caps (dc about 7 minutes, trim about 5), which stands in ``signoff/pending``.
      - per-bench run times recorded in the README.
    * - R8
      - ss_cold, 0 to 255: settling is 18.5 ns from the falling edge that opens the latches but

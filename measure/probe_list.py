@@ -45,18 +45,23 @@ def probed_nets(devices):
     return sorted(net for net in nets if "#" not in net and net != "0")
 
 
-def write_commands(devices, command_path, raw_path, plot):
-    """Control lines that copy every device parameter, and the levels of `plot`, into a plot of their own and write it."""
+def write_commands(devices, nets, command_path, raw_path, plot):
+    """Control lines that gather every device parameter, and the levels of `plot`, into one vector each
+    in a plot of their own, and write it. Entry i of a parameter vector is device i, entry i of
+    `levels` is net i."""
+    size = max(len(devices), len(nets))
     lines = ["* device probes", ".control",
              # sourcing a file loads it as a circuit of its own, so return to the simulated one
              "setcirc 2",
              "setplot new"]
+    for name in PARAMETERS + ("levels",):
+        lines.append(f"let {name} = vector({size})")
     for index, device in enumerate(devices):
         for parameter in PARAMETERS:
-            lines.append(f"let d{index}_{parameter} = @{device['name']}[{parameter}]")
-    for net in probed_nets(devices):
-        lines.append(f"let n_{net.replace('.', '_')} = {plot}.v({net})")
-    lines += [f"write {raw_path}", ".endc", ""]
+            lines.append(f"let {parameter}[{index}] = @{device['name']}[{parameter}]")
+    for index, net in enumerate(nets):
+        lines.append(f"let levels[{index}] = {plot}.v({net})")
+    lines += [f"write {raw_path} " + " ".join(PARAMETERS + ("levels",)), ".endc", ""]
     with open(command_path, "w") as handle:
         handle.write("\n".join(lines))
 
@@ -66,9 +71,10 @@ def main(argv):
         raise SystemExit("usage: probe_list.py LISTING COMMANDS MAP RAW PLOT")
     listing, commands, device_map, raw, plot = argv[1:]
     devices = read_listing(listing)
-    write_commands(devices, commands, raw, plot)
+    nets = probed_nets(devices)
+    write_commands(devices, nets, commands, raw, plot)
     with open(device_map, "w") as handle:
-        json.dump(devices, handle)
+        json.dump({"devices": devices, "nets": nets}, handle)
 
 
 if __name__ == "__main__":

@@ -134,33 +134,31 @@ def level(voltages, net):
 
 
 def load(device_map_path, raw_path):
-    """Devices with their operating point, and the node voltages, from probe_list's files."""
+    """Devices with their operating point, and the probed node voltages, from probe_list's files."""
     from spicelib import RawRead
 
     with open(device_map_path) as handle:
-        entries = json.load(handle)
+        probe_map = json.load(handle)
+    entries, nets = probe_map["devices"], probe_map["nets"]
     raw = RawRead(raw_path, verbose=False)
     names = set(raw.get_trace_names())
 
-    def value(trace):
+    def column(trace, count):
         if trace not in names:
             raise KeyError(f"{raw_path} has no {trace}")
-        number = float(raw.get_trace(trace).get_wave(0)[0])
-        if not math.isfinite(number):
-            raise ValueError(f"{raw_path}: {trace} is not a number")
-        return number
+        values = [float(v) for v in raw.get_trace(trace).get_wave(0)]
+        if len(values) < count:
+            raise ValueError(f"{raw_path}: {trace} holds {len(values)} values, not {count}")
+        if not all(math.isfinite(v) for v in values[:count]):
+            raise ValueError(f"{raw_path}: {trace} holds a value that is not a number")
+        return values
 
+    columns = {p: column(p, len(entries)) for p in ("vds", "vgs", "vth", "vdsat")}
+    levels = column("levels", len(nets))
     devices = []
     for index, entry in enumerate(entries):
         devices.append(Device(entry["name"], entry["device"], entry["drain"], entry["gate"],
                               entry["source"], entry["bulk"],
-                              *(value(f"d{index}_{p}") for p in ("vds", "vgs", "vth", "vdsat"))))
-    voltages = {}
-    for entry in entries:
-        for terminal in ("drain", "gate", "source"):
-            label = "n_" + entry[terminal].replace(".", "_")
-            # ngspice writes a copied node voltage as v(label)
-            for trace in (label, f"v({label})"):
-                if trace in names:
-                    voltages[f"v({entry[terminal]})"] = value(trace)
+                              *(columns[p][index] for p in ("vds", "vgs", "vth", "vdsat"))))
+    voltages = {f"v({net})": levels[index] for index, net in enumerate(nets)}
     return devices, voltages

@@ -103,10 +103,12 @@ def test_listing_is_read_by_terminal_nets(tmp_path):
     assert devices[1]["drain"] == "x2" and devices[1]["gate"] == "vbp" and devices[1]["source"] == "vdd"
     assert devices[0]["device"] == "pfet_01v8"
     commands = tmp_path / "probe.cir"
-    probe_list.write_commands(devices, commands, "probe.raw", "op2")
+    nets = probe_list.probed_nets(devices)
+    assert nets == ["vbp", "vdd", "x1", "x2"]
+    probe_list.write_commands(devices, nets, commands, "probe.raw", "op2")
     text = commands.read_text()
-    assert "let d1_vdsat = @m.xb.msky130_fd_pr__pfet_01v8[vdsat]" in text
-    assert "let n_x2 = op2.v(x2)" in text
+    assert "let vdsat[1] = @m.xb.msky130_fd_pr__pfet_01v8[vdsat]" in text
+    assert "let levels[3] = op2.v(x2)" in text
     assert text.rstrip().endswith(".endc")
 
 
@@ -119,8 +121,9 @@ def test_listing_without_devices_fails(tmp_path):
 
 def test_garbled_probe_file_fails(tmp_path):
     device_map = tmp_path / "devices.json"
-    device_map.write_text(json.dumps([{"name": "m.xa.msky130_fd_pr__pfet_01v8", "device": "pfet_01v8",
-                                       "drain": "x1", "gate": "vbp", "source": "vdd", "bulk": "vdd"}]))
+    device_map.write_text(json.dumps({"devices": [{"name": "m.xa.msky130_fd_pr__pfet_01v8", "device": "pfet_01v8",
+                                                   "drain": "x1", "gate": "vbp", "source": "vdd", "bulk": "vdd"}],
+                                      "nets": ["x1"]}))
     raw = tmp_path / "probe.raw"
     raw.write_bytes(b"Title: garbled\nNo. Variables: 3\nthis is not a raw file\n")
     with pytest.raises(Exception):

@@ -36,7 +36,14 @@ Each code is registered on the rising CLK edge, the decoder settles while CLK is
 
 ## Device levels
 
-LEVELS_TABLE
+The devices bench measures each device type at its size and current, with its body bias, at the three corners (`signoff sim signoff/nunitsteer.toml devices`, schematic netlists, run on 2026-12-25). These levels, not hand estimates, set the sizes.
+
+| Device | Size | Condition | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| unit source, pfet_01v8 | W=5 L=6 | 1.961 uA, VSD 0.35 V | VSG / Vth / Vdsat (V) | 1.292 / 1.047 / 0.233 | 1.376 / 1.155 / 0.204 | 1.189 / 0.922 / 0.261 |
+| segment cascode, pfet_01v8_lvt | W=10 L=2.5 a unit | 1.961 uA, n-well 0.35 V above source | VSG / Vth / Vdsat (V) | 0.675 / 0.558 / 0.139 | 0.866 / 0.776 / 0.109 | 0.467 / 0.321 / 0.171 |
+| reference cascode, pfet_01v8_lvt | W=10 L=2.5 a unit | 1.961 uA, n-well on its source | VSG / Vth / Vdsat (V) | 0.594 / 0.463 / 0.141 | 0.787 / 0.684 / 0.111 | 0.385 / 0.220 / 0.174 |
+| trim step sink, nfet_01v8 | W=2 L=4 | 0.448 uA, VDS 0.25 V | VGS / Vth / Vdsat (V) | 0.623 / 0.543 / 0.094 | 0.682 / 0.629 / 0.076 | 0.561 / 0.446 / 0.114 |
 
 ## Trim
 
