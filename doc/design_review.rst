@@ -76,9 +76,13 @@ covers it. Where the covering part is not built yet, the row says so and the par
        the source overdrive grows by about 25 mV while the fixed IBC keeps VBC in place, so the
        source margin falls toward 45 mV.
      - medium
-     - Open. The VBC diode leaves about 135 mV of source margin at ss_cold before trim, so the
-       case is expected to hold; it has not been simulated yet.
-     - dc run at that crossing, not run yet; listed in ``signoff/pending``.
+     - None needed. The VBC diode is an LVT device fed from IBC, and the margin it leaves holds
+       at this crossing: the dc bench there (schematic, no mismatch) found trim code 31 with full
+       scale at 0.4938 V, and the least saturation margin was 106.7 mV, at a unit source. The trim
+       range is then used up, 1.25 % short of 0.5 V.
+     - dc bench at ss, -40 C, 1.62 V with low resistors and capacitors, run once outside CI with a
+       configuration that adds that corner. The mismatch samples and the trim bench at this
+       crossing are not run yet, listed in ``signoff/pending``.
    * - C2
      - Cascodes drawn in a row beside the array: a 2 mV threshold gradient across the row adds
        about 1 mV at the end segments, which no schematic or extracted run can show.
