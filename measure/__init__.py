@@ -1,1 +1,0 @@
-"""Measurements that read ngspice results for nunitsteer."""

@@ -1,5 +1,3 @@
-"""Figures of the dc bench: linearity of both outputs and the sizing rules at full scale."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Output error of the clocked code sequence against the line through codes 0 and 255."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""INL and DNL of a DC code sweep against the line through its end points."""
-
 import math
 
 

@@ -1,8 +1,3 @@
-"""Turn ngspice's expanded listing into probe commands for every MOSFET, and a map of their terminal nets.
-
-Run from an ngspice control block with `shell`, then `source` the command file it writes.
-"""
-
 import json
 import sys
 
@@ -66,6 +61,8 @@ def write_commands(devices, nets, command_path, raw_path, plot):
         handle.write("\n".join(lines))
 
 
+# The dc deck runs this through `shell` after the full-scale operating point, then sources the
+# command file, because ngspice cannot save device parameters by wildcard.
 def main(argv):
     if len(argv) != 6:
         raise SystemExit("usage: probe_list.py LISTING COMMANDS MAP RAW PLOT")

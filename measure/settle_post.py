@@ -1,5 +1,3 @@
-"""Settling of full-scale steps, timed from the falling CLK edge that opens the latches."""
-
 import os
 import sys
 

@@ -1,9 +1,3 @@
-"""Sizing rules of the unit array and its reference, read from one operating point.
-
-Devices are found by their terminal nets, not their names, so an extracted and renumbered
-array is checked the same way as the schematic.
-"""
-
 import json
 import math
 from dataclasses import dataclass
@@ -46,6 +40,8 @@ def base(net):
     return net.rsplit(".", 1)[-1].lower()
 
 
+# Roles come from terminal nets rather than instance names, so an extracted and renumbered
+# array is read the same way as the schematic.
 def classify(device):
     """Role of a device in the rules, or None for devices the rules leave alone."""
     gate, drain, source = base(device.gate), base(device.drain), base(device.source)

@@ -1,5 +1,3 @@
-"""Start-up time after the supply ramp, and the regulation left at the end of the run."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Code sequences of the clocked benches, written as d_source stimulus files."""
-
 import random
 import sys
 

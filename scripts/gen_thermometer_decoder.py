@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Type out xschem/thermometer_decoder.sch: a delay gate on every input, kit static CMOS cells decoding D7..D4 into 15 thermometer lines, and three buffers on each of D3..D0 to match their delay."""
-
 import os
 import sys
 

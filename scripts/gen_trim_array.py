@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Type out xschem/trim_array.sch: the IREF diode, the trimmed ITRIM sink with its gate-switched cells, and the fixed IBO and IBC sinks."""
-
 import os
 import sys
 

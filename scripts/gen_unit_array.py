@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Type out xschem/unit_array.sch: 255 unit sources, 16 reference units, one spare, 19 cascodes, the reference cascode and the VBC diode."""
-
 import os
 import sys
 

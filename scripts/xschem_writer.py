@@ -1,5 +1,3 @@
-"""Type out an xschem schematic from a device list, with a net label on every terminal."""
-
 import os
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
