@@ -14,6 +14,7 @@ BITS = 5
 IBO_STEPS = 5.0 / STEP
 IBC_STEPS = 4.0 / STEP
 SWITCH_W, SWITCH_L = 0.42, 0.15
+PASS_W = 1.0                            # nfet_01v8_lvt pass device, L=SWITCH_L
 
 
 def fingers(steps):
@@ -26,8 +27,10 @@ def sink(sch, name, x, y, steps, drain, gate, reason=None):
 
 
 def gate_switch(sch, index, x, y, cell_gate, enable, enable_bar):
-    # pass device joins the cell gate to the mirror line, pull-down turns the cell off
-    sch.mos("nfet_01v8", f"MP{index}", x, y, SWITCH_W, SWITCH_L, "NG", enable, cell_gate, "VSS")
+    # The pass device joins the cell gate to the mirror line and the pull-down turns the cell off.
+    # The pass device is LVT because a standard one, passing 0.67 V at ss_cold with its gate at
+    # VDD, barely conducts and left the cell gates settling for microseconds.
+    sch.mos("nfet_01v8_lvt", f"MP{index}", x, y, PASS_W, SWITCH_L, "IREF", enable, cell_gate, "VSS")
     sch.mos("nfet_01v8", f"MO{index}", x + 150, y, SWITCH_W, SWITCH_L, cell_gate, enable_bar, "VSS", "VSS")
 
 
@@ -50,11 +53,9 @@ def build():
     # REFERENCE DIODE
     sch.mos("nfet_01v8", "MD", 0, 0, round(IREF_STEPS * STEP_W, 3), SINK_L, "IREF", "IREF", "VSS", "VSS",
             fingers=fingers(IREF_STEPS), reason="22.3 steps, so 10 uA sets the step")
-    sch.mos("nfet_01v8", "MG", 300, 0, SWITCH_W, SWITCH_L, "NG", "VDD", "IREF", "VSS",
-            reason="always-on copy of the pass device keeps NG equal to the cells' gates")
 
     # FIXED PART
-    sink(sch, "MF", 600, 0, FIXED_STEPS, "ITRIM", "NG", reason="55.5 steps, the part that no code removes")
+    sink(sch, "MF", 600, 0, FIXED_STEPS, "ITRIM", "IREF", reason="55.5 steps, the part that no code removes")
 
     # HALF STEP, OFF DURING THE SEARCH
     inverter(sch, 5, 0, 300, "SEARCH", "SEARCH_B")
@@ -70,8 +71,8 @@ def build():
         sink(sch, f"MT{bit}", 600, y, 2 ** bit, "ITRIM", f"G{bit}", reason=f"{2 ** bit} steps")
 
     # FIXED BIASES
-    sink(sch, "MBO", 900, 0, IBO_STEPS, "IBO", "NG", reason="5 uA for the OTA")
-    sink(sch, "MBC", 900, 300, IBC_STEPS, "IBC", "NG", reason="4 uA for the VBC diode")
+    sink(sch, "MBO", 900, 0, IBO_STEPS, "IBO", "IREF", reason="5 uA for the OTA")
+    sink(sch, "MBC", 900, 300, IBC_STEPS, "IBC", "IREF", reason="4 uA for the VBC diode")
     return sch
 
 
