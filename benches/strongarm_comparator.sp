@@ -69,6 +69,8 @@ echo "out_p20mv = $&out_p20mv"
 echo "out_m20mv = $&out_m20mv"
 echo "out_p2mv = $&out_p2mv"
 echo "out_m2mv = $&out_m2mv"
+let wrong_decisions = (1 - out_p20mv) + out_m20mv + (1 - out_p2mv) + out_m2mv
+echo "wrong_decisions = $&wrong_decisions"
 
 * DELAY
 meas tran delay_rise trig v(clk) val=$&half rise=2 targ v(out) val=$&half rise=1 td=250n

@@ -15,7 +15,30 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `bash .ci/run` in a clean clone on 2026-12-25 (the whole `signoff run signoff/nunitsteer.toml`, report `build/signoff/nunitsteer/spec/table.md`), on the schematic netlists with wire-load estimates, since no block is drawn yet. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, 5 for trim).
+
+| Row | Limit | Worst | Where | Range over the runs |
+|---|---|---|---|---|
+| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.270 LSB | ss_cold sample 5 | 0.060 to 0.270 |
+| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.129 LSB | ss_cold sample 9 | 0.037 to 0.129 |
+| INL within half an LSB (stretch) | at most 0.5 LSB | 0.270 LSB | ss_cold sample 5 | 0.060 to 0.270 |
+| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 141.0 mV | ss_cold sample 9 | 141.0 to 208.5 |
+| reference-to-array drain difference at full scale | at most 10 mV | 4.45 mV | ff_hot sample 6 | 1.28 to 4.45 |
+| full-scale error after trim, comparator offset included | at most 3 % | 1.14 % | ff_hot sample 2 | 0.04 to 1.14 |
+| full-scale error before trim (printed only) | none | -0.72 % | tt sample 1 | -9.80 to +6.75 |
+| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.37 ns | ss_cold | 13.55 to 19.37 |
+| phase margin of the regulation loop | at least 55 deg | 64.3 deg | ff_hot | 64.3 to 67.6 |
+| start-up, from the supply at 99 % to settled | at most 10 us | 0.09 us | ff_hot | 0 to 0.09 |
+| drain difference at the end of the start-up run | at most 10 mV | 0.149 mV | ff_hot | 0.027 to 0.149 |
+| clocked code sequence error, typical (function_typical) | at most 1 LSB | 0.014 LSB | tt | 0.014 |
+| clocked code sequence error, every corner (function) | at most 1 LSB | 0.018 LSB | ss_cold | 0.011 to 0.018 |
+| total power, 20 MS/s, random codes | at most 3 mW | 1.04 mW | tt | 1.04 |
+| model against transistors at 16 codes | at most 0.25 LSB | not measured | | the model is not built |
+| SFDR of a 1 MHz tone on the model (stretch) | at least 55 dBc | not measured | | the model is not built |
+| logic bench failures, logic reset unknowns | 0 | not measured as rows | | `make test` runs both benches in Icarus (0 and 0); their command benches wait for the model |
+| setup slack, hold slack, route violations of the logic | 0 or better | not measured | | the OpenROAD flow script is not built |
+
+The power figure includes the 10 uA reference current and the kit buffers that drive the logic inputs, but not the control logic itself, which runs in d_cosim. The comparator's held decisions at +-20 mV and +-2 mV (a project row, comparator_held_decision) were right at all three corners in the same run. The run ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -79,4 +102,18 @@ CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on every 
 
 The block benches of the OTA and the latch driver (benches/regulating_ota.sp, benches/latch_driver.sp) are run by hand with a configuration that lists the block.
 
-RUN_TIMES
+## Run times
+
+Times per run on one thread, from the same CI run, with eight runs sharing the machine's eight cores (mean, and the longest):
+
+| Bench | Runs | Mean | Longest |
+|---|---|---|---|
+| dc | 30 | 6.8 min | 8.4 min |
+| trim | 15 | 4.3 min | 5.0 min |
+| function | 3 | 1.4 min | 1.6 min |
+| power | 1 | 2.7 min | 2.7 min |
+| settle | 3 | 0.45 min | 0.48 min |
+| startup | 3 | 0.39 min | 0.40 min |
+| loop | 3 | 2 s | 2 s |
+
+The whole `signoff run` took 36 minutes of wall time and 274 CPU-minutes on 8 jobs. dc and trim are well over the plan's 1.5 and 2 minutes, which stands in `signoff/pending`. The dc sweep holds 256 codes in one transient, and the trim run simulates 8 us of search with the clock running.
