@@ -22,15 +22,7 @@ xd5 codes d5 vdd vss drive
 xd6 codes d6 vdd vss drive
 xd7 codes d7 vdd vss drive
 
-* UNTRIMMED CODE 14, STATIC CONTROLS
-xt0 vss trim0 vdd vss drive
-xt1 vdd trim1 vdd vss drive
-xt2 vdd trim2 vdd vss drive
-xt3 vdd trim3 vdd vss drive
-xt4 vss trim4 vdd vss drive
-xsearch vss search vdd vss drive
-xcmpclk vss cmp_clk vdd vss drive
-xcmpout cmp_out cmp_load vdd vss drive
+xcontrols trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out cmp_load vdd vss untrimmed_controls
 
 xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out
 + iref vref ioutp ioutn nunitsteer

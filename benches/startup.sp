@@ -7,7 +7,7 @@ vss vss 0 0
 iref vdd iref 10u
 xvref vref vss reference_source
 
-* CLOCK LOW, CODE 255, UNTRIMMED CODE 14
+* CLOCK LOW, CODE 255
 xclk vss clk vdd vss drive
 xd0 vdd d0 vdd vss drive
 xd1 vdd d1 vdd vss drive
@@ -17,14 +17,7 @@ xd4 vdd d4 vdd vss drive
 xd5 vdd d5 vdd vss drive
 xd6 vdd d6 vdd vss drive
 xd7 vdd d7 vdd vss drive
-xt0 vss trim0 vdd vss drive
-xt1 vdd trim1 vdd vss drive
-xt2 vdd trim2 vdd vss drive
-xt3 vdd trim3 vdd vss drive
-xt4 vss trim4 vdd vss drive
-xsearch vss search vdd vss drive
-xcmpclk vss cmp_clk vdd vss drive
-xcmpout cmp_out cmp_load vdd vss drive
+xcontrols trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out cmp_load vdd vss untrimmed_controls
 
 xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out
 + iref vref ioutp ioutn nunitsteer

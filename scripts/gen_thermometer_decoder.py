@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from xschem_writer import Schematic  # noqa: E402
+from xschem_writer import Schematic, save  # noqa: E402
 
 SUPPLIES = "VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__"
 
@@ -67,10 +67,7 @@ def build():
 
 
 def main():
-    root = os.path.join(os.path.dirname(__file__), "..")
-    sch = build()
-    sch.write(os.path.join(root, "xschem", "thermometer_decoder.sch"))
-    sch.write_symbol(os.path.join(root, "xschem", "thermometer_decoder.sym"), "thermometer_decoder")
+    save(build(), "thermometer_decoder")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from xschem_writer import Schematic  # noqa: E402
+from xschem_writer import Schematic, save  # noqa: E402
 
 REFERENCE_CURRENT = 16 * 1.961         # uA through the 16 reference units at code 14
 STEP = REFERENCE_CURRENT / 70           # 0.448 uA, 1.43 % of full scale
@@ -77,10 +77,7 @@ def build():
 
 
 def main():
-    root = os.path.join(os.path.dirname(__file__), "..")
-    sch = build()
-    sch.write(os.path.join(root, "xschem", "trim_array.sch"))
-    sch.write_symbol(os.path.join(root, "xschem", "trim_array.sym"), "trim_array")
+    save(build(), "trim_array")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from xschem_writer import Schematic  # noqa: E402
+from xschem_writer import Schematic, save  # noqa: E402
 
 UNARY = 15
 BINARY_WEIGHTS = [1, 2, 4, 8]           # S15..S18 are bits 0..3
@@ -74,10 +74,7 @@ def build():
 
 
 def main():
-    root = os.path.join(os.path.dirname(__file__), "..")
-    sch = build()
-    sch.write(os.path.join(root, "xschem", "unit_array.sch"))
-    sch.write_symbol(os.path.join(root, "xschem", "unit_array.sym"), "unit_array")
+    save(build(), "unit_array")
 
 
 if __name__ == "__main__":

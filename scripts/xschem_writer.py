@@ -120,3 +120,10 @@ def write_box_symbol(path, name, ports, generator):
     rest = [l for l in lines if not l.startswith("B 5")]
     with open(path, "w") as handle:
         handle.write("\n".join(rest[:6] + boxes + rest[6:]) + "\n")
+
+
+def save(sch, name):
+    """Write xschem/NAME.sch and its symbol beside the scripts' folder."""
+    folder = os.path.join(os.path.dirname(__file__), "..", "xschem")
+    sch.write(os.path.join(folder, f"{name}.sch"))
+    sch.write_symbol(os.path.join(folder, f"{name}.sym"), name)
