@@ -63,7 +63,7 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - medium
      - The latch clock is gated low during the search; the dc sweep holds each code for 20 ns in
        one transient instead of solving 256 operating points. The runs are still longer than the
-       plan's caps (dc about 7 minutes, trim about 5), which stands in ``signoff/pending``.
+       plan's caps (dc about 5 minutes, trim about 3.5), which stands in ``signoff/pending``.
      - per-bench run times recorded in the README.
    * - R8
      - ss_cold, 0 to 255: settling is 18.5 ns from the falling edge that opens the latches but

@@ -15,7 +15,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone on 2026-12-25 (the whole `signoff run signoff/nunitsteer.toml`, report `build/signoff/nunitsteer/spec/table.md`), on the schematic netlists with wire-load estimates, since no block is drawn yet. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, 5 for trim).
+Every figure below comes from one run of `bash .ci/run` in a clean clone with an empty HOME, on 2026-12-25 from 12:59 to 13:26 UTC (the whole `signoff run signoff/nunitsteer.toml`, report `build/signoff/nunitsteer/spec/table.md`), on the schematic netlists with wire-load estimates, since no block is drawn yet. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, 5 for trim).
 
 | Row | Limit | Worst | Where | Range over the runs |
 |---|---|---|---|---|
@@ -104,16 +104,17 @@ The block benches of the OTA and the latch driver (benches/regulating_ota.sp, be
 
 ## Run times
 
-Times per run on one thread, from the same CI run, with eight runs sharing the machine's eight cores (mean, and the longest):
+Times per run on one thread, from the same CI run, with eight runs sharing the machine's eight cores:
 
 | Bench | Runs | Mean | Longest |
 |---|---|---|---|
-| dc | 30 | 6.8 min | 8.4 min |
-| trim | 15 | 4.3 min | 5.0 min |
-| function | 3 | 1.4 min | 1.6 min |
-| power | 1 | 2.7 min | 2.7 min |
-| settle | 3 | 0.45 min | 0.48 min |
-| startup | 3 | 0.39 min | 0.40 min |
+| dc | 30 | 4.8 min | 5.4 min |
+| trim | 15 | 3.4 min | 3.7 min |
+| power | 1 | 2.4 min | 2.4 min |
+| function | 3 | 1.1 min | 1.2 min |
+| settle | 3 | 0.4 min | 0.5 min |
+| comparator | 3 | 18 s | 19 s |
+| startup | 3 | 17 s | 18 s |
 | loop | 3 | 2 s | 2 s |
 
-The whole `signoff run` took 36 minutes of wall time and 274 CPU-minutes on 8 jobs. dc and trim are well over the plan's 1.5 and 2 minutes, which stands in `signoff/pending`. The dc sweep holds 256 codes in one transient, and the trim run simulates 8 us of search with the clock running.
+The whole `signoff run` took 27 minutes of wall time and 201 CPU-minutes on 8 jobs, and the whole of `.ci/run` 27 minutes. dc and trim are over the plan's 1.5 and 2 minutes, which stands in `signoff/pending`. The dc sweep holds 256 codes in one transient, and the trim run simulates 8 us of search with the clock running.

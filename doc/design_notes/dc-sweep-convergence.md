@@ -10,4 +10,4 @@ Each code step flips rail-to-rail logic (input buffers, decoder, the latch and t
 
 ## Fix
 
-The trim search and the full-scale point for the sizing rules stay operating points. The sweep is one transient with CLK held low, so the latches are transparent. Each code is held for 20 ns (nine output time constants, 100 ns for code 0 after the full-scale step) and read at the end of its window, where the circuit is at that code's operating point. The sweep takes about 5 minutes of the 7-minute run at tt.
+The trim search and the full-scale point for the sizing rules stay operating points. The sweep is one transient with CLK held low, so the latches are transparent. Each code is held for 20 ns (nine output time constants, 100 ns for code 0 after the full-scale step) and read at the end of its window, where the circuit is at that code's operating point. A dc run then takes about 5 minutes on one thread.
