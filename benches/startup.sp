@@ -26,7 +26,7 @@ xloadn ioutn vss output_load
 
 .control
 tran 10n 25u uic
-linearize v(vdd) v(ioutp) v(xdut.xr) v(xdut.xa) v(xdut.vreg)
-write wave.raw v(vdd) v(ioutp) v(xdut.xr) v(xdut.xa) v(xdut.vreg)
+linearize v(vdd) v(ioutp) v(xdut.xr) v(xdut.vreg) v(xdut.xarray.x0) v(xdut.xarray.x1) v(xdut.xarray.x2) v(xdut.xarray.x3) v(xdut.xarray.x4) v(xdut.xarray.x5) v(xdut.xarray.x6) v(xdut.xa) v(xdut.xarray.x8) v(xdut.xarray.x9) v(xdut.xarray.x10) v(xdut.xarray.x11) v(xdut.xarray.x12) v(xdut.xarray.x13) v(xdut.xarray.x14) v(xdut.xarray.x15) v(xdut.xarray.x16) v(xdut.xarray.x17) v(xdut.xarray.x18)
+write wave.raw v(vdd) v(ioutp) v(xdut.xr) v(xdut.vreg) v(xdut.xarray.x0) v(xdut.xarray.x1) v(xdut.xarray.x2) v(xdut.xarray.x3) v(xdut.xarray.x4) v(xdut.xarray.x5) v(xdut.xarray.x6) v(xdut.xa) v(xdut.xarray.x8) v(xdut.xarray.x9) v(xdut.xarray.x10) v(xdut.xarray.x11) v(xdut.xarray.x12) v(xdut.xarray.x13) v(xdut.xarray.x14) v(xdut.xarray.x15) v(xdut.xarray.x16) v(xdut.xarray.x17) v(xdut.xarray.x18)
 .endc
 .end

@@ -1,7 +1,6 @@
 import os
-import sys
 
-from measure import linearity, sizing_rules, stimulus
+from measure import linearity, run_post, sizing_rules, stimulus
 from measure.function_post import sample
 
 
@@ -52,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (KeyError, ValueError, OSError) as error:
-        print(f"dc_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "dc_post")

@@ -1,7 +1,6 @@
 import os
-import sys
 
-from measure import stimulus
+from measure import run_post, stimulus
 
 
 def sample(times, values, at):
@@ -53,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (KeyError, ValueError, OSError) as error:
-        print(f"function_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "function_post")

@@ -1,9 +1,11 @@
 import os
-import sys
+
+from measure import run_post
 
 STEP_SHARE = 0.5          # a window whose output moves by half the span holds a full-scale step
 BAND_LSB = 0.5
 CODES = 255
+
 
 
 def falling_edges(times, clock, threshold):
@@ -61,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (KeyError, ValueError, OSError) as error:
-        print(f"settle_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "settle_post")

@@ -12,11 +12,11 @@ xarray VDD VBP VREG VBC XR XA CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11 
 * LATCH CLOCK
 * The gate closes while SEARCH is high, so the latches stay transparent and the code static
 * through the trim search.
-xsearchinv SEARCH VSS VSS VDD VDD LATCH_EN sky130_fd_sc_hd__inv_2
-xclkin CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
+xsearchinv SEARCH VSS VSS VDD VDD LATCH_EN sky130_fd_sc_hd__inv_2          $ static enable, any drive
+xclkin CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4                  $ sharp edge into the gate cell
 xclkgate CLKB LATCH_EN VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
-xclktree GCLK VSS VSS VDD VDD LCLK sky130_fd_sc_hd__clkbuf_8
-cwlclk LCLK VSS 150f
+xclktree GCLK VSS VSS VDD VDD LCLK sky130_fd_sc_hd__clkbuf_8               $ 19 latch clock inputs and the wire
+cwlclk LCLK VSS 150f                                                       $ wire estimate across the segments
 
 * DECODER
 xdecoder VDD VSS D0 D1 D2 D3 D4 D5 D6 D7 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14
@@ -48,7 +48,7 @@ cwioutp IOUTP VSS 100f
 cwioutn IOUTN VSS 100f
 
 * FULL-SCALE COMPARATOR
-xcmpclk CMP_CLK VSS VSS VDD VDD CMP_CLKB sky130_fd_sc_hd__buf_2
+xcmpclk CMP_CLK VSS VSS VDD VDD CMP_CLKB sky130_fd_sc_hd__buf_2               $ one comparator clock input
 xcomparator VDD VSS CMP_CLKB IOUTP VREF CMP_OUT strongarm_comparator
 
 .ends nunitsteer
