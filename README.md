@@ -15,7 +15,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone with an empty HOME, on 2026-12-25 from 12:59 to 13:26 UTC (the whole `signoff run signoff/nunitsteer.toml`, report `build/signoff/nunitsteer/spec/table.md`), on the schematic netlists with wire-load estimates, since no block is drawn yet. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, 5 for trim).
+Every figure below comes from one run of `bash .ci/run` in a clean clone with an empty HOME, on 2026-12-25 from 13:57 to 14:25 UTC (the whole `signoff run signoff/nunitsteer.toml`, report `build/signoff/nunitsteer/spec/table.md`), on the schematic netlists with wire-load estimates, since no block is drawn yet. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, 5 for trim).
 
 | Row | Limit | Worst | Where | Range over the runs |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone with an
 | full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.37 ns | ss_cold | 13.55 to 19.37 |
 | phase margin of the regulation loop | at least 55 deg | 64.3 deg | ff_hot | 64.3 to 67.6 |
 | start-up, from the supply at 99 % to settled | at most 10 us | 0.09 us | ff_hot | 0 to 0.09 |
-| drain difference at the end of the start-up run | at most 10 mV | 0.149 mV | ff_hot | 0.027 to 0.149 |
+| worst segment's cascode node against XR at the end of the start-up run | at most 10 mV | 0.355 mV | ss_cold | 0.101 to 0.355 |
 | clocked code sequence error, typical (function_typical) | at most 1 LSB | 0.014 LSB | tt | 0.014 |
 | clocked code sequence error, every corner (function) | at most 1 LSB | 0.018 LSB | ss_cold | 0.011 to 0.018 |
 | total power, 20 MS/s, random codes | at most 3 mW | 1.04 mW | tt | 1.04 |
@@ -104,7 +104,7 @@ The block benches of the OTA and the latch driver (benches/regulating_ota.sp, be
 
 ## Run times
 
-Times per run on one thread, from the same CI run, with eight runs sharing the machine's eight cores:
+Times per run on one thread, from the CI run of 12:59 to 13:26 UTC on the same circuits, with eight runs sharing the machine's eight cores:
 
 | Bench | Runs | Mean | Longest |
 |---|---|---|---|
@@ -117,4 +117,4 @@ Times per run on one thread, from the same CI run, with eight runs sharing the m
 | startup | 3 | 17 s | 18 s |
 | loop | 3 | 2 s | 2 s |
 
-The whole `signoff run` took 27 minutes of wall time and 201 CPU-minutes on 8 jobs, and the whole of `.ci/run` 27 minutes. dc and trim are over the plan's 1.5 and 2 minutes, which stands in `signoff/pending`. The dc sweep holds 256 codes in one transient, and the trim run simulates 8 us of search with the clock running.
+The whole `signoff run` took 28 minutes of wall time and 212 CPU-minutes on 8 jobs, and the whole of `.ci/run` 28 minutes. dc and trim are over the plan's 1.5 and 2 minutes, which stands in `signoff/pending`. The dc sweep holds 256 codes in one transient, and the trim run simulates 8 us of search with the clock running.
