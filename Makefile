@@ -7,9 +7,17 @@ PYTHON ?= python3
 BLOCKS := unit_array regulating_ota latch_driver trim_array strongarm_comparator thermometer_decoder
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated rtl stimuli test clean
+.PHONY: all requirements netlists generated rtl stimuli test clean
 
-all: netlists rtl stimuli
+all: requirements netlists rtl stimuli
+
+# Python packages that the posts and tests import, installed once per requirements.txt
+requirements: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -25,11 +33,15 @@ build/rtl/nunitsteer_ctrl.vvp: rtl/nunitsteer_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-stimuli: build/function.stim build/power.stim build/trim.stim build/sweep.stim
+stimuli: build/function.stim build/power.stim build/trim.stim build/sweep.sp
 
-build/%.stim: measure/stimulus.py
+build/%.stim: measure/stimulus.py | requirements
 	@mkdir -p build
 	$(PYTHON) measure/stimulus.py $* $@
+
+build/sweep.sp: measure/stimulus.py | requirements
+	@mkdir -p build
+	$(PYTHON) measure/stimulus.py sweep $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

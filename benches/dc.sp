@@ -7,11 +7,8 @@ vss vss 0 0
 iref vdd iref 10u
 xvref vref vss reference_source
 
-* CODE: full scale at the operating points, then every code for 20 ns each
-astim [c7 c6 c5 c4 c3 c2 c1 c0] codes
-.model codes d_source(input_file="$ROOT/build/sweep.stim")
-abits [c7 c6 c5 c4 c3 c2 c1 c0] [d7s d6s d5s d4s d3s d2s d1s d0s] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+* CODE: full scale at the operating points, then every code in its own window
+.include build/sweep.sp
 xd0 d0s d0 vdd vss drive
 xd1 d1s d1 vdd vss drive
 xd2 d2s d2 vdd vss drive
@@ -111,8 +108,8 @@ shell python3 $ROOT/measure/probe_list.py devices.lst probe.cir devices.json pro
 source probe.cir
 
 * CODE SWEEP with CLK low: the latches are transparent, so each window ends at the code's operating point
-tran 5n 5.31u
-linearize v(ioutp) v(ioutn)
+save ioutp ioutn
+tran 5n 4.27u
 write sweep.raw v(ioutp) v(ioutn)
 .endc
 .end

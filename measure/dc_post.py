@@ -16,6 +16,31 @@ def sweep_levels(raw_path, trace):
     return [sample(times, values, t * 1e-9) for t in stimulus.sweep_sample_times_ns()]
 
 
+def sizing_report(folder):
+    """Sizing rules and levels at the full-scale operating point that the deck probed."""
+    devices, voltages = sizing_rules.load(os.path.join(folder, "devices.json"),
+                                          os.path.join(folder, "probe.raw"))
+    report = sizing_rules.evaluate(devices, voltages)
+    for role, count in sorted(report["counts"].items()):
+        print(f"checked {count} {role} devices")
+    print(f"unit drains on {report['segment_nets']} segment nets")
+    sizing_rules.require_full_array(report)
+    for violation in report["violations"]:
+        print(f"violation: {violation}")
+    print(f"sizing_violations = {len(report['violations'])}")
+    print(f"sat_margin_mv = {report['sat_margin_mv']:.2f}")
+    print(f"worst saturation margin at {report['sat_margin_device']}")
+    print(f"mirror_overdrive_mv = {report['mirror_overdrive_mv']:.2f}")
+    print(f"drain_difference_mv = {report['drain_difference_mv']:.3f}")
+    print(f"worst drain difference at {report['drain_difference_net']}")
+
+    # LEVELS
+    for net in ("vreg", "vbc", "vbp", "xr", "xa"):
+        print(f"{net}_v = {sizing_rules.level(voltages, 'xdut.' + net):.4f}")
+    for segment in range(19):
+        print(f"cd{segment}_v = {sizing_rules.level(voltages, f'xdut.cd{segment}'):.4f}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
@@ -28,26 +53,9 @@ def main():
     print(f"inl_lsb = {max(r['inl_lsb'] for r in results.values()):.4f}")
     print(f"dnl_lsb = {max(r['dnl_lsb'] for r in results.values()):.4f}")
 
-    # SIZING RULES AT FULL SCALE
-    devices, voltages = sizing_rules.load(os.path.join(folder, "devices.json"),
-                                          os.path.join(folder, "probe.raw"))
-    report = sizing_rules.evaluate(devices, voltages)
-    for violation in report["violations"]:
-        print(f"violation: {violation}")
-    print(f"sizing_violations = {len(report['violations'])}")
-    print(f"sat_margin_mv = {report['sat_margin_mv']:.2f}")
-    print(f"worst saturation margin at {report['sat_margin_device']}")
-    print(f"mirror_overdrive_mv = {report['mirror_overdrive_mv']:.2f}")
-    print(f"drain_difference_mv = {report['drain_difference_mv']:.3f}")
-    print(f"worst drain difference at {report['drain_difference_net']}")
-    for role, count in sorted(report["counts"].items()):
-        print(f"checked {count} {role} devices")
 
-    # LEVELS
-    for net in ("vreg", "vbc", "vbp", "xr", "xa"):
-        print(f"{net}_v = {sizing_rules.level(voltages, 'xdut.' + net):.4f}")
-    for segment in range(19):
-        print(f"cd{segment}_v = {sizing_rules.level(voltages, f'xdut.cd{segment}'):.4f}")
+    # SIZING RULES AT FULL SCALE
+    sizing_report(folder)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import json
 import sys
 
-PARAMETERS = ("vds", "vgs", "vth", "vdsat")
+PARAMETERS = ("vth", "vdsat")
 LEVELS = ("vreg", "vbc", "vbp", "xr", "xa")
 
 
@@ -28,11 +28,14 @@ def read_listing(path):
 
 
 def probed_nets(devices):
-    """Nets whose voltage the rules read: every terminal of a MOSFET gated by VBP, and the named levels."""
+    """Nets whose voltage the rules read: every terminal of a MOSFET that the rules may take a role
+    from (gated by VBP, VBC or VREG, or with VREG, VBP, IBO or VBC on its channel), and the named levels."""
     nets = set()
     for device in devices:
-        if device["gate"].rsplit(".", 1)[-1] == "vbp":
-            nets.update((device["drain"], device["source"]))
+        gate = device["gate"].rsplit(".", 1)[-1]
+        channel = {device[terminal].rsplit(".", 1)[-1] for terminal in ("drain", "source")}
+        if gate in ("vbp", "vbc", "vreg") or channel & {"vreg", "vbp", "ibo", "vbc"}:
+            nets.update((device["drain"], device["gate"], device["source"]))
         for terminal in ("drain", "gate", "source"):
             base = device[terminal].rsplit(".", 1)[-1]
             if base in LEVELS or (base.startswith("cd") and base[2:].isdigit()):

@@ -12,9 +12,11 @@ FUNCTION_CODES = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 17, 31, 32, 47, 48, 63, 64, 
 POWER_SEED = 20
 POWER_CODES = 64
 TRIM_START_NS = 3000.0
-SWEEP_START_NS = 100.0    # the dc sweep holds full scale until here, then steps through every code
-SWEEP_STEP_NS = 20.0      # nine output time constants, so a major carry leaves under 0.02 LSB
-SWEEP_FIRST_NS = 100.0    # code 0 follows the full-scale step, so it is held longer
+SWEEP_START_NS = 20.0     # the dc sweep holds full scale until here, then steps through every code
+SWEEP_FIRST_NS = 40.0     # code 0 follows the full-scale step: ten output time constants at ss_cold
+SWEEP_STEP_NS = 16.0      # a one-LSB step settles to 0.01 LSB in about 14 ns at ss_cold
+SWEEP_CARRY_NS = 24.0     # codes that turn on a unary segment and off the binary ones
+SWEEP_EDGE_NS = 0.2       # bit source edge into the kit input buffers
 
 
 def power_codes():
@@ -57,23 +59,42 @@ def sample_times_ns(count):
     return [first_edge_ns() + (index + 1.5) * PERIOD_NS - 1.0 for index in range(count)]
 
 
-def sweep_stimulus():
-    """d_source lines for code7..code0 of the dc sweep: full scale at the operating point, then 0 to 255."""
-    lines = ["* time code7..code0"]
-
-    def row(time_ns, code):
-        lines.append(f"{time_ns * 1e-9:.4e} " + " ".join(f"{(code >> bit) & 1}s" for bit in range(7, -1, -1)))
-
-    row(0.0, 255)
-    row(SWEEP_START_NS, 0)
+def sweep_windows_ns():
+    """Start time of each code's window in the dc sweep, and the time the sweep ends."""
+    starts = [SWEEP_START_NS]
     for code in range(1, 256):
-        row(SWEEP_START_NS + SWEEP_FIRST_NS + (code - 1) * SWEEP_STEP_NS, code)
+        hold = SWEEP_FIRST_NS if code == 1 else (SWEEP_CARRY_NS if (code - 1) % 16 == 0 else SWEEP_STEP_NS)
+        starts.append(starts[-1] + hold)
+    end = starts[-1] + (SWEEP_CARRY_NS if 255 % 16 == 0 else SWEEP_STEP_NS)
+    return starts, end
+
+
+def sweep_stimulus():
+    """PWL sources d7s..d0s of the dc sweep: full scale at the operating point, then 0 to 255.
+    Plain sources rather than a digital source, because the event-driven bridge forced about
+    three times the time points on every code step."""
+    starts, _ = sweep_windows_ns()
+    lines = ["* dc sweep bit sources, written by measure/stimulus.py"]
+    for bit in range(7, -1, -1):
+        points = [(0.0, 1)]
+        for code, start in enumerate(starts):
+            level = (code >> bit) & 1
+            if level != points[-1][1]:
+                points.append((start, points[-1][1]))
+                points.append((start + SWEEP_EDGE_NS, level))
+        pairs = " ".join(f"{time * 1e-9:.6e} {{vdd*{level}}}" for time, level in points)
+        lines.append(f"vd{bit}s d{bit}s 0 pwl({pairs})")
     return "\n".join(lines) + "\n"
+
+
+def sweep_stop_ns():
+    return sweep_windows_ns()[1]
 
 
 def sweep_sample_times_ns():
     """End of each code's window in the dc sweep."""
-    return [SWEEP_START_NS + SWEEP_FIRST_NS + code * SWEEP_STEP_NS - 0.5 for code in range(256)]
+    starts, end = sweep_windows_ns()
+    return [stop - 0.5 for stop in starts[1:] + [end]]
 
 
 def main(argv):
