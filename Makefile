@@ -7,7 +7,7 @@ PYTHON ?= python3
 BLOCKS := unit_array regulating_ota latch_driver trim_array strongarm_comparator thermometer_decoder
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated rtl stimuli test clean
+.PHONY: all netlists generated layout rtl stimuli test clean
 
 all: netlists rtl stimuli
 
@@ -18,6 +18,12 @@ generated:
 	$(PYTHON) scripts/gen_unit_array.py
 	$(PYTHON) scripts/gen_trim_array.py
 	$(PYTHON) scripts/gen_thermometer_decoder.py
+
+# unit_array drawn in Magic from the kit's device cells
+layout: build/layout/unit_array.gds
+
+build/layout/unit_array.gds: scripts/gen_unit_array_layout.py
+	$(PYTHON) scripts/gen_unit_array_layout.py
 
 rtl: build/rtl/nunitsteer_ctrl.vvp
 

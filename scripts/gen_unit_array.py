@@ -63,13 +63,6 @@ def build():
     # VBC DIODE
     sch.mos("pfet_01v8_lvt", "MBC", 400, row, 1.5, 4, "IBC", "IBC", "VDD", "VDD",
             reason="weak LVT diode at 4 uA puts X about Vdsat + 0.13 V below VDD and tracks the cascode threshold")
-
-    # WIRE LOADS
-    row += 300
-    sch.wire_cap("CWVBP", 0, row, "VBP", 400)
-    sch.wire_cap("CWVBC", 200, row, "IBC", 400)
-    for segment in range(len(weights())):
-        sch.wire_cap(f"CWCD{segment}", 400 + 150 * segment, row, f"CD{segment}", 60)
     return sch
 
 
