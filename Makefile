@@ -7,7 +7,9 @@ PYTHON ?= python3
 BLOCKS := unit_array regulating_ota latch_driver trim_array strongarm_comparator thermometer_decoder
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated layout rtl stimuli test clean
+PYTHON_EXE ?= python3
+
+.PHONY: all netlists generated layout layout-png rtl stimuli test clean
 
 all: netlists rtl stimuli
 
@@ -24,6 +26,10 @@ layout: build/layout/unit_array.gds
 
 build/layout/unit_array.gds: scripts/gen_unit_array_layout.py
 	$(PYTHON) scripts/gen_unit_array_layout.py
+
+# committed picture of the layout, drawn by KLayout in batch
+layout-png: build/layout/unit_array.gds
+	$(PYTHON_EXE) scripts/plot_unit_array_layout.py build/layout/unit_array.gds doc/unit_array_layout.png
 
 rtl: build/rtl/nunitsteer_ctrl.vvp
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import os
+import shutil
 import subprocess
 import sys
 
@@ -273,7 +274,9 @@ def build_top(tcl, cells):
                     nets.append(net)
         nets.sort(key=lambda n: (int(n.lstrip("XCD")), n[0] == "C"))
         assert len(nets) <= TRACKS, nets
-        xs = {net: x0 + TRACK0 + TRACK_PITCH * index for index, net in enumerate(nets)}
+        # trunks spread over the column's track slots, because their side coupling sets the CD load
+        slots = [round(index * (TRACKS - 1) / max(len(nets) - 1, 1)) for index in range(len(nets))]
+        xs = {net: x0 + TRACK0 + TRACK_PITCH * slot for net, slot in zip(nets, slots)}
         highest = {}
         for row in range(16):
             segment = cells[(m, row)]
@@ -352,7 +355,9 @@ def device(tcl, scratch, variable, model, width, length, top_contact, bottom_con
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
+    # Magic loads a cell from disk before painting into it, so old views would merge with the new
+    shutil.rmtree(OUT, ignore_errors=True)
+    os.makedirs(OUT)
     cells = matrix()
     tcl = Tcl()
     tcl.add("snap internal")

@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import klayout.lay as lay
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LAYERS = f"{PDK_ROOT}/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+# nwell, diffusion, poly, met1, met2, met3
+SHOWN = {(64, 20), (65, 20), (66, 20), (68, 20), (69, 20), (70, 20)}
+
+
+def main(gds, png, width=600, height=1200):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYERS)
+    for layer in view.each_layer():
+        source = layer.source_layer, layer.source_datatype
+        layer.visible = source in SHOWN
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
