@@ -7,9 +7,11 @@ PYTHON ?= python3
 BLOCKS := unit_array regulating_ota latch_driver trim_array strongarm_comparator thermometer_decoder
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all requirements netlists generated rtl stimuli test clean
+PYTHON_EXE ?= python3
 
-all: requirements netlists rtl stimuli
+.PHONY: all requirements netlists generated layout layout-png rtl stimuli test clean
+
+all: requirements netlists layout rtl stimuli
 
 # Python packages that the posts and tests import, installed once per requirements.txt
 requirements: build/requirements.stamp
@@ -26,6 +28,16 @@ generated:
 	$(PYTHON) scripts/gen_unit_array.py
 	$(PYTHON) scripts/gen_trim_array.py
 	$(PYTHON) scripts/gen_thermometer_decoder.py
+
+# unit_array drawn in Magic from the kit's device cells
+layout: build/layout/unit_array.gds
+
+build/layout/unit_array.gds: scripts/gen_unit_array_layout.py
+	$(PYTHON) scripts/gen_unit_array_layout.py
+
+# committed picture of the layout, drawn by KLayout in batch
+layout-png: build/layout/unit_array.gds
+	$(PYTHON_EXE) scripts/plot_unit_array_layout.py build/layout/unit_array.gds doc/unit_array_layout.png
 
 rtl: build/rtl/nunitsteer_ctrl.vvp
 
