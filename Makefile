@@ -9,7 +9,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 PYTHON_EXE ?= python3
 
-.PHONY: all requirements netlists generated layout layout-png rtl stimuli test clean
+.PHONY: all requirements netlists generated layout layout-png rtl stimuli test crossings mismatch_200 clean
 
 all: requirements netlists layout rtl stimuli
 
@@ -64,6 +64,13 @@ build/xschem/%.spice: xschem/%.sch
 test: all
 	bash tests/logic/run.sh
 	$(PYTHON) -m pytest -q tests
+
+# runs outside CI, recorded in doc/records.md
+crossings: all
+	bash scripts/records.sh crossings
+
+mismatch_200: all
+	bash scripts/records.sh mismatch_200
 
 clean:
 	rm -rf build

@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# Runs outside CI whose figures are recorded in doc/records.md: the crossings of the
+# specification's ranges, and the drain difference over 200 mismatch samples.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+record="$1"
+log="build/study/$record.log"
+mkdir -p build/study
+: > "$log"
+failed=0
+
+# one bench at one corner; a run that fails is logged and counted, and the rest go on
+sim() {
+    local config="$1" bench="$2" corner="$3" samples="$4"
+    echo "=== $bench at $corner, $samples samples" | tee -a "$log"
+    if ! signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" 2>&1 | tee -a "$log"; then
+        echo "RUN FAILED: $bench at $corner" | tee -a "$log"
+        failed=$((failed + 1))
+    fi
+}
+
+case "$record" in
+crossings)
+    python3 scripts/study_config.py signoff/nunitsteer.toml build/study/crossings.toml --corners crossings \
+        --bench latch_driver=benches/latch_driver.sp
+    python3 scripts/study_config.py signoff/unit_array.toml build/study/crossings_array.toml --corners crossings
+    for corner in ss_cold_res_low ff_hot_low_supply ff_cold_res_high; do
+        sim build/study/crossings_array.toml array "$corner" 0
+        for bench in loop comparator latch_driver startup settle; do
+            sim build/study/crossings.toml "$bench" "$corner" 0
+        done
+    done
+    # the trim range and the headroom are tightest at slow and cold with low resistors
+    sim build/study/crossings.toml dc ss_cold_res_low 5
+    sim build/study/crossings.toml trim ss_cold_res_low 5
+    sim build/study/crossings.toml dc ff_hot_low_supply 0
+    sim build/study/crossings.toml dc ff_cold_res_high 0
+    sim build/study/crossings.toml trim ff_cold_res_high 0
+    ;;
+mismatch_200)
+    python3 scripts/study_config.py signoff/nunitsteer.toml build/study/records.toml --corners typical \
+        --bench "full_scale=benches/full_scale.sp,python3 -m measure.full_scale_post"
+    sim build/study/records.toml full_scale tt 200
+    python3 -m measure.spread build/signoff/records.sim.full_scale drain_difference_mv sat_margin_mv | tee -a "$log"
+    ;;
+*)
+    echo "usage: records.sh crossings|mismatch_200" >&2
+    exit 2
+    ;;
+esac
+
+echo "$failed runs failed; log in $log" | tee -a "$log"
+[ "$failed" -eq 0 ]
