@@ -90,4 +90,53 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - The layout must split the segment and reference cascodes into unit devices placed
        symmetrically about the array's centre, with end dummies, and pair the bit-0 cascode with
        the spare next to the centre.
-     - unit_array layout, not built yet; listed in ``signoff/pending``.
+     - unit_array layout (``doc/unit_array_layout.md``): every cell holds its source unit above its
+       own cascode unit, so each segment's cascode has the centroid of its sources, with a ring of
+       dummy cells; bit 0 sits beside the spare next to the centre. LVS in
+       ``signoff/unit_array.toml`` merges the units to the schematic's widths.
+   * - R9
+     - ota_polarity planted: with the OTA inputs exchanged VREG rails and XR stays away from XA,
+       but the start-up post raised "still moving" before printing, so the fault was an error and
+       no catch.
+     - high
+     - Posts print their figures whenever the simulation ran. A loop that never settles prints
+       settled_us as the time to the end of the run. Only a missing or garbled trace exits non-zero.
+     - start-up post test with XA - XR held at 0.3 V (prints 300 mV, exits 0); the ota_polarity
+       fault caught by startup_regulation in ``signoff run``.
+   * - R10
+     - Extracted array: Magic lists source and drain in either order, so the measurement lost units
+       written source second and read a false overdrive on them.
+     - high
+     - Roles come from the unordered pair of channel nets, with a PMOS source at the higher
+       voltage. VGS and VDS come from node voltages, and the measurement fails unless it finds 255
+       units, 16 reference units and a unit drain on each of the 19 segment nets.
+     - listing case with a unit and a reference unit written drain for source
+       (``tests/cases/listing_array_reversed.txt``); the counts printed by every dc run on the
+       extracted array.
+   * - R11
+     - The whole sign-off run took 212 CPU-minutes on the schematic, 106 minutes on two cores, and
+       the extracted array adds devices.
+     - high
+     - dc bits from plain sources with 16 ns windows, fewer clock cycles per trim trial, only the
+       nodes a post reads. See the note on the dc bench's run time.
+     - ``.ci/run`` with its CPU-minutes per configuration in the README. What stays over budget is
+       listed in ``signoff/pending``.
+   * - R12
+     - The model's 16 codes 16k + 8 never switch bits 0 to 2, so a model with bits 1 and 2
+       exchanged agrees to 0.00 LSB.
+     - medium
+     - Codes 16k + ((5k + 3) mod 16), both outputs compared.
+     - model bench, not built yet (listed in ``signoff/pending``).
+   * - R13
+     - A model without the half-step cell truncates where the transistors round, so the logic bench
+       fails on correct logic at targets near half a step.
+     - medium
+     - The model has a SEARCH input that removes the half-step current.
+     - logic bench around the model, not built yet (listed in ``signoff/pending``).
+   * - R14
+     - ss, -40 C, 1.62 V with low resistors: the search needed code 31 and stayed 1.25 % short of
+       0.5 V before mismatch.
+     - medium
+     - The trim range is widened (see the trim array's design note).
+     - dc and trim benches at that crossing with five mismatch samples, ``make crossings``,
+       recorded in ``doc/records.md``.
