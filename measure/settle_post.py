@@ -1,11 +1,10 @@
-import os
-
-from measure import run_post
+from measure import read_traces, run_post
 
 STEP_SHARE = 0.5          # a window whose output moves by half the span holds a full-scale step
 BAND_LSB = 0.5
 CODES = 255
-
+STEPS = 2                 # 0 to 255 and back on each output
+WINDOW = 48e-9            # to just before the next falling edge at 20 MS/s
 
 
 def falling_edges(times, clock, threshold):
@@ -41,24 +40,34 @@ def settling_times(times, values, edges, span, window):
     return results
 
 
-def main():
-    from spicelib import RawRead
+def output_settling(times, values, edges, window=WINDOW):
+    """Worst settling of one output's full-scale steps and the steps found.
 
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    raw = RawRead(os.path.join(folder, "wave.raw"), verbose=False)
-    times = [float(t) for t in raw.get_trace("time").get_wave(0)]
-    clock = [float(v) for v in raw.get_trace("v(clk)").get_wave(0)]
+    An output without exactly its two steps has not followed the code, and counts as the whole window.
+    """
+    span = max(values) - min(values)
+    steps = settling_times(times, values, edges, span, window) if span > 0 else []
+    if len(steps) != STEPS:
+        return window, steps
+    return max(settle for _, settle in steps), steps
+
+
+def main():
+    traces = read_traces(["v(clk)", "v(ioutp)", "v(ioutn)"])
+    times = traces["time"]
+    clock = traces["v(clk)"]
     edges = falling_edges(times, clock, 0.5 * max(clock))
-    worst = None
+    if not edges:
+        raise ValueError("v(clk) has no falling edge")
+
+    worst = 0.0
     for output in ("ioutp", "ioutn"):
-        values = [float(v) for v in raw.get_trace(f"v({output})").get_wave(0)]
-        span = max(values) - min(values)
-        steps = settling_times(times, values, edges, span, window=48e-9)
-        if len(steps) != 2:
-            raise ValueError(f"{output}: expected two full-scale steps, found {len(steps)}")
-        for edge, settle in steps:
-            print(f"{output} step at {edge * 1e9:.1f} ns settles in {settle * 1e9:.2f} ns")
-            worst = settle if worst is None else max(worst, settle)
+        settle, steps = output_settling(times, traces[f"v({output})"], edges)
+        for edge, step in steps:
+            print(f"{output} step at {edge * 1e9:.1f} ns settles in {step * 1e9:.2f} ns")
+        if len(steps) != STEPS:
+            print(f"{output}: {len(steps)} full-scale steps for {STEPS}, counted as the whole window")
+        worst = max(worst, settle)
     print(f"settling_ns = {worst * 1e9:.3f}")
 
 

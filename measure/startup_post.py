@@ -1,6 +1,4 @@
-import os
-
-from measure import run_post
+from measure import read_traces, run_post
 from measure.settle_post import last_outside
 
 SUPPLY_SHARE = 0.99
@@ -22,14 +20,15 @@ def supply_reached(times, supply, share=SUPPLY_SHARE):
 
 
 def settled_after(times, supply, difference, output):
-    """Seconds from the supply reaching 99 % until the loop and the output stay settled."""
+    """Seconds from the supply reaching 99 % until the loop and the output stay settled.
+
+    A loop or output still outside its band at the end of the run gives the time to the end of the run.
+    """
     start = supply_reached(times, supply)
     stop = times[-1]
     loop = last_outside(times, difference, start, stop, 0.0, REGULATION_BAND)
-    band = OUTPUT_BAND_LSB * output[-1] / CODES
+    band = OUTPUT_BAND_LSB * abs(output[-1]) / CODES
     full_scale = last_outside(times, output, start, stop, output[-1], band)
-    if max(loop, full_scale) >= stop:
-        raise ValueError("still moving at the end of the run")
     return max(loop, full_scale) - start
 
 
@@ -43,24 +42,29 @@ def worst_difference_mv(reference, segments):
 
 
 def main():
-    from spicelib import RawRead
-
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    raw = RawRead(os.path.join(folder, "wave.raw"), verbose=False)
-
-    def trace(name):
-        return [float(v) for v in raw.get_trace(name).get_wave(0)]
-
-    times = trace("time")
-    reference = trace("v(xdut.xr)")
-    segments = [trace(segment_node(k)) for k in range(SEGMENTS)]
+    segment_names = [segment_node(k) for k in range(SEGMENTS)]
+    traces = read_traces(["v(vdd)", "v(ioutp)", "v(xdut.xr)", "v(xdut.vreg)", *segment_names])
+    times = traces["time"]
+    supply = traces["v(vdd)"]
+    output = traces["v(ioutp)"]
+    reference = traces["v(xdut.xr)"]
+    vreg = traces["v(xdut.vreg)"]
+    segments = [traces[name] for name in segment_names]
     centre = [x - r for x, r in zip(segments[CENTRE_SEGMENT], reference)]
-    settled = settled_after(times, trace("v(vdd)"), centre, trace("v(ioutp)"))
-    print(f"vreg_end_v = {trace('v(xdut.vreg)')[-1]:.4f}")
-    print(f"full_scale_end_v = {trace('v(ioutp)')[-1]:.4f}")
-    print(f"settled_us = {settled * 1e6:.3f}")
-    print(f"regulation_end_mv = {abs(centre[-1]) * 1000:.3f}")
+
+    # END OF THE RUN
     print(f"drain_difference_mv = {worst_difference_mv(reference, segments):.3f}")
+    print(f"regulation_end_mv = {abs(centre[-1]) * 1000:.3f}")
+    print(f"full_scale_end_v = {output[-1]:.4f}")
+    print(f"vreg_end_v = {vreg[-1]:.4f}")
+
+    # START
+    start = supply_reached(times, supply)
+    after = [v for t, v in zip(times, vreg) if t >= start]
+    print(f"vreg_start_v = {after[0]:.4f}")
+    print(f"vreg_peak_v = {max(after):.4f}")
+    print(f"full_scale_peak_v = {max(v for t, v in zip(times, output) if t >= start):.4f}")
+    print(f"settled_us = {settled_after(times, supply, centre, output) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,39 @@
+import numpy
 import pytest
 
 from measure import run_post, startup_post
+
+
+def write_raw(path, traces):
+    from spicelib import RawWrite, Trace
+
+    raw = RawWrite(fastacces=False)
+    raw.add_trace(Trace("time", numpy.array(traces.pop("time")), whattype="time"))
+    for name, values in traces.items():
+        raw.add_trace(Trace(name, numpy.array(values)))
+    raw.save(str(path))
+
+
+def startup_run(folder, offset):
+    """A 16 us start-up run whose segment cascode nodes end offset volts above XR."""
+    times = numpy.linspace(0.0, 16e-6, 1601)
+    supply = numpy.minimum(times / 1e-6, 1.0) * 1.8
+    reference = numpy.full_like(times, 1.1)
+    traces = {
+        "time": times,
+        "v(vdd)": supply,
+        "v(ioutp)": numpy.minimum(times / 2e-6, 1.0) * 0.5,
+        "v(xdut.xr)": reference,
+        "v(xdut.vreg)": numpy.full_like(times, 0.3),
+    }
+    for segment in range(startup_post.SEGMENTS):
+        traces[startup_post.segment_node(segment)] = reference + offset
+    write_raw(folder / "wave.raw", traces)
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
 
 
 def test_worst_segment_is_found_in_either_order():
@@ -18,16 +51,49 @@ def test_settling_counts_from_the_supply_at_99_percent():
     assert startup_post.settled_after(times, supply, difference, output) == pytest.approx(1.0)
 
 
-def test_a_run_that_never_settles_fails():
-    times = [0.0, 1.0, 2.0]
+def test_a_loop_that_never_settles_reads_to_the_end_of_the_run():
+    times = [0.0, 1.0, 2.0, 3.0]
+    supply = [0.0, 1.8, 1.8, 1.8]
+    assert startup_post.settled_after(times, supply, [0.0, 0.0, 0.0, 0.05], [0.0, 0.5, 0.5, 0.5]) == pytest.approx(2.0)
     with pytest.raises(ValueError):
-        startup_post.settled_after(times, [0.0, 1.8, 1.8], [0.0, 0.0, 0.05], [0.0, 0.5, 0.5])
-    with pytest.raises(ValueError):
-        startup_post.supply_reached(times, [0.0, 0.0, 0.0])
+        startup_post.supply_reached(times, [0.0, 0.0, 0.0, 0.0])
+
+
+def test_a_held_offset_prints_its_figures_and_exits_zero(tmp_path, monkeypatch, capsys):
+    startup_run(tmp_path, 0.3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_post(startup_post.main, "startup_post")
+    printed = figures(capsys.readouterr().out)
+    assert printed["drain_difference_mv"] == pytest.approx(300.0)
+    assert printed["regulation_end_mv"] == pytest.approx(300.0)
+    assert printed["settled_us"] == pytest.approx(16.0 - 0.99, abs=0.011)
+
+
+def test_a_regulated_run_settles_with_the_output(tmp_path, monkeypatch, capsys):
+    startup_run(tmp_path, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_post(startup_post.main, "startup_post")
+    printed = figures(capsys.readouterr().out)
+    assert printed["drain_difference_mv"] == pytest.approx(0.0)
+    # the output ramp reaches 0.5 V at 2 us and its last point outside 0.5 LSB is 10 ns earlier
+    assert printed["settled_us"] == pytest.approx(2.0 - 0.01 - 0.99, abs=0.011)
 
 
 def test_a_missing_result_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        run_post(startup_post.main, "startup_post")
+    assert stop.value.code == 1
+
+
+def test_a_garbled_or_incomplete_result_exits_non_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "wave.raw").write_text("Title: cut short\n")
+    with pytest.raises(SystemExit) as stop:
+        run_post(startup_post.main, "startup_post")
+    assert stop.value.code == 1
+
+    write_raw(tmp_path / "wave.raw", {"time": [0.0, 1e-6], "v(vdd)": [0.0, 1.8]})
     with pytest.raises(SystemExit) as stop:
         run_post(startup_post.main, "startup_post")
     assert stop.value.code == 1
