@@ -4,10 +4,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 10u
 
-* UNTRIMMED CODE 14
+* UNTRIMMED CODE 10
 vt0 trim0 0 0
 vt1 trim1 0 {vdd}
-vt2 trim2 0 {vdd}
+vt2 trim2 0 0
 vt3 trim3 0 {vdd}
 vt4 trim4 0 0
 vsearch search 0 0

@@ -11,7 +11,7 @@ FUNCTION_CODES = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 17, 31, 32, 47, 48, 63, 64, 
                   127, 128, 129, 159, 160, 191, 192, 223, 224, 239, 240, 254, 255]
 POWER_SEED = 20
 POWER_CODES = 64
-TRIM_START_NS = 3000.0
+TRIM_START_NS = 2160.0    # one period after code 255 reaches the outputs, so the search starts on the 2170 ns edge
 SWEEP_START_NS = 100.0    # the dc sweep holds full scale until here, then steps through every code
 SWEEP_STEP_NS = 20.0      # nine output time constants, so a major carry leaves under 0.02 LSB
 SWEEP_FIRST_NS = 100.0    # code 0 follows the full-scale step, so it is held longer

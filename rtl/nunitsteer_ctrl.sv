@@ -15,9 +15,9 @@ module nunitsteer_ctrl (
     output logic       trim_done
 );
 
-    localparam logic [4:0] UNTRIMMED = 5'd14;
-    localparam logic [4:0] STROBE = 5'd29;     // comparator clock rises after 30 cycles of settling
-    localparam logic [4:0] DECIDE = 5'd31;     // two cycles after the strobe
+    localparam logic [4:0] UNTRIMMED = 5'd10;
+    localparam logic [4:0] STROBE = 5'd15;     // comparator clock rises after 16 cycles of settling
+    localparam logic [4:0] DECIDE = 5'd17;     // two cycles after the strobe
 
     logic [4:0] cycle;
     logic [2:0] trial_bit;

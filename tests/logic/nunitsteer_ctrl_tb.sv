@@ -18,7 +18,7 @@ module nunitsteer_dac_model (
     real full_scale;
 
     always @* begin
-        full_scale = gain * (56.0 + trim);
+        full_scale = gain * (54.0 + trim);
         if (half_step_off) full_scale = full_scale - 0.5 * gain;
     end
 
@@ -38,10 +38,12 @@ endmodule
 module nunitsteer_ctrl_tb;
 
     localparam real PERIOD = 50.0;
-    localparam int BIT_CYCLES = 32;
-    localparam int STROBE_CYCLE = 30;
+    localparam int BIT_CYCLES = 18;
+    localparam int STROBE_CYCLE = 16;
     localparam int SEARCH_CYCLES = 5 * BIT_CYCLES;
-    localparam logic [4:0] UNTRIMMED = 5'd14;
+    localparam logic [4:0] UNTRIMMED = 5'd10;
+    localparam real FIXED_STEPS = 54.0;    // fixed steps with the half step on
+    localparam real NOMINAL_STEPS = 64.0;
     localparam logic [4:0] FIRST_TRIAL = 5'b10000;
     localparam int TARGETS = 40;
 
@@ -57,7 +59,7 @@ module nunitsteer_ctrl_tb;
     logic       cmp_clk;
     logic       trim_done;
 
-    real gain = 0.5 / 70.0;
+    real gain = 0.5 / NOMINAL_STEPS;
     real vref = 0.5;
 
     int  failures = 0;
@@ -96,13 +98,13 @@ module nunitsteer_ctrl_tb;
         end
     endfunction
 
-    // Trimmed full scale has the half step on, so the nearest code is searched over gain * (56 + c).
+    // Trimmed full scale has the half step on, so the nearest code is searched over gain * (54 + c).
     function automatic int nearest_code(input real gain_value, input real target);
         real error;
         real best_error = 1.0e30;
         int  best = 0;
         for (int c = 0; c < 32; c++) begin
-            error = gain_value * (56.0 + c) - target;
+            error = gain_value * (FIXED_STEPS + c) - target;
             if (error < 0.0) error = -error;
             if (error < best_error) begin
                 best_error = error;
@@ -208,7 +210,7 @@ module nunitsteer_ctrl_tb;
                                 since_start, trim, trim_expected));
 
                 if (since_start == SEARCH_CYCLES) begin
-                    check(search === 1'b0, "search high for exactly 160 cycles");
+                    check(search === 1'b0, $sformatf("search high for exactly %0d cycles", SEARCH_CYCLES));
                     check(strobes == 5, $sformatf("five comparator clocks per search, counted %0d", strobes));
                     check(trim_done === 1'b1, "trim_done rises when search falls");
                     done_expected = 1'b1;
@@ -250,8 +252,8 @@ module nunitsteer_ctrl_tb;
 
     task automatic check_result(input logic [4:0] found, input string label);
         int expected = nearest_code(gain, vref);
-        string region = (vref < gain * 56.0) ? "clamp at 0" :
-                        (vref > gain * 87.0) ? "clamp at 31" : "nearest code";
+        string region = (vref < gain * FIXED_STEPS) ? "clamp at 0" :
+                        (vref > gain * (FIXED_STEPS + 31.0)) ? "clamp at 31" : "nearest code";
         check(found === expected,
               $sformatf("%s, %s: vref/gain = %0.3f steps, found %0d, expected %0d",
                         label, region, vref / gain, found, expected));
@@ -264,7 +266,7 @@ module nunitsteer_ctrl_tb;
                         label, trim, search, cmp_clk, trim_done, d));
     endtask
 
-    real gains[3] = '{0.5 / 70.0, 0.5 / 58.0, 0.5 / 88.0};
+    real gains[3] = '{0.5 / NOMINAL_STEPS, 0.5 / 52.0, 0.5 / 82.0};
     logic [4:0] found;
     int started;
 
@@ -286,7 +288,7 @@ module nunitsteer_ctrl_tb;
         foreach (gains[g]) begin
             gain = gains[g];
             for (int i = 0; i < TARGETS; i++) begin
-                vref = gain * (50.0 + 42.0 * i / (TARGETS - 1));
+                vref = gain * (FIXED_STEPS - 6.0 + 42.0 * i / (TARGETS - 1));
                 run_search(1 + i % 3, found);
                 check_result(found, $sformatf("sweep gain %0d target %0d", g, i));
                 repeat (2 + i % 4) @(negedge clk);
@@ -294,8 +296,8 @@ module nunitsteer_ctrl_tb;
         end
 
         // TRIM_START HELD HIGH
-        gain = 0.5 / 70.0;
-        vref = gain * 63.2;
+        gain = 0.5 / NOMINAL_STEPS;
+        vref = gain * 61.2;
         started = searches;
         @(negedge clk) trim_start = 1'b1;
         repeat (SEARCH_CYCLES + 240) @(negedge clk);
@@ -304,22 +306,22 @@ module nunitsteer_ctrl_tb;
         check_result(trim, "held trim_start");
         trim_start = 1'b0;
         repeat (5) @(negedge clk);
-        vref = gain * 80.9;
+        vref = gain * 78.9;
         run_search(1, found);
         check_result(found, "second search after trim_done");
 
         // TRIM_START DURING A SEARCH
-        vref = gain * 71.7;
+        vref = gain * 69.7;
         started = searches;
         @(negedge clk) trim_start = 1'b1;
         @(negedge clk) trim_start = 1'b0;
-        repeat (50) @(negedge clk);
+        repeat (SEARCH_CYCLES / 3) @(negedge clk);
         trim_start = 1'b1;
         repeat (2) @(negedge clk);
         trim_start = 1'b0;
-        repeat (50) @(negedge clk);
+        repeat (SEARCH_CYCLES / 3) @(negedge clk);
         trim_start = 1'b1;
-        repeat (SEARCH_CYCLES - 100 + 30) @(negedge clk);
+        repeat (SEARCH_CYCLES / 3 + 30) @(negedge clk);
         trim_start = 1'b0;
         repeat (5) @(negedge clk);
         check(searches == started + 1, $sformatf("trim_start edges during a search ignored, %0d searches",
@@ -328,10 +330,10 @@ module nunitsteer_ctrl_tb;
         check_result(trim, "trim_start during a search");
 
         // RESET DURING A SEARCH
-        vref = gain * 60.4;
+        vref = gain * 58.4;
         @(negedge clk) trim_start = 1'b1;
         @(negedge clk) trim_start = 1'b0;
-        repeat (75) @(negedge clk);
+        repeat (SEARCH_CYCLES * 3 / 4) @(negedge clk);
         #(PERIOD / 4) rst_n = 1'b0;
         #1 check_reset_values("asynchronous reset during a search");
         repeat (3) @(negedge clk);
@@ -343,7 +345,7 @@ module nunitsteer_ctrl_tb;
         check_result(found, "search after a reset");
 
         // RESET WITH THE COMPARATOR CLOCK HIGH
-        vref = gain * 84.6;
+        vref = gain * 82.6;
         @(negedge clk) trim_start = 1'b1;
         @(negedge clk) trim_start = 1'b0;
         wait (cmp_clk === 1'b1);
@@ -357,6 +359,25 @@ module nunitsteer_ctrl_tb;
         #(PERIOD * 0.3) rst_n = 1'b0;
         #1 check_reset_values("asynchronous reset after trim_done");
         @(negedge clk) rst_n = 1'b1;
+        repeat (5) @(negedge clk);
+
+        // TRIM_START TIED HIGH THROUGH RESET
+        // A power-on trim: the first edge after the release starts exactly one search.
+        vref = gain * 73.4;
+        #(PERIOD * 0.3) rst_n = 1'b0;
+        trim_start = 1'b1;
+        repeat (3) @(negedge clk);
+        check_reset_values("held in reset with trim_start high");
+        started = searches;
+        rst_n = 1'b1;
+        @(posedge clk) #2;
+        check(search === 1'b1 && trim === FIRST_TRIAL, "trim_start high at release starts a search on the first edge");
+        repeat (3 * SEARCH_CYCLES) @(negedge clk);
+        check(searches == started + 1, $sformatf("one search with trim_start tied high, counted %0d",
+                                                 searches - started));
+        check(search === 1'b0 && trim_done === 1'b1, "power-on search finishes");
+        check_result(trim, "trim_start tied high through reset");
+        trim_start = 1'b0;
         repeat (5) @(negedge clk);
 
         $display("failures = %0d", failures);
