@@ -18,6 +18,9 @@ module nunitsteer_ctrl (
     localparam logic [4:0] UNTRIMMED = 5'd10;
     localparam logic [4:0] STROBE = 5'd15;     // comparator clock rises after 16 cycles of settling
     localparam logic [4:0] DECIDE = 5'd17;     // two cycles after the strobe
+    // Later trials start their count at LATER, so they settle 12 cycles. The first trial keeps
+    // all 16 because it carries the largest code change and the 16-step cell's gate charge.
+    localparam logic [4:0] LATER = 5'd4;
 
     logic [4:0] cycle;
     logic [2:0] trial_bit;
@@ -56,7 +59,7 @@ module nunitsteer_ctrl (
                 cycle <= cycle + 5'd1;
                 if (cycle == STROBE) cmp_clk <= 1'b1;
                 if (cycle == DECIDE) begin
-                    cycle <= 5'd0;
+                    cycle <= LATER;
                     if (trial_bit == 3'd0) begin
                         if (cmp_out) trim[0] <= 1'b0;
                         search <= 1'b0;

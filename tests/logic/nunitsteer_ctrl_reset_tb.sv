@@ -96,7 +96,7 @@ module nunitsteer_ctrl_reset_tb;
         sample("first strobe");
         repeat (2) @(negedge clk);
         sample("first decision");
-        repeat (72) @(negedge clk);
+        repeat (56) @(negedge clk);
         sample("end of search");
         repeat (5) @(negedge clk);
         sample("five cycles after the search");

@@ -38,9 +38,9 @@ endmodule
 module nunitsteer_ctrl_tb;
 
     localparam real PERIOD = 50.0;
-    localparam int BIT_CYCLES = 18;
-    localparam int STROBE_CYCLE = 16;
-    localparam int SEARCH_CYCLES = 5 * BIT_CYCLES;
+    localparam int FIRST_CYCLES = 18;      // first trial, strobe two cycles before its end
+    localparam int LATER_CYCLES = 14;      // each later trial
+    localparam int SEARCH_CYCLES = FIRST_CYCLES + 4 * LATER_CYCLES;
     localparam logic [4:0] UNTRIMMED = 5'd10;
     localparam real FIXED_STEPS = 54.0;    // fixed steps with the half step on
     localparam real NOMINAL_STEPS = 64.0;
@@ -112,6 +112,13 @@ module nunitsteer_ctrl_tb;
             end
         end
         return best;
+    endfunction
+
+    // Trial that is decided on this edge of the search, -1 when none is.
+    function automatic int decided_trial(input int edges);
+        for (int k = 0; k < 5; k++)
+            if (edges == FIRST_CYCLES + k * LATER_CYCLES) return k;
+        return -1;
     endfunction
 
     // CODE NOISE
@@ -189,14 +196,13 @@ module nunitsteer_ctrl_tb;
                 since_start++;
             end else begin
                 since_start++;
-                check(cmp_clk === (since_start % BIT_CYCLES == STROBE_CYCLE),
-                      $sformatf("cmp_clk = %b at cycle %0d of bit %0d", cmp_clk,
-                                since_start % BIT_CYCLES, 4 - since_start / BIT_CYCLES));
+                check(cmp_clk === (decided_trial(since_start + 2) >= 0),
+                      $sformatf("cmp_clk = %b at cycle %0d of the search", cmp_clk, since_start));
                 if (cmp_clk && !cmp_clk_before) strobes++;
 
                 // Decision edge, two cycles after the strobe.
-                if (since_start % BIT_CYCLES == 0) begin
-                    trial_bit = 4 - (since_start / BIT_CYCLES - 1);
+                if (decided_trial(since_start) >= 0) begin
+                    trial_bit = 4 - decided_trial(since_start);
                     if (cmp_out_before) trim_expected[trial_bit] = 1'b0;
                     if (trial_bit > 0) begin
                         trim_expected[trial_bit - 1] = 1'b1;

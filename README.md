@@ -70,7 +70,7 @@ The devices bench measures each device type at its size and current, with its bo
 
 ## Trim
 
-ITRIM is 31.4 uA x (54 + code) / 64, so one step is 1.56 % of full scale and codes 0 to 31 span 0.84 to 1.33 of nominal. Reset loads code 10, the nominal full scale. A trim_start edge starts the search from 10000. Each of the five trials keeps the decided bits, sets the next one and clears the bits below it, waits 16 clock cycles, clocks the comparator once and reads its held decision two cycles later, so a bit takes 18 cycles (0.9 us). The half-step cell is off during the search, so the search rounds to the nearest code. The latch clock is gated low through the kit clock-gate cell while SEARCH is high, so the code stays at 255 with the latches transparent. A trim_start that is already high when reset is released starts one search on the first clock edge, so tying trim_start high gives a single trim at power-on.
+ITRIM is 31.4 uA x (54 + code) / 64, so one step is 1.56 % of full scale and codes 0 to 31 span 0.84 to 1.33 of nominal. Reset loads code 10, the nominal full scale. A trim_start edge starts the search from 10000. Each of the five trials keeps the decided bits, sets the next one and clears the bits below it, waits for VBP to settle, clocks the comparator once and reads its held decision two cycles later. The first trial settles for 16 clock cycles and the four others for 12, because the first carries the largest code change, so the search takes 74 cycles (3.7 us). The half-step cell is off during the search, so the search rounds to the nearest code. The latch clock is gated low through the kit clock-gate cell while SEARCH is high, so the code stays at 255 with the latches transparent. A trim_start that is already high when reset is released starts one search on the first clock edge, so tying trim_start high gives a single trim at power-on.
 
 ## Running it
 

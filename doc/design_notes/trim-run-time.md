@@ -1,0 +1,34 @@
+# Trim run over its CPU budget
+
+## What failed
+
+A trim run took 3.4 minutes on one thread in the CI run, and about 4 minutes for one ss_cold sample on a shared machine, against a budget of 2 minutes.
+
+## Cause
+
+The bench simulated 12.5 us, 10.5 us of them with the 20 MHz clock running, and kept every node. The clock edges set the time step. At ss_cold the whole DAC takes about 65 time points per clock cycle during the search, which costs close to a second of CPU per cycle. The preamble before the first clock edge (1.97 us) costs only a few seconds. Each trial waited 30 cycles (1.5 us), the search started 0.9 us after code 255 reached the outputs, and the full scale was read 1.45 us after the search.
+
+## Measured settling
+
+A trial code change disturbs VBP twice. The step itself settles with the reference's time constant, which a fit to the ss_cold waveform puts at 170 ns to 185 ns. Each cell that turns on also takes its gate charge from the IREF line, so every sink dips for some 100 ns before the diode restores the line. The first trial is the worst, because the 16-step cell turns on there.
+
+The first trial settles for 16 cycles (0.8 us) before the comparator clock and the later trials for 12 (0.6 us). The ss_cold run (no mismatch, found code 6, `signoff sim signoff/dev_crossing.toml trimlong --corner ss_cold`, the trim deck run on to 9 us) left these residuals at the strobe, from an exponential fit to the last 0.4 us before it:
+
+| Trial | Code | Settling | Residual at the strobe |
+|---|---|---|---|
+| 1 | 16 | 16 cycles | -0.20 step |
+| 2 | 8 | 12 cycles | +0.10 step |
+| 3 | 4 | 12 cycles | +0.07 step |
+| 4 | 6 | 12 cycles | -0.13 step |
+| 5 | 7 | 12 cycles | -0.16 step |
+
+Every trial is within a quarter step. At the end of the search the half-step cell turns on and pulls the output down by about three steps for a moment. Full scale at the read time, 0.8 us after trim_done, was 0.44 mV (0.05 step, 0.09 % of full scale) below its value at 9 us on the same code.
+
+## Fix
+
+- The search takes 74 cycles (3.7 us): 18 for the first bit and 14 for each later one, with the decision read two cycles after the comparator clock.
+- trim_start rises at 2.16 us, one period after code 255 reaches the outputs, and the untrimmed full scale is read just before it.
+- The trimmed full scale is read at 6.67 us, 0.8 us after trim_done.
+- The deck saves only the output, trim_done and the five trim bits.
+
+With the load average of the machine between 3 and 4, a run without mismatch then took 107 s at tt on one thread (`time signoff sim ... trim --corner tt`).
