@@ -25,7 +25,7 @@ The nominal code moved down to 10 and the step grew to 1/64 of nominal ITRIM (0.
 
 The half step grew from 0.71 % to 0.78 % of full scale, so the trimmed budget is 0.78 % + 1.2 % (comparator offset) + 0.1 % (settling) = 2.1 % against the 3 % limit.
 
-The dc bench's operating-point search on the new array (schematic netlists, no mismatch) found:
+The dc bench's operating-point search on the new array (`signoff sim` of the dc bench at each crossing, schematic netlists, no mismatch) found:
 
 | Crossing | trim_code |
 |---|---|
@@ -37,3 +37,13 @@ The dc bench's operating-point search on the new array (schematic netlists, no m
 | ff, -40 C, 1.98 V, res/cap high | 4 |
 
 Every crossing lies at least three codes inside codes 1 to 30, several times the three-sigma mismatch spread.
+
+The trim bench with mismatch (fixed seeds, with the 74-cycle search) found these codes and full-scale errors:
+
+| Corner | Samples | trim_code | fs_error_pct | fs_error_untrimmed_pct |
+|---|---|---|---|---|
+| ss_cold | 5 | 5 to 6 | 0.27 to 1.45 | +6.2 to +7.2 |
+| ss, -40 C, 1.62 V, res/cap low | 4 | 26 to 27 | 0.31 to 0.69 | -20.3 to -19.5 |
+| ff, -40 C, 1.98 V, res/cap high | 2 | 4 | 0.26 to 0.28 | +10.7 to +10.9 |
+
+Every search finished (search_finished = 1).

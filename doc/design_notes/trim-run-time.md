@@ -12,7 +12,7 @@ The bench simulated 12.5 us, 10.5 us of them with the 20 MHz clock running, and 
 
 A trial code change disturbs VBP twice. The step itself settles with the reference's time constant, which a fit to the ss_cold waveform puts at 170 ns to 185 ns. Each cell that turns on also takes its gate charge from the IREF line, so every sink dips for some 100 ns before the diode restores the line. The first trial is the worst, because the 16-step cell turns on there.
 
-The first trial settles for 16 cycles (0.8 us) before the comparator clock and the later trials for 12 (0.6 us). The ss_cold run (no mismatch, found code 6, `signoff sim signoff/dev_crossing.toml trimlong --corner ss_cold`, the trim deck run on to 9 us) left these residuals at the strobe, from an exponential fit to the last 0.4 us before it:
+The first trial settles for 16 cycles (0.8 us) before the comparator clock and the later trials for 12 (0.6 us). The ss_cold run (no mismatch, found code 6, a copy of the trim deck run on to 9 us) left these residuals at the strobe, from an exponential fit to the last 0.4 us before it:
 
 | Trial | Code | Settling | Residual at the strobe |
 |---|---|---|---|
@@ -31,4 +31,4 @@ Every trial is within a quarter step. At the end of the search the half-step cel
 - The trimmed full scale is read at 6.67 us, 0.8 us after trim_done.
 - The deck saves only the output, trim_done and the five trim bits.
 
-With the load average of the machine between 3 and 4, a run without mismatch then took 107 s at tt on one thread (`time signoff sim ... trim --corner tt`).
+A run without mismatch on one thread (`time signoff sim ... trim --corner X`, two runs side by side, load average 2 to 4) then took 107 s at tt, 95 s at ss_cold and 94 s at ff_hot. The five ss_cold mismatch samples took 84 s to 106 s each. At ff, -40 C, 1.98 V with high resistors a run took 114 s, the slowest seen.
