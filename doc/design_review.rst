@@ -50,8 +50,9 @@ covers it. Where the covering part is not built yet, the row says so and the par
        3 mV of OTA offset breaks the 10 mV drain-difference limit.
      - medium
      - OTA offset at most 2 mV at 3 sigma; 25 um2 of LVT cascode per unit, scaled by weight.
-     - drain_difference row with 10 samples, the measurement printing X - XR per segment. The
-       200-sample make target is not built yet.
+     - drain_difference row with 10 samples, the measurement printing X - XR per segment;
+       ``make mismatch_200`` over 200 samples at tt (``doc/records.md``: largest 5.09 mV, sigma
+       0.75 mV).
    * - R6
      - Model bench at ss_cold without regulation: XR moves 20 to 50 mV from XA and unit currents
        0.1 to 0.4 % off, up to 1 LSB at full scale.
@@ -72,17 +73,15 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - t = 0 is the falling CLK edge; the half-cycle latency is stated with the results.
      - settle bench, timed from the falling edge of the CLK pin.
    * - C1
-     - ss, -40 C, 1.62 V with the load 17 % low: trim raises the current to 1.205 of nominal,
-       the source overdrive grows by about 25 mV while the fixed IBC keeps VBC in place, so the
-       source margin falls toward 45 mV.
+     - ss, -40 C, 1.62 V with the load 17 % low: trim raises the current to about 1.25 of nominal,
+       the source overdrive grows while the fixed IBC keeps VBC in place, so the source margin
+       shrinks.
      - medium
      - None needed. The VBC diode is an LVT device fed from IBC, and the margin it leaves holds
-       at this crossing: the dc bench there (schematic, no mismatch) found trim code 31 with full
-       scale at 0.4938 V, and the least saturation margin was 106.7 mV, at a unit source. The trim
-       range is then used up, 1.25 % short of 0.5 V.
-     - dc bench at ss, -40 C, 1.62 V with low resistors and capacitors, run once outside CI with a
-       configuration that adds that corner. The mismatch samples and the trim bench at this
-       crossing are not run yet, listed in ``signoff/pending``.
+       at this crossing once the trim range reaches it (R14).
+     - dc and trim benches at that crossing with five mismatch samples, ``make crossings``
+       (``doc/records.md``): codes 26 to 27, least saturation margin 87 mV at a unit source,
+       full-scale error after trim at most 1.0 %.
    * - C2
      - Cascodes drawn in a row beside the array: a 2 mV threshold gradient across the row adds
        about 1 mV at the end segments, which no schematic or extracted run can show.
@@ -137,6 +136,8 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - ss, -40 C, 1.62 V with low resistors: the search needed code 31 and stayed 1.25 % short of
        0.5 V before mismatch.
      - medium
-     - The trim range is widened (see the trim array's design note).
-     - dc and trim benches at that crossing with five mismatch samples, ``make crossings``,
-       recorded in ``doc/records.md``.
+     - ITRIM is 31.4 uA x (54 + code) / 64, reset code 10: codes 0 to 31 span 0.84 to 1.33 of
+       nominal in steps of 1.56 %, and the half step grows to 0.78 %.
+     - dc and trim benches at that crossing with five mismatch samples (codes 26 to 27) and at
+       ff, -40 C, 1.98 V with high resistors (code 4), ``make crossings``, recorded in
+       ``doc/records.md``.
