@@ -15,30 +15,35 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone with an empty HOME, on 2026-12-25 from 13:57 to 14:25 UTC (the whole `signoff run signoff/nunitsteer.toml`, report `build/signoff/nunitsteer/spec/table.md`), on the schematic netlists with wire-load estimates, since no block is drawn yet. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, 5 for trim).
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 5fb08a2 with an empty HOME, on 2026-12-25 from 19:17 to 19:43 UTC on eight cores (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`). The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim).
 
 | Row | Limit | Worst | Where | Range over the runs |
 |---|---|---|---|---|
-| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.270 LSB | ss_cold sample 5 | 0.060 to 0.270 |
-| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.129 LSB | ss_cold sample 9 | 0.037 to 0.129 |
-| INL within half an LSB (stretch) | at most 0.5 LSB | 0.270 LSB | ss_cold sample 5 | 0.060 to 0.270 |
-| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 141.0 mV | ss_cold sample 9 | 141.0 to 208.5 |
-| reference-to-array drain difference at full scale | at most 10 mV | 4.45 mV | ff_hot sample 6 | 1.28 to 4.45 |
-| full-scale error after trim, comparator offset included | at most 3 % | 1.14 % | ff_hot sample 2 | 0.04 to 1.14 |
-| full-scale error before trim (printed only) | none | -0.72 % | tt sample 1 | -9.80 to +6.75 |
-| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.37 ns | ss_cold | 13.55 to 19.37 |
-| phase margin of the regulation loop | at least 55 deg | 64.3 deg | ff_hot | 64.3 to 67.6 |
-| start-up, from the supply at 99 % to settled | at most 10 us | 0.09 us | ff_hot | 0 to 0.09 |
-| worst segment's cascode node against XR at the end of the start-up run | at most 10 mV | 0.355 mV | ss_cold | 0.101 to 0.355 |
-| clocked code sequence error, typical (function_typical) | at most 1 LSB | 0.014 LSB | tt | 0.014 |
-| clocked code sequence error, every corner (function) | at most 1 LSB | 0.018 LSB | ss_cold | 0.011 to 0.018 |
+| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.201 LSB | ss_cold sample 8 | 0.074 to 0.201 |
+| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.156 LSB | ss_cold sample 4 | 0.056 to 0.156 |
+| INL within half an LSB (stretch) | at most 0.5 LSB | 0.201 LSB | ss_cold sample 8 | 0.074 to 0.201 |
+| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 131.2 mV | ss_cold sample 1 | 131.2 to 207.7 |
+| reference-to-array drain difference at full scale | at most 10 mV | 3.82 mV | ff_hot sample 1 | 1.00 to 3.82 |
+| full-scale error after trim, comparator offset included | at most 3 % | 0.83 % | tt sample 4 | 0.01 to 0.83 |
+| full-scale error before trim (printed only) | none | -0.33 % | tt sample 1 | -9.73 to +6.85 |
+| full-scale step settled to 0.5 LSB, from the falling CLK edge, array extracted | at most 40 ns | 19.27 ns | ss_cold | 13.65 to 19.27 |
+| phase margin of the regulation loop | at least 55 deg | 63.4 deg | ff_hot | 63.4 to 66.9 |
+| start-up, from the supply at 99 % (1 us ramp) to settled | at most 10 us | 4.50 us | ss_cold | 3.48 to 4.50 |
+| worst segment's cascode node against XR at the end of the start-up run | at most 10 mV | 0.218 mV | ff_hot | 0.082 to 0.218 |
+| clocked code sequence error, typical (function_typical) | at most 1 LSB | 0.050 LSB | tt | 0.050 |
+| clocked code sequence error, every corner (function) | at most 1 LSB | 0.075 LSB | ff_hot | 0.047 to 0.075 |
 | total power, 20 MS/s, random codes | at most 3 mW | 1.04 mW | tt | 1.04 |
+| unit_array alone, extracted: INL of the segment currents summed by code | at most 1 LSB | 0.187 LSB | ss_cold sample 7 | 0.058 to 0.187 |
 | model against transistors at 16 codes | at most 0.25 LSB | not measured | | the model is not built |
 | SFDR of a 1 MHz tone on the model (stretch) | at least 55 dBc | not measured | | the model is not built |
 | logic bench failures, logic reset unknowns | 0 | not measured as rows | | `make test` runs both benches in Icarus (0 and 0); their command benches wait for the model |
 | setup slack, hold slack, route violations of the logic | 0 or better | not measured | | the OpenROAD flow script is not built |
 
-The power figure includes the 10 uA reference current and the kit buffers that drive the logic inputs, but not the control logic itself, which runs in d_cosim. The comparator's held decisions at +-20 mV and +-2 mV (a project row, comparator_held_decision) were right at all three corners in the same run. The run ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`.
+The power figure includes the 10 uA reference current and the kit buffers that drive the logic inputs, but not the control logic itself, which runs in d_cosim. The project's own rows held in the same run: no wrong held comparator decision at any corner (comparator_held_decision), and trim_done was high at the read time in all 15 trim runs (trim_search_finished). The planted fault ota_polarity was caught by startup_regulation, and layout_reference_gate by the LVS of unit_array.
+
+signoff/unit_array.toml ended SIGNOFF PASS: no DRC error in either deck, an LVS match (293 devices once the parallel units are merged and the shorted dummies dropped), the row above, and the caught fault. signoff/nunitsteer.toml ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and they are the rows of the model, the logic's command bench and the flow, which are not built yet.
+
+After a 1 us supply ramp the full-scale output overshoots its final level for about 1 us while VBP settles. In the start-up runs of the same CI run it peaked at 0.738 V against 0.497 V at tt, 0.873 V against 0.533 V at ss_cold and 0.526 V against 0.453 V at ff_hot. No row covers it, and it stands in `signoff/pending`.
 
 ## Blocks
 
@@ -125,17 +130,27 @@ The block benches of the OTA and the latch driver (benches/regulating_ota.sp, be
 
 ## Run times
 
-Times per run on one thread, from the CI run of 12:59 to 13:26 UTC on the same circuits, with eight runs sharing the machine's eight cores:
+The budget is 150 CPU-minutes for the whole of `.ci/run`, so that it finishes within 120 minutes on a two-core machine, with a dc run within 1.5 minutes and a trim run within 2 on one thread.
+
+Times per run on one thread, from the eight-core CI run named under Results, with eight runs sharing the eight cores (from the time stamps of each run's folder):
 
 | Bench | Runs | Mean | Longest |
 |---|---|---|---|
-| dc | 30 | 4.8 min | 5.4 min |
-| trim | 15 | 3.4 min | 3.7 min |
-| power | 1 | 2.4 min | 2.4 min |
-| function | 3 | 1.1 min | 1.2 min |
-| settle | 3 | 0.4 min | 0.5 min |
-| comparator | 3 | 18 s | 19 s |
-| startup | 3 | 17 s | 18 s |
-| loop | 3 | 2 s | 2 s |
+| dc | 30 | 3.74 min | 4.51 min |
+| trim | 15 | 2.98 min | 3.28 min |
+| power | 1 | 4.30 min | 4.30 min |
+| function | 3 | 2.11 min | 2.12 min |
+| settle | 3 | 0.90 min | 1.01 min |
+| startup | 3 | 0.44 min | 0.48 min |
+| comparator | 3 | 0.30 min | 0.32 min |
+| loop | 3 | 0.07 min | 0.08 min |
 
-The whole `signoff run` took 28 minutes of wall time and 212 CPU-minutes on 8 jobs, and the whole of `.ci/run` 28 minutes. dc and trim are over the plan's 1.5 and 2 minutes, which stands in `signoff/pending`. The dc sweep holds 256 codes in one transient, and the trim run simulates 8 us of search with the clock running.
+| Step | Wall time | CPU time |
+|---|---|---|
+| build (`make all`, layout included) | 3 s | 3 s |
+| tests (`make test`) | 2 s | 2 s |
+| `signoff run signoff/nunitsteer.toml` | 24.9 min | 173.8 CPU-minutes |
+| `signoff run signoff/unit_array.toml` | 0.4 min | 1.6 CPU-minutes |
+| whole `.ci/run` | 25.4 min | about 176 CPU-minutes |
+
+The whole run is over its 150 CPU-minutes, and dc and trim are over their per-run budgets, which stands in `signoff/pending` with the attempts in doc/design_notes/dc-bench-cpu.md and doc/design_notes/trim-run-time.md. Run alone, a dc run on the extracted array took 3.6 minutes and a trim run 1.6 to 1.8 minutes, so eight runs on eight cores slow each run down. The extracted array has 685 devices (the dummies and every cascode unit) against 293 in the schematic, which costs the dc sweep about 1.6 times the time of each iteration.
