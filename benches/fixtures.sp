@@ -29,3 +29,16 @@ xsearch vss search vdd vss drive
 xcmpclk vss cmp_clk vdd vss drive
 xcmpout cmp_out cmp_load vdd vss drive
 .ends untrimmed_controls
+
+* STATIC FULL SCALE: CLK low, so the latches are transparent, and code 255
+.subckt full_scale_code clk d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+xclk vss clk vdd vss drive
+xd0 vdd d0 vdd vss drive
+xd1 vdd d1 vdd vss drive
+xd2 vdd d2 vdd vss drive
+xd3 vdd d3 vdd vss drive
+xd4 vdd d4 vdd vss drive
+xd5 vdd d5 vdd vss drive
+xd6 vdd d6 vdd vss drive
+xd7 vdd d7 vdd vss drive
+.ends full_scale_code

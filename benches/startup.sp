@@ -8,15 +8,7 @@ iref vdd iref 10u
 xvref vref vss reference_source
 
 * CLOCK LOW, CODE 255
-xclk vss clk vdd vss drive
-xd0 vdd d0 vdd vss drive
-xd1 vdd d1 vdd vss drive
-xd2 vdd d2 vdd vss drive
-xd3 vdd d3 vdd vss drive
-xd4 vdd d4 vdd vss drive
-xd5 vdd d5 vdd vss drive
-xd6 vdd d6 vdd vss drive
-xd7 vdd d7 vdd vss drive
+xcode clk d0 d1 d2 d3 d4 d5 d6 d7 vdd vss full_scale_code
 xcontrols trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out cmp_load vdd vss untrimmed_controls
 
 xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out

@@ -3,22 +3,14 @@ import math
 import numpy
 import pytest
 
+from rawfiles import write_raw
+
 from measure import run_post, settle_post
 
 FULL_SCALE = 0.5
 STEP_UP = 95.05e-9        # falling CLK edges of the settle bench, at half swing
 STEP_DOWN = 195.05e-9
 SAMPLE = 0.01e-9
-
-
-def write_raw(path, traces):
-    from spicelib import RawWrite, Trace
-
-    raw = RawWrite(fastacces=False)
-    raw.add_trace(Trace("time", numpy.array(traces.pop("time")), whattype="time"))
-    for name, values in traces.items():
-        raw.add_trace(Trace(name, numpy.array(values)))
-    raw.save(str(path))
 
 
 def clock(times):

@@ -1,17 +1,9 @@
 import numpy
 import pytest
 
+from rawfiles import write_raw
+
 from measure import run_post, startup_post
-
-
-def write_raw(path, traces):
-    from spicelib import RawWrite, Trace
-
-    raw = RawWrite(fastacces=False)
-    raw.add_trace(Trace("time", numpy.array(traces.pop("time")), whattype="time"))
-    for name, values in traces.items():
-        raw.add_trace(Trace(name, numpy.array(values)))
-    raw.save(str(path))
 
 
 def startup_run(folder, offset):
