@@ -32,3 +32,15 @@ Every trial is within a quarter step. At the end of the search the half-step cel
 - The deck saves only the output, trim_done and the five trim bits.
 
 A run without mismatch on one thread (`time signoff sim ... trim --corner X`, two runs side by side, load average 2 to 4) then took 107 s at tt, 95 s at ss_cold and 94 s at ff_hot. The five ss_cold mismatch samples took 84 s to 106 s each. At ff, -40 C, 1.98 V with high resistors a run took 114 s, the slowest seen.
+
+## In CI
+
+In the eight-core CI run named in the README, with eight runs sharing the eight cores, the 15 trim runs took 2.98 minutes on average (3.28 at most), against 1.6 to 1.8 minutes for a run alone. The three steps above were the attempts:
+
+| Attempt | Change | Run alone, one thread |
+|---|---|---|
+| 1 | 18-cycle trials in place of 32, the read 0.8 us after trim_done | 98 s at ss_cold |
+| 2 | shorter preamble and only seven saved nodes | included in the figure above |
+| 3 | 12-cycle later trials, 74 cycles in all | 94 s to 107 s at the three corners |
+
+The clock edges still set the cost, at about a second of CPU a cycle, so the next step would be a slower clock edge in the bench or fewer cycles between trim_start and the read. The budget item stands in `signoff/pending`.
