@@ -15,7 +15,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 5fb08a2 with an empty HOME, on 2026-12-25 from 19:17 to 19:43 UTC on eight cores (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`). The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim).
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 5fb08a2 with an empty HOME, on 2026-12-25 from 19:17 to 19:43 UTC on eight cores (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`). A second clean-clone run on two cores, of commit 5fe5e42 (the same circuits and benches) from 19:44 to 21:02 UTC, gave the same tables figure for figure. The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim).
 
 | Row | Limit | Worst | Where | Range over the runs |
 |---|---|---|---|---|
@@ -130,27 +130,29 @@ The block benches of the OTA and the latch driver (benches/regulating_ota.sp, be
 
 ## Run times
 
-The budget is 150 CPU-minutes for the whole of `.ci/run`, so that it finishes within 120 minutes on a two-core machine, with a dc run within 1.5 minutes and a trim run within 2 on one thread.
-
-Times per run on one thread, from the eight-core CI run named under Results, with eight runs sharing the eight cores (from the time stamps of each run's folder):
-
-| Bench | Runs | Mean | Longest |
-|---|---|---|---|
-| dc | 30 | 3.74 min | 4.51 min |
-| trim | 15 | 2.98 min | 3.28 min |
-| power | 1 | 4.30 min | 4.30 min |
-| function | 3 | 2.11 min | 2.12 min |
-| settle | 3 | 0.90 min | 1.01 min |
-| startup | 3 | 0.44 min | 0.48 min |
-| comparator | 3 | 0.30 min | 0.32 min |
-| loop | 3 | 0.07 min | 0.08 min |
+The budget is 150 CPU-minutes for the whole of `.ci/run`, so that it finishes within 120 minutes on a two-core machine, with a dc run within 1.5 minutes and a trim run within 2 on one thread. We measured it by running `.ci/run` in a clean clone held to two cores (`taskset -c 0,1`, so signoff ran two simulations at a time), the second run named under Results:
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| build (`make all`, layout included) | 3 s | 3 s |
+| build (`make all`, layout included) | 4 s | 4 s |
 | tests (`make test`) | 2 s | 2 s |
-| `signoff run signoff/nunitsteer.toml` | 24.9 min | 173.8 CPU-minutes |
-| `signoff run signoff/unit_array.toml` | 0.4 min | 1.6 CPU-minutes |
-| whole `.ci/run` | 25.4 min | about 176 CPU-minutes |
+| `signoff run signoff/nunitsteer.toml` | 75.2 min | 148.6 CPU-minutes |
+| `signoff run signoff/unit_array.toml` | 0.8 min | 1.4 CPU-minutes |
+| whole `.ci/run` | 78.5 min | 150.1 CPU-minutes |
 
-The whole run is over its 150 CPU-minutes, and dc and trim are over their per-run budgets, which stands in `signoff/pending` with the attempts in doc/design_notes/dc-bench-cpu.md and doc/design_notes/trim-run-time.md. Run alone, a dc run on the extracted array took 3.6 minutes and a trim run 1.6 to 1.8 minutes, so eight runs on eight cores slow each run down. The extracted array has 685 devices (the dummies and every cascode unit) against 293 in the schematic, which costs the dc sweep about 1.6 times the time of each iteration.
+Times per run on one thread in that run, with two runs sharing the two cores (from the time stamps of each run's folder):
+
+| Bench | Runs | Mean | Longest |
+|---|---|---|---|
+| dc | 30 | 3.27 min | 4.00 min |
+| trim | 15 | 2.41 min | 2.76 min |
+| power | 1 | 3.61 min | 3.61 min |
+| function | 3 | 1.75 min | 1.87 min |
+| settle | 3 | 0.74 min | 0.76 min |
+| startup | 3 | 0.30 min | 0.33 min |
+| comparator | 3 | 0.28 min | 0.31 min |
+| loop | 3 | 0.07 min | 0.08 min |
+
+On eight cores, in the first run named under Results, the whole `.ci/run` took 25.4 minutes of wall time and about 176 CPU-minutes, because eight simulations at a time slow each one down (dc 3.74 minutes and trim 2.98 on average).
+
+The whole run sits on its 150 CPU-minutes with no margin, and dc and trim are over their per-run budgets, which stands in `signoff/pending` with the attempts in doc/design_notes/dc-bench-cpu.md and doc/design_notes/trim-run-time.md. Run alone, a trim run takes 1.6 to 1.8 minutes. The extracted array has 685 devices (the dummies and every cascode unit) against 293 in the schematic, which costs the dc sweep about 1.6 times the time of each iteration.
