@@ -61,8 +61,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# run.sh exits 0 with failed checks, so the figures it prints are checked here
 test: all
-	bash tests/logic/run.sh
+	@mkdir -p build/logic
+	bash -o pipefail -c 'bash tests/logic/run.sh | tee build/logic/figures.txt'
+	@awk '/^(failures|unknown_outputs) = / { seen++; if ($$3 != 0) bad = 1 } END { exit (bad || seen != 2) }' build/logic/figures.txt \
+		|| { echo "logic benches: a figure is not zero"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
 # runs outside CI, recorded in doc/records.md

@@ -50,6 +50,15 @@ module nunitsteer_ctrl_reset_tb;
         unknown_outputs += count;
     endtask
 
+    // EVERY CYCLE
+    // Besides the named points, the outputs are sampled after each rising edge once reset has
+    // been asserted.
+    bit reset_applied = 1'b0;
+
+    always @(negedge rst_n) reset_applied = 1'b1;
+
+    always @(posedge clk) if (reset_applied) #2 sample("2 ns after a rising edge");
+
     initial begin
         // KNOWN INPUTS
         #1 rst_n = 1'b0;

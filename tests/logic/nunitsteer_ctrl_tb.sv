@@ -1,51 +1,18 @@
 `timescale 1ns / 1ps
 
-// BEHAVIOURAL DAC AND COMPARATOR
-
-// This module is replaced by the real-number model of the DAC, so it keeps to the pins the
-// control logic sees plus the two reals that set the operating point.
-module nunitsteer_dac_model (
-    input  real        gain,           // full-scale volts per trim step
-    input  real        vref,
-    input  logic [4:0] trim,
-    input  logic       half_step_off,  // search
-    input  logic       cmp_clk,
-    output logic       cmp_out
-);
-
-    localparam real DECISION_DELAY = 3.0;
-
-    real full_scale;
-
-    always @* begin
-        full_scale = gain * (54.0 + trim);
-        if (half_step_off) full_scale = full_scale - 0.5 * gain;
-    end
-
-    // The comparator holds its decision until the next clock, like the NOR latch.
-    // Unknown inputs are found with a reduction XOR because Icarus 13 returns 1 from $isunknown
-    // on some fully known concatenations.
-    initial cmp_out = 1'b0;
-
-    always @(posedge cmp_clk) begin
-        if (^{trim, half_step_off} === 1'bx) cmp_out <= #DECISION_DELAY 1'bx;
-        else cmp_out <= #DECISION_DELAY (full_scale > vref);
-    end
-
-endmodule
-
-
 module nunitsteer_ctrl_tb;
 
     localparam real PERIOD = 50.0;
+    localparam real MODEL_STEP = 0.5;      // ns
     localparam int FIRST_CYCLES = 18;      // first trial, strobe two cycles before its end
     localparam int LATER_CYCLES = 14;      // each later trial
     localparam int SEARCH_CYCLES = FIRST_CYCLES + 4 * LATER_CYCLES;
     localparam logic [4:0] UNTRIMMED = 5'd10;
-    localparam real FIXED_STEPS = 54.0;    // fixed steps with the half step on
-    localparam real NOMINAL_STEPS = 64.0;
     localparam logic [4:0] FIRST_TRIAL = 5'b10000;
-    localparam int TARGETS = 40;
+    localparam int CODES = 32;
+    localparam int SEGMENTS = 19;
+    localparam real TIE = 1.0e-6;          // of a step
+    localparam int OTHER_SEARCHES = 6;     // checked searches outside the two sweeps
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -58,12 +25,16 @@ module nunitsteer_ctrl_tb;
     logic       latch_enable;
     logic       cmp_clk;
     logic       trim_done;
+    real        v_p;
+    real        v_n;
 
-    real gain = 0.5 / NOMINAL_STEPS;
     real vref = 0.5;
+    real offset = 0.0;                     // comparator input offset, V
 
     int  failures = 0;
     int  searches = 0;
+    int  results = 0;                      // search results checked against the reference
+    int  ties = 0;
     bit  random_code = 1'b0;
 
     always #(PERIOD / 2) clk = ~clk;
@@ -82,12 +53,20 @@ module nunitsteer_ctrl_tb;
         .trim_done(trim_done)
     );
 
-    nunitsteer_dac_model dac (
-        .gain(gain),
-        .vref(vref),
+    nunitsteer_model #(.STEP(MODEL_STEP)) model (
+        .clk(clk),
+        .d(d),
         .trim(trim),
-        .half_step_off(search),
+        .search(search),
+        .v_p(v_p),
+        .v_n(v_n)
+    );
+
+    nunitsteer_comparator comparator (
         .cmp_clk(cmp_clk),
+        .v_in(v_p),
+        .vref(vref),
+        .offset(offset),
         .cmp_out(cmp_out)
     );
 
@@ -98,21 +77,54 @@ module nunitsteer_ctrl_tb;
         end
     endfunction
 
-    // Trimmed full scale has the half step on, so the nearest code is searched over gain * (54 + c).
-    function automatic int nearest_code(input real gain_value, input real target);
-        real error;
-        real best_error = 1.0e30;
-        int  best = 0;
-        for (int c = 0; c < 32; c++) begin
-            error = gain_value * (FIXED_STEPS + c) - target;
-            if (error < 0.0) error = -error;
-            if (error < best_error) begin
-                best_error = error;
-                best = c;
-            end
+    // REFERENCE SEARCH
+    // The trimmed full scale of each code (IOUTP at code 255, SEARCH low), from the model's
+    // parameters but not through the model.
+    real levels[CODES];
+    real step;
+
+    task automatic load_levels;
+        real current = 0.0;
+        real conductance = 0.0;
+        for (int k = 0; k < SEGMENTS; k++) begin
+            current += model.seg_current[k];
+            conductance += model.seg_conductance[k];
         end
-        return best;
+        for (int c = 0; c < CODES; c++)
+            levels[c] = model.r_load_p * current * model.fs_current[c] / model.fs_current[model.ref_code] /
+                        (1.0 + model.r_load_p * conductance);
+        step = (levels[CODES - 1] - levels[0]) / (CODES - 1);
+    endtask
+
+    // Level at a fractional trim code, carried past both ends with the end steps.
+    function automatic real level_at(input real position);
+        int low = $floor(position);
+        if (low < 0) low = 0;
+        if (low > CODES - 2) low = CODES - 2;
+        return levels[low] + (position - low) * (levels[low + 1] - levels[low]);
     endfunction
+
+    // Round to nearest over the 32 levels. A threshold exactly halfway between two levels is a
+    // tie that the comparator decides on rounding, so both codes are accepted there. Distances
+    // within TIE of a step of each other count as such a tie.
+    task automatic nearest_codes(input real threshold, output int best, output int other);
+        real distance[CODES];
+        best = 0;
+        other = -1;
+        for (int c = 0; c < CODES; c++) begin
+            distance[c] = levels[c] - threshold;
+            if (distance[c] < 0.0) distance[c] = -distance[c];
+            if (distance[c] < distance[best]) best = c;
+        end
+        for (int c = 0; c < CODES; c++)
+            if (c != best && distance[c] - distance[best] < TIE * step) other = c;
+    endtask
+
+    // The threshold vref + offset lands on a chosen fractional trim code.
+    task automatic set_target(input real position, input real offset_mv);
+        offset = 1.0e-3 * offset_mv;
+        vref = level_at(position) - offset;
+    endtask
 
     // Trial that is decided on this edge of the search, -1 when none is.
     function automatic int decided_trial(input int edges);
@@ -257,12 +269,22 @@ module nunitsteer_ctrl_tb;
     endtask
 
     task automatic check_result(input logic [4:0] found, input string label);
-        int expected = nearest_code(gain, vref);
-        string region = (vref < gain * FIXED_STEPS) ? "clamp at 0" :
-                        (vref > gain * (FIXED_STEPS + 31.0)) ? "clamp at 31" : "nearest code";
-        check(found === expected,
-              $sformatf("%s, %s: vref/gain = %0.3f steps, found %0d, expected %0d",
-                        label, region, vref / gain, found, expected));
+        real threshold = vref + offset;
+        real position = (threshold - levels[0]) / step;
+        int  expected;
+        int  other;
+        string wanted;
+        nearest_codes(threshold, expected, other);
+        results++;
+        if (other >= 0) begin
+            ties++;
+            wanted = $sformatf("%0d or %0d", expected, other);
+        end else begin
+            wanted = $sformatf("%0d", expected);
+        end
+        check(found === expected || (other >= 0 && found === other),
+              $sformatf("%s: threshold %0.6f V (%0.3f steps above code 0), found %0d, expected %s",
+                        label, threshold, position, found, wanted));
     endtask
 
     task automatic check_reset_values(input string label);
@@ -272,11 +294,29 @@ module nunitsteer_ctrl_tb;
                         label, trim, search, cmp_clk, trim_done, d));
     endtask
 
-    real gains[3] = '{0.5 / NOMINAL_STEPS, 0.5 / 52.0, 0.5 / 82.0};
+    real        positions[$];
+    real        offsets_mv[] = '{-5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0};
+    real        fractions[] = '{0.0, 0.4, 0.5, 0.6};
+    int         fixed_vref_offsets = 0;
     logic [4:0] found;
-    int started;
+    int         started;
+    int         index;
 
     initial begin
+        // TARGETS
+        // Trim codes from below code 0 to above code 31, and 0.4, 0.5 and 0.6 of a step above
+        // every code.
+        positions = '{-2.0, -1.5, -0.6, -0.5, -0.4};
+        for (int c = 0; c < CODES; c++)
+            foreach (fractions[f]) positions.push_back(c + fractions[f]);
+        positions.push_back(32.0);
+        positions.push_back(32.5);
+        positions.push_back(33.0);
+        positions.push_back(34.5);
+
+        wait (model.loaded);
+        load_levels();
+
         // RESET
         #(PERIOD * 2.3);
         check_reset_values("reset at power-up");
@@ -290,20 +330,32 @@ module nunitsteer_ctrl_tb;
         check(d === 8'd255, "d follows code");
 
         // TARGET SWEEP
+        // vref moves with the offset, so every target is met at each offset.
         random_code = 1'b1;
-        foreach (gains[g]) begin
-            gain = gains[g];
-            for (int i = 0; i < TARGETS; i++) begin
-                vref = gain * (FIXED_STEPS - 6.0 + 42.0 * i / (TARGETS - 1));
-                run_search(1 + i % 3, found);
-                check_result(found, $sformatf("sweep gain %0d target %0d", g, i));
-                repeat (2 + i % 4) @(negedge clk);
+        index = 0;
+        foreach (positions[i]) begin
+            foreach (offsets_mv[j]) begin
+                set_target(positions[i], offsets_mv[j]);
+                run_search(1 + index % 3, found);
+                check_result(found, $sformatf("target %0.2f steps, offset %0.1f mV", positions[i], offsets_mv[j]));
+                repeat (2 + index % 4) @(negedge clk);
+                index++;
             end
         end
 
+        // OFFSET SWEEP
+        // vref stays at 0.5 V, so the offset alone moves the result over about ten codes.
+        vref = 0.5;
+        for (int i = 0; i <= 32; i++) begin
+            offset = 1.0e-3 * (-40.0 + 2.5 * i);
+            run_search(1 + i % 3, found);
+            check_result(found, $sformatf("vref 0.5 V, offset %0.1f mV", 1.0e3 * offset));
+            repeat (2 + i % 4) @(negedge clk);
+            fixed_vref_offsets++;
+        end
+
         // TRIM_START HELD HIGH
-        gain = 0.5 / NOMINAL_STEPS;
-        vref = gain * 61.2;
+        set_target(7.2, 0.0);
         started = searches;
         @(negedge clk) trim_start = 1'b1;
         repeat (SEARCH_CYCLES + 240) @(negedge clk);
@@ -312,12 +364,12 @@ module nunitsteer_ctrl_tb;
         check_result(trim, "held trim_start");
         trim_start = 1'b0;
         repeat (5) @(negedge clk);
-        vref = gain * 78.9;
+        set_target(24.9, -2.0);
         run_search(1, found);
         check_result(found, "second search after trim_done");
 
         // TRIM_START DURING A SEARCH
-        vref = gain * 69.7;
+        set_target(15.7, 2.0);
         started = searches;
         @(negedge clk) trim_start = 1'b1;
         @(negedge clk) trim_start = 1'b0;
@@ -336,7 +388,7 @@ module nunitsteer_ctrl_tb;
         check_result(trim, "trim_start during a search");
 
         // RESET DURING A SEARCH
-        vref = gain * 58.4;
+        set_target(4.4, 1.0);
         @(negedge clk) trim_start = 1'b1;
         @(negedge clk) trim_start = 1'b0;
         repeat (SEARCH_CYCLES * 3 / 4) @(negedge clk);
@@ -351,7 +403,7 @@ module nunitsteer_ctrl_tb;
         check_result(found, "search after a reset");
 
         // RESET WITH THE COMPARATOR CLOCK HIGH
-        vref = gain * 82.6;
+        set_target(28.6, -1.0);
         @(negedge clk) trim_start = 1'b1;
         @(negedge clk) trim_start = 1'b0;
         wait (cmp_clk === 1'b1);
@@ -369,7 +421,7 @@ module nunitsteer_ctrl_tb;
 
         // TRIM_START TIED HIGH THROUGH RESET
         // A power-on trim: the first edge after the release starts exactly one search.
-        vref = gain * 73.4;
+        set_target(19.4, 0.0);
         #(PERIOD * 0.3) rst_n = 1'b0;
         trim_start = 1'b1;
         repeat (3) @(negedge clk);
@@ -386,13 +438,17 @@ module nunitsteer_ctrl_tb;
         trim_start = 1'b0;
         repeat (5) @(negedge clk);
 
+        check(results == positions.size() * offsets_mv.size() + fixed_vref_offsets + OTHER_SEARCHES,
+              $sformatf("every search result checked, counted %0d", results));
+        $display("checked %0d search results: %0d targets at %0d offsets each, %0d offsets at a fixed vref, %0d other searches, %0d ties accepted either way",
+                 results, positions.size(), offsets_mv.size(), fixed_vref_offsets, OTHER_SEARCHES, ties);
         $display("failures = %0d", failures);
         $finish;
     end
 
     // WATCHDOG
     initial begin
-        #(PERIOD * 60000);
+        #(PERIOD * 200000);
         check(1'b0, "watchdog: bench did not finish");
         $display("failures = %0d", failures);
         $finish;
