@@ -1,0 +1,57 @@
+# Real-number model
+
+model/nunitsteer_model.sv holds a real-number model of the DAC outputs (nunitsteer_model) and of the full-scale comparator (nunitsteer_comparator). It runs in Icarus (`iverilog -g2012`), which carries the real ports as they are.
+
+## Model
+
+Each segment k has a short-circuit current I_k and an output conductance g_k. The segments that are on feed IOUTP and the others feed IOUTN, so each output settles to
+
+    V = R_L x sum(I_k) / (1 + R_L x sum(g_k))
+
+with the time constant C_L x R_L / (1 + R_L x sum(g_k)), both sums taken over the segments on that output. S0 to S14 are on when code[7:4] is above k, and S15 to S18 follow code[0] to code[3].
+
+The currents follow the trim code as I_k x I_FS(trim) / I_FS(ref_code), where I_FS is the simulated full-scale table, so each code carries its own step error. While SEARCH is high the half-step cell is off and the currents are scaled by (I_FS(trim) - half_step) / I_FS(trim).
+
+The segment latches are transparent while CLK is low, so a code registered on the rising edge reaches the outputs on the falling edge. The latch clock goes through the clock gate, which holds it low while SEARCH is high. TRIM and SEARCH act on the reference at once, and the settling of the reference itself is not modelled.
+
+After every change the outputs relax from where they stood towards the new levels. The exponential is evaluated in closed form at each update, every STEP ns (0.1 ns by default) until both outputs are within 1 pV of their levels. A bench that calls `model.update_outputs()` just before it reads v_p and v_n gets exact values at any time. Unknown inputs give NaN outputs.
+
+The comparator compares v_in with vref + offset on the rising edge of cmp_clk and holds the decision after 3 ns until the next edge. The offset is a real input, so a bench can sweep it without recompiling. A NaN input gives an unknown decision, and the decision is unknown until the first clock.
+
+## Parameter file
+
+The model reads its parameters from the file named by `+params=FILE`, one record a line in any order. Every record is required, and a missing, repeated, unknown or malformed record stops the simulation with `$fatal`.
+
+| Record | Values |
+|---|---|
+| `r_load_p`, `r_load_n` | load resistance (ohm) |
+| `c_load_p`, `c_load_n` | load capacitance (F) |
+| `ref_code` | trim code at which the segment currents were taken |
+| `seg k I g` | segment k = 0 to 18: current (A) at 0 V and output conductance (S) |
+| `fs c I` | trim code c = 0 to 31: full-scale current (A) with SEARCH low |
+| `half_step` | full-scale current of the half-step cell (A), output-referred |
+
+## Codes bench
+
+model/model_codes_tb.sv drives the model with a list of codes and writes one line `code v_p v_n` per code (`%.9e`).
+
+    iverilog -g2012 -Wall -o build/model_codes_tb.vvp model/nunitsteer_model.sv model/model_codes_tb.sv
+    vvp -n build/model_codes_tb.vvp +params=FILE +codes=CODES +trim=N +out=OUT [+search=1] [+static=1]
+
+| Plusarg | Meaning |
+|---|---|
+| `+params=FILE` | parameter file (required) |
+| `+codes=FILE` | one code 0 to 255 a line (required) |
+| `+trim=N` | trim code 0 to 31 (required) |
+| `+out=FILE` | samples (required) |
+| `+search=1` | SEARCH high, half-step cell off (default 0) |
+| `+static=1` | CLK held low, each code sampled 20 x R_L x C_L after it is applied (default 0) |
+
+In the clocked mode CLK runs at 20 MS/s and each code is registered on a rising edge. It reaches the outputs on the falling edge, and the outputs are read on the next rising edge, 25 ns later. The first code starts from code 0 settled. 4096 codes take under 2 s.
+
+## Tests
+
+- tests/cases/test_model_known.py runs the codes bench on tests/cases/model_known.params, whose round values give levels that are worked out by hand in the test. The cases cover nonzero g_k, trim codes away from ref_code, SEARCH high and the exponential after a clocked code change. Spoilt parameter files must stop the run.
+- tests/logic/run.sh runs the control logic with the model (nunitsteer_ctrl_tb.sv, on tests/logic/nunitsteer_logic.params) and the reset test (nunitsteer_ctrl_reset_tb.sv). It prints `failures = N` and `unknown_outputs = N`, and exits non-zero only when a bench did not run to its figure. `make test` fails on any nonzero figure.
+
+The logic bench sets vref so that vref + offset lands on chosen fractional trim codes, from 2 steps below code 0 to 3.5 steps above code 31 and at 0.4, 0.5 and 0.6 of a step above every code, each at offsets of -5, -2, -1, 0, 1, 2 and 5 mV. It then holds vref at 0.5 V and sweeps the offset from -40 mV to 40 mV. Every result is compared with the code whose trimmed full scale (SEARCH low) is nearest to vref + offset. A threshold halfway between two codes is decided by rounding in the comparator, so both codes are accepted there. One run checks 998 searches, 217 of them at such a tie, and takes about 7 s.
