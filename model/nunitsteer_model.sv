@@ -99,7 +99,7 @@ module nunitsteer_model #(
                 seen_ref_code = 1'b1;
             end else if (key == "seg") begin
                 count = $sscanf(line, "%s %d %f %f %s", key, index, first, second, extra);
-                if (count != 4 || index < 0 || index >= SEGMENTS || !(first > 0.0) || !(second >= 0.0))
+                if (count != 4 || index < 0 || index >= SEGMENTS || !(first > 0.0) || is_nan(second))
                     $fatal(1, "model parameters: %s line %0d needs 'seg k current conductance': %s",
                            file, line_number, line);
                 if (seen_seg[index])

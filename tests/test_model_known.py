@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "tests" / "cases" / "model_known.params"
 SOURCES = [ROOT / "model" / "nunitsteer_model.sv", ROOT / "model" / "model_codes_tb.sv"]
 

@@ -27,7 +27,7 @@ The model reads its parameters from the file named by `+params=FILE`, one record
 | `r_load_p`, `r_load_n` | load resistance (ohm) |
 | `c_load_p`, `c_load_n` | load capacitance (F) |
 | `ref_code` | trim code at which the segment currents were taken |
-| `seg k I g` | segment k = 0 to 18: current (A) at 0 V and output conductance (S) |
+| `seg k I g` | segment k = 0 to 18: current (A) at 0 V and output conductance (S), which the block runs can give a small negative value through the regulation |
 | `fs c I` | trim code c = 0 to 31: full-scale current (A) with SEARCH low |
 | `half_step` | full-scale current of the half-step cell (A), output-referred |
 
@@ -51,7 +51,7 @@ In the clocked mode CLK runs at 20 MS/s and each code is registered on a rising 
 
 ## Tests
 
-- tests/cases/test_model_known.py runs the codes bench on tests/cases/model_known.params, whose round values give levels that are worked out by hand in the test. The cases cover nonzero g_k, trim codes away from ref_code, SEARCH high and the exponential after a clocked code change. Spoilt parameter files must stop the run.
+- tests/test_model_known.py runs the codes bench on tests/cases/model_known.params, whose round values give levels that are worked out by hand in the test. The cases cover nonzero g_k, trim codes away from ref_code, SEARCH high and the exponential after a clocked code change. Spoilt parameter files must stop the run.
 - tests/logic/run.sh runs the control logic with the model (nunitsteer_ctrl_tb.sv, on tests/logic/nunitsteer_logic.params) and the reset test (nunitsteer_ctrl_reset_tb.sv). It prints `failures = N` and `unknown_outputs = N`, and exits non-zero only when a bench did not run to its figure. `make test` fails on any nonzero figure.
 
 The logic bench sets vref so that vref + offset lands on chosen fractional trim codes, from 2 steps below code 0 to 3.5 steps above code 31 and at 0.4, 0.5 and 0.6 of a step above every code, each at offsets of -5, -2, -1, 0, 1, 2 and 5 mV. It then holds vref at 0.5 V and sweeps the offset from -40 mV to 40 mV. Every result is compared with the code whose trimmed full scale (SEARCH low) is nearest to vref + offset. A threshold halfway between two codes is decided by rounding in the comparator, so both codes are accepted there. One run checks 998 searches, 217 of them at such a tie, and takes about 7 s.
