@@ -9,7 +9,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 PYTHON_EXE ?= python3
 
-.PHONY: all requirements netlists generated layout layout-png rtl stimuli test crossings mismatch_200 clean
+.PHONY: all requirements netlists generated layout layout-png rtl stimuli test crossings mismatch_200 model_mismatch plots clean
 
 all: requirements netlists layout rtl stimuli
 
@@ -69,12 +69,21 @@ test: all
 		|| { echo "logic benches: a figure is not zero"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
+# datasheet plots from the run folders of one signoff run, named by RUN
+RUNS ?= build/signoff/nunitsteer
+plots:
+	@test -n "$(RUN)" || { echo "make plots RUN='the run named on each plot'"; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py $(RUNS) doc/plots --label "$(RUN)"
+
 # runs outside CI, recorded in doc/records.md
 crossings: all
 	bash scripts/records.sh crossings
 
 mismatch_200: all
 	bash scripts/records.sh mismatch_200
+
+model_mismatch: all
+	bash scripts/records.sh model_mismatch
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ astim [rst_n trim_start c7 c6 c5 c4 c3 c2 c1 c0] codes
 
 .control
 tran 10n 6.67u
+write trim.raw v(ioutp) v(trim_done) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 meas tran full_scale_untrimmed_v find v(ioutp) at=2.155u
 meas tran full_scale_trimmed_v find v(ioutp) at=6.67u
 meas tran trim_done_v find v(trim_done) at=6.67u

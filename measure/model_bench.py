@@ -4,7 +4,7 @@ import re
 import subprocess
 import sys
 
-from measure import run_post
+from measure import linearity, run_post
 
 SEGMENTS = 19
 TRIM_CODES = 32
@@ -20,13 +20,14 @@ TOP_EDGE_NS = 0.2
 
 TONE_SAMPLES = 4096
 TONE_CYCLES = 205            # 1.00098 MHz at 20 MS/s
+RECORD_CYCLES = [13, 51, 205, 411, 821, 1229, 1637, 2047]   # 0.06 to 10 MHz, each prime to 4096
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 
 
-def tone_codes():
-    return [min(255, max(0, round(127.5 + 127.5 * math.sin(2 * math.pi * TONE_CYCLES * n / TONE_SAMPLES))))
+def tone_codes(cycles=TONE_CYCLES):
+    return [min(255, max(0, round(127.5 + 127.5 * math.sin(2 * math.pi * cycles * n / TONE_SAMPLES))))
             for n in range(TONE_SAMPLES)]
 
 
@@ -249,6 +250,20 @@ def sfdr_dbc(samples, cycles):
     return 10 * math.log10(fundamental / numpy.max(spurs))
 
 
+def records(image, directory, params_path):
+    """INL and DNL of every code and the SFDR over frequency, on the model of this sample."""
+    levels = run_model(image, directory, params_path, list(range(256)), "codes", static=True)
+    results = [linearity.summary([level[side] for level in levels]) for side in (0, 1)]
+    inl = max(result["inl_lsb"] for result in results)
+    dnl = max(result["dnl_lsb"] for result in results)
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"dnl_lsb = {dnl:.4f}")
+    for cycles in RECORD_CYCLES:
+        tone = run_model(image, directory, params_path, tone_codes(cycles), f"tone_{cycles}", static=False)
+        worst = min(sfdr_dbc([p for p, _ in tone], cycles), sfdr_dbc([n for _, n in tone], cycles))
+        print(f"sfdr_dbc_{cycles} = {worst:.2f}")
+
+
 def main():
     root = os.getcwd()
     directory = os.environ["SIGNOFF_DIR"]
@@ -289,6 +304,9 @@ def main():
 
     # MODEL AND TOP AT 16 CODES, MODEL ON THE TONE
     image = compile_model(root, directory)
+    if sys.argv[1:] == ["--records"]:
+        records(image, directory, params_path)
+        return
     model = run_model(image, directory, params_path, AGREEMENT_CODES, "agreement", static=True)
     top = top_levels(directory, header, AGREEMENT_CODES)
     tone = run_model(image, directory, params_path, tone_codes(), "tone", static=False)

@@ -32,7 +32,9 @@ def spread(values):
 def main(argv):
     if len(argv) < 3:
         raise SystemExit("usage: spread.py RUN_FOLDER FIGURE [FIGURE ...]")
-    logs = sorted(glob.glob(os.path.join(argv[1], "spec", "*", "*_sample_*", "post.log")))
+    # a deck's post or a command bench prints the figures
+    logs = sorted(glob.glob(os.path.join(argv[1], "spec", "*", "*_sample_*", "post.log")) +
+                  glob.glob(os.path.join(argv[1], "spec", "*", "*_sample_*", "command.log")))
     if not logs:
         raise SystemExit(f"no sample logs under {argv[1]}")
     runs = [figures(path) for path in logs]

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Runs outside CI whose figures are recorded in doc/records.md: the crossings of the
-# specification's ranges, and the drain difference over 200 mismatch samples.
+# specification's ranges, the drain difference over 200 mismatch samples, and the model's INL, DNL
+# and spectrum over 100 mismatch samples.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -44,8 +45,16 @@ mismatch_200)
     sim build/study/records.toml full_scale tt 200
     python3 -m measure.spread build/signoff/records.sim.full_scale drain_difference_mv sat_margin_mv | tee -a "$log"
     ;;
+model_mismatch)
+    python3 scripts/study_config.py signoff/nunitsteer.toml build/study/model_records.toml --corners typical \
+        --command "model_records=model:python3 -m measure.model_bench --records"
+    sim build/study/model_records.toml model_records tt 100
+    python3 -m measure.spread build/signoff/model_records.sim.model_records inl_lsb dnl_lsb \
+        sfdr_dbc_13 sfdr_dbc_51 sfdr_dbc_205 sfdr_dbc_411 sfdr_dbc_821 sfdr_dbc_1229 sfdr_dbc_1637 sfdr_dbc_2047 \
+        | tee -a "$log"
+    ;;
 *)
-    echo "usage: records.sh crossings|mismatch_200" >&2
+    echo "usage: records.sh crossings|mismatch_200|model_mismatch" >&2
     exit 2
     ;;
 esac

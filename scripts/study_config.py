@@ -56,18 +56,33 @@ def study(source, corners, benches=()):
     return "\n".join(lines)
 
 
+def bench_cells(source, name):
+    with open(source, "rb") as handle:
+        config = tomllib.load(handle)
+    for bench in config.get("bench", []):
+        if bench["name"] == name:
+            return bench["cell"]
+    raise SystemExit(f"{source} has no bench {name}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("source")
     parser.add_argument("output")
     parser.add_argument("--corners", choices=("crossings", "typical"), default="crossings")
     parser.add_argument("--bench", action="append", default=[], help="NAME=DECK[,POST] added to the benches")
+    parser.add_argument("--command", action="append", default=[],
+                        help="NAME=BENCH:COMMAND, a command bench on the cells of the configuration's bench BENCH")
     arguments = parser.parse_args()
     extra = []
     for text in arguments.bench:
         name, rest = text.split("=", 1)
         deck, _, post = rest.partition(",")
         extra.append({"name": name, "deck": deck, **({"post": post} if post else {})})
+    for text in arguments.command:
+        name, rest = text.split("=", 1)
+        source, command = rest.split(":", 1)
+        extra.append({"name": name, "command": command, "cell": bench_cells(arguments.source, source)})
     corners = CROSSINGS if arguments.corners == "crossings" else TYPICAL
     os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
     with open(arguments.output, "w") as handle:
