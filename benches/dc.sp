@@ -108,6 +108,10 @@ shell python3 $ROOT/measure/probe_list.py devices.lst probe.cir devices.json pro
 source probe.cir
 
 * CODE SWEEP with CLK low: the latches are transparent, so each window ends at the code's operating point
+* The looser trtol halves the time points on the code edges. With plain trapezoidal integration it
+* leaves a ringing of up to 1 LSB on the settled outputs, so xmu below 0.5 must damp it.
+* Set after the operating points, so the trim search and the sizing rules are not affected.
+option trtol=20 xmu=0.4 chgtol=1e-13
 save ioutp ioutn
 tran 5n 4.27u
 write sweep.raw v(ioutp) v(ioutn)

@@ -16,7 +16,7 @@ SWEEP_START_NS = 20.0     # the dc sweep holds full scale until here, then steps
 SWEEP_FIRST_NS = 40.0     # code 0 follows the full-scale step: ten output time constants at ss_cold
 SWEEP_STEP_NS = 16.0      # a one-LSB step settles to 0.01 LSB in about 14 ns at ss_cold
 SWEEP_CARRY_NS = 24.0     # codes that turn on a unary segment and off the binary ones
-SWEEP_EDGE_NS = 0.2       # bit source edge into the kit input buffers
+SWEEP_EDGE_NS = 1.0       # bit source edge into the kit input buffers
 
 
 def power_codes():
