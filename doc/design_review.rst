@@ -124,14 +124,23 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - The model's 16 codes 16k + 8 never switch bits 0 to 2, so a model with bits 1 and 2
        exchanged agrees to 0.00 LSB.
      - medium
-     - Codes 16k + ((5k + 3) mod 16), both outputs compared.
-     - model bench, not built yet (listed in ``signoff/pending``).
+     - Codes 16k + ((5k + 3) mod 16), both outputs compared, in LSB of the top's own endpoint line.
+     - ``tests/test_model_bench.py``: on the parameters that the model bench wrote at tt
+       (``tests/cases/model_tt.params``), exchanging the currents of bits 1 and 2 gives an
+       error_lsb of 2.0 at the new codes and 0.0 at the old ones. The decoder_order fault (S3 on the
+       threshold of S4) gave error_lsb = 16.02 at tt on a patched copy, and is a ``[[fault]]`` of
+       ``signoff/nunitsteer.toml`` caught by model_agreement.
    * - R13
      - A model without the half-step cell truncates where the transistors round, so the logic bench
        fails on correct logic at targets near half a step.
      - medium
-     - The model has a SEARCH input that removes the half-step current.
-     - logic bench around the model, not built yet (listed in ``signoff/pending``).
+     - The model has a SEARCH input that removes the half-step current. The model bench takes that
+       current from an operating point of the block run with SEARCH high (half_step_ua, 3.62 uA at
+       tt).
+     - logic bench around the model (``tests/logic/nunitsteer_ctrl_tb.sv``, the logic command
+       bench): targets at 0.4, 0.5 and 0.6 of a step above every code, at seven comparator offsets,
+       each checked against a round-to-nearest search. A target exactly halfway accepts either
+       code.
    * - R14
      - ss, -40 C, 1.62 V with low resistors: the search needed code 31 and stayed 1.25 % short of
        0.5 V before mismatch.
