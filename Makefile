@@ -1,6 +1,7 @@
 # nunitsteer build: schematic netlists, generated schematics, tests
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
@@ -9,9 +10,9 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 PYTHON_EXE ?= python3
 
-.PHONY: all requirements netlists generated layout layout-png rtl stimuli test crossings mismatch_200 clean
+.PHONY: all requirements netlists generated layout layout-png rtl stimuli flow test crossings mismatch_200 clean
 
-all: requirements netlists layout rtl stimuli
+all: requirements netlists layout rtl stimuli flow
 
 # Python packages that the posts and tests import, installed once per requirements.txt
 requirements: build/requirements.stamp
@@ -45,7 +46,7 @@ build/rtl/nunitsteer_ctrl.vvp: rtl/nunitsteer_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-stimuli: build/function.stim build/power.stim build/trim.stim build/sweep.sp
+stimuli: build/function.stim build/power.stim build/power_pwl.sp build/trim.stim build/sweep.sp
 
 build/%.stim: measure/stimulus.py | requirements
 	@mkdir -p build
@@ -54,6 +55,34 @@ build/%.stim: measure/stimulus.py | requirements
 build/sweep.sp: measure/stimulus.py | requirements
 	@mkdir -p build
 	$(PYTHON) measure/stimulus.py sweep $@
+
+build/power_pwl.sp: measure/stimulus.py | requirements
+	@mkdir -p build
+	$(PYTHON) measure/stimulus.py power_pwl $@
+
+# CONTROL LOGIC: the stock OpenROAD flow, typical power, kit-cell netlist for the power bench
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/sky130hd/nunitsteer_ctrl/base
+FLOW_INPUTS := rtl/nunitsteer_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: build/flow/logic_power.rpt build/flow/nunitsteer_ctrl_cells.spice
+
+# ORFS follows its own steps but not its configuration, so any changed input starts it afresh
+build/flow/flow.stamp: $(FLOW_INPUTS)
+	rm -rf build/flow/logs build/flow/objects build/flow/reports build/flow/results $@
+	@mkdir -p build/flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk finish > build/flow/orfs.log 2>&1 \
+		|| { tail -n 40 build/flow/orfs.log; echo "ORFS failed, see build/flow/orfs.log"; exit 1; }
+	@touch $@
+
+build/flow/logic_power.rpt: build/flow/flow.stamp flow/power.tcl
+	FLOW_RESULTS=$(FLOW_RESULTS) openroad -no_init -exit flow/power.tcl > $@.tmp 2>&1 \
+		|| { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+build/flow/nunitsteer_ctrl_cells.spice: build/flow/flow.stamp scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $(FLOW_RESULTS)/6_final.v $(KIT_CELLS) $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

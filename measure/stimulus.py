@@ -34,13 +34,13 @@ def first_edge_ns():
     return RESET_NS + PERIOD_NS + CLOCK_DELAY_NS
 
 
-def code_stimulus(codes, trim_start_ns=None):
-    """d_source lines for rst_n, trim_start and code[7:0], in that column order."""
-    lines = ["* time rst_n trim_start code7..code0"]
+def code_rows(codes, trim_start_ns=None):
+    """(time in ns, levels of rst_n, trim_start, code7..code0) at every change."""
+    rows = []
 
     def row(time_ns, reset_released, start, code):
-        bits = " ".join(f"{(code >> bit) & 1}s" for bit in range(7, -1, -1))
-        lines.append(f"{time_ns * 1e-9:.4e} {1 if reset_released else 0}s {1 if start else 0}s {bits}")
+        levels = [1 if reset_released else 0, 1 if start else 0]
+        rows.append((time_ns, levels + [(code >> bit) & 1 for bit in range(7, -1, -1)]))
 
     # rst_n falls after the start, so the register sees the edge of its asynchronous reset
     row(0.0, True, False, 0)
@@ -51,6 +51,31 @@ def code_stimulus(codes, trim_start_ns=None):
     if trim_start_ns is not None:
         row(trim_start_ns, True, True, codes[-1])
         row(trim_start_ns + 2 * PERIOD_NS, True, False, codes[-1])
+    return rows
+
+
+def code_stimulus(codes, trim_start_ns=None):
+    """d_source lines for rst_n, trim_start and code[7:0], in that column order."""
+    lines = ["* time rst_n trim_start code7..code0"]
+    for time_ns, levels in code_rows(codes, trim_start_ns):
+        lines.append(f"{time_ns * 1e-9:.4e} " + " ".join(f"{level}s" for level in levels))
+    return "\n".join(lines) + "\n"
+
+
+def code_pwl(codes):
+    """PWL sources rst_ns, trim_starts and c7s..c0s with the levels of code_stimulus, for benches
+    that run the logic as kit cells and need no digital source."""
+    rows = code_rows(codes)
+    names = ["rst_n", "trim_start"] + [f"c{bit}" for bit in range(7, -1, -1)]
+    lines = ["* code sources, written by measure/stimulus.py"]
+    for column, name in enumerate(names):
+        points = [(0.0, rows[0][1][column])]
+        for time_ns, levels in rows[1:]:
+            if levels[column] != points[-1][1]:
+                points.append((time_ns, points[-1][1]))
+                points.append((time_ns + SWEEP_EDGE_NS, levels[column]))
+        pairs = " ".join(f"{time * 1e-9:.6e} {{vdd*{level}}}" for time, level in points)
+        lines.append(f"v{name}s {name}s 0 pwl({pairs})")
     return "\n".join(lines) + "\n"
 
 
@@ -98,10 +123,12 @@ def sweep_sample_times_ns():
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("function", "power", "trim", "sweep"):
-        raise SystemExit("usage: stimulus.py function|power|trim|sweep FILE")
+    if len(argv) != 3 or argv[1] not in ("function", "power", "power_pwl", "trim", "sweep"):
+        raise SystemExit("usage: stimulus.py function|power|power_pwl|trim|sweep FILE")
     if argv[1] == "sweep":
         text = sweep_stimulus()
+    elif argv[1] == "power_pwl":
+        text = code_pwl(power_codes())
     elif argv[1] == "trim":
         text = code_stimulus([255], trim_start_ns=TRIM_START_NS)
     else:
