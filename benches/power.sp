@@ -2,15 +2,22 @@
 .include spice/nunitsteer.spice
 .include benches/fixtures.sp
 .include benches/clocked_top.sp
+* The logic runs in d_cosim and draws no current, so its typical power comes from the flow
+* (make flow). The logic in kit cells, benches/power_cells.sp, doubles the run time.
+.include build/flow/logic_power.sp
 
 astim [rst_n trim_start c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="$ROOT/build/power.stim")
 
 .control
+save v(vdd) i(vdd)
 tran 5n 5.3u
 meas tran supply_current avg i(vdd) from=2.1u to=5.3u
 meas tran supply_level find v(vdd) at=1u
-let power = -1000 * supply_current * supply_level
+let analog_power = -1000 * supply_current * supply_level
+let power = analog_power + logic_power_mw
 echo "power_mw = $&power"
+echo "analog_power_mw = $&analog_power"
+echo "logic_power_mw = $&logic_power_mw"
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Runs outside CI whose figures are recorded in doc/records.md: the crossings of the
-# specification's ranges, and the drain difference over 200 mismatch samples.
+# specification's ranges, the drain difference over 200 mismatch samples, and the power
+# with the control logic in kit cells.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -44,8 +45,13 @@ mismatch_200)
     sim build/study/records.toml full_scale tt 200
     python3 -m measure.spread build/signoff/records.sim.full_scale drain_difference_mv sat_margin_mv | tee -a "$log"
     ;;
+power_cells)
+    python3 scripts/study_config.py signoff/nunitsteer.toml build/study/power_cells.toml --corners typical \
+        --bench power_cells=benches/power_cells.sp
+    sim build/study/power_cells.toml power_cells tt 0
+    ;;
 *)
-    echo "usage: records.sh crossings|mismatch_200" >&2
+    echo "usage: records.sh crossings|mismatch_200|power_cells" >&2
     exit 2
     ;;
 esac
