@@ -47,3 +47,18 @@ The found codes lie inside codes 1 to 30 at every crossing, with three codes to 
 
 - At ss_cold_res_low the trim raises the current to 1.25 of nominal, and the least saturation margin (at a unit source) falls to 87 mV, against 50 mV.
 - At ff_cold_res_high the trim lowers the current to 0.90 of nominal, and the least mirror overdrive is 204.9 mV against the measurement's 200 mV rule. No row holds the overdrive, and the sizing rules reported no violation in this run, which had no mismatch.
+
+## Power with the control logic in kit cells
+
+`make power_cells` runs benches/power_cells.sp at tt. It is the power bench with the routed control logic in place of d_cosim: the 153 cells of the flow's 6_final.v (1740 transistors), converted by scripts/netlist_to_spice.py, with the same 64 seeded random codes at 20 MS/s as PWL sources (build/power_pwl.sp) through kit buffers. The cells drive the DAC's D, TRIM, SEARCH and CMP_CLK inputs directly, each with 20 fF for the route, and CMP_OUT returns to the logic. The DAC, the logic and the bench's buffers have their own supplies, averaged from 2.1 us to 5.3 us.
+
+Run of 2026-12-25, 22:42 to 22:48 UTC, on commit 91cca29, extracted array:
+
+| Supply | Power |
+|---|---|
+| DAC, with the 10 uA reference | 1.0362 mW |
+| control logic | 0.0239 mW |
+| bench buffers on the clock and the logic inputs | 0.0018 mW |
+| total | 1.0619 mW |
+
+The run took 5.5 minutes on one thread, and no operating point fell back to a transient one. A copy of the deck that saved the codes and the outputs showed D following the code one period later and TRIM holding the reset code 10. The flow's typical figure for the same logic (OpenROAD, activity 0.5 on the code inputs, extracted parasitics) is 0.0427 mW, so the figure that CI's power bench adds is 0.019 mW above the transistors.
