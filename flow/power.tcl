@@ -1,6 +1,3 @@
-# Typical-corner power of the routed logic with its extracted parasitics, with random codes
-# (half the code bits change each clock) and the other inputs held: reset released,
-# no trim search, comparator output low.
 set results $::env(FLOW_RESULTS)
 
 read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -9,6 +6,7 @@ read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
+# random codes, reset released, no search, comparator low
 set_power_activity -input_ports [get_ports {code[*]}] -activity 0.5 -duty 0.5
 set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
 set_power_activity -input_ports [get_ports {trim_start cmp_out}] -activity 0 -duty 0
