@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Runs outside CI whose figures are recorded in doc/records.md: the crossings of the
-# specification's ranges, the drain difference over 200 mismatch samples, and the model's INL, DNL
-# and spectrum over 100 mismatch samples.
+# specification's ranges, the drain difference over 200 mismatch samples, the model's INL, DNL
+# and spectrum over 100 mismatch samples, and the power with the control logic in kit cells.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -53,8 +53,13 @@ model_mismatch)
         sfdr_dbc_13 sfdr_dbc_51 sfdr_dbc_205 sfdr_dbc_411 sfdr_dbc_821 sfdr_dbc_1229 sfdr_dbc_1637 sfdr_dbc_2047 \
         | tee -a "$log"
     ;;
+power_cells)
+    python3 scripts/study_config.py signoff/nunitsteer.toml build/study/power_cells.toml --corners typical \
+        --bench power_cells=benches/power_cells.sp
+    sim build/study/power_cells.toml power_cells tt 0
+    ;;
 *)
-    echo "usage: records.sh crossings|mismatch_200|model_mismatch" >&2
+    echo "usage: records.sh crossings|mismatch_200|model_mismatch|power_cells" >&2
     exit 2
     ;;
 esac
