@@ -20,10 +20,10 @@ vgs_ref gref 0 0.5
 vd_ref dref 0 0.5
 xref dref gref scas scas sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* TRIM STEP SINK: nfet_01v8 W=2 L=4 at 0.448 uA, drain at 0.25 V
+* TRIM SINK FINGER: nfet_01v8 W=4 L=4 at two steps of 0.490 uA, drain at 0.25 V
 vgs_sink gsink 0 0.5
 vd_sink dsink 0 0.25
-xsink dsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink dsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 op
@@ -41,7 +41,7 @@ dc vgs_ref 0 $supply 1m
 meas dc ref_gate when i(vd_ref)=1.961e-6
 set ref_gate_value = "$&ref_gate"
 dc vgs_sink 0 1 1m
-meas dc sink_gate when i(vd_sink)=-0.448e-6
+meas dc sink_gate when i(vd_sink)=-0.980e-6
 set sink_gate_value = "$&sink_gate"
 
 alter vgs_src = $src_gate_value
