@@ -62,3 +62,15 @@ Run of 2026-12-25, 22:42 to 22:48 UTC, on commit 91cca29, extracted array:
 | total | 1.0619 mW |
 
 The run took 5.5 minutes on one thread, and no operating point fell back to a transient one. A copy of the deck that saved the codes and the outputs showed D following the code one period later and TRIM holding the reset code 10. The flow's typical figure for the same logic (OpenROAD, activity 0.5 on the code inputs, extracted parasitics) is 0.0427 mW, so the figure that CI's power bench adds is 0.019 mW above the transistors.
+
+## Model over 100 mismatch samples
+
+`make model_mismatch` ran once on commit 60d10b5, with the model bench as it stands in 140123b, on 2026-12-25 from 22:40 to 23:17 UTC at tt (three cores). Each sample runs the model bench's block runs on the extracted array with its own mismatch seed, writes the model's parameters, and runs the model in Icarus at all 256 codes (static, each output single-ended, endpoint fit) and at eight coherent tones of 4096 samples at 20 MS/s. No run failed.
+
+| Figure | Mean | Sigma | Least | Largest |
+|---|---|---|---|---|
+| INL, worse output (LSB) | 0.116 | 0.035 | 0.044 | 0.211 |
+| DNL, worse output (LSB) | 0.082 | 0.025 | 0.035 | 0.186 |
+| SFDR at 1.00098 MHz, worse output (dBc) | 67.26 | 0.46 | 64.68 | 67.50 |
+
+The SFDR at 13, 51, 411, 821, 1229, 1637 and 2047 cycles (0.06 to 10 MHz) is the same to 0.06 dB, with 64.68 dBc the least at any tone. The model is static with a first-order output, sampled 25 ns after each latch edge, so its spectrum holds the static nonlinearity and the 8-bit quantization and no dynamic error. Without mismatch (tt) it gives 67.4 dBc, the quantization's own spurs.
