@@ -11,8 +11,6 @@ astim [rst_n trim_start c7 c6 c5 c4 c3 c2 c1 c0] codes
 .save v(ioutp) v(trim_done) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 
 .control
-* Looser time-step control, damped by xmu as in the dc sweep: the same code and full scale to 0.002 %
-option trtol=20 xmu=0.4 chgtol=1e-13
 tran 10n 6.67u
 write trim.raw v(ioutp) v(trim_done) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 meas tran full_scale_untrimmed_v find v(ioutp) at=2.155u

@@ -65,7 +65,7 @@ The run took 5.5 minutes on one thread, and no operating point fell back to a tr
 
 ## Model over 100 mismatch samples
 
-`make model_mismatch` ran once on 2026-12-25 from 22:40 to 23:17 UTC at tt (three cores), on the sources of commit 60d10b5, whose model bench, block decks and model are unchanged since. Each sample runs the model bench's block runs on the extracted array with its own mismatch seed, writes the model's parameters, and runs the model in Icarus at all 256 codes (static, each output single-ended, endpoint fit) and at eight coherent tones of 4096 samples at 20 MS/s. No run failed.
+`make model_mismatch` ran once on 2026-12-25 from 22:40 to 23:03 UTC at tt (three cores), on the sources of commit 60d10b5, whose model bench, block decks and model are unchanged since. Each sample runs the model bench's block runs on the extracted array with its own mismatch seed, writes the model's parameters, and runs the model in Icarus at all 256 codes (static, each output single-ended, endpoint fit) and at eight coherent tones of 4096 samples at 20 MS/s. No run failed.
 
 | Figure | Mean | Sigma | Least | Largest |
 |---|---|---|---|---|

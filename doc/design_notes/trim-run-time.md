@@ -42,6 +42,6 @@ In the eight-core CI run named in the README, with eight runs sharing the eight 
 | 1 | 18-cycle trials in place of 32, the read 0.8 us after trim_done | 98 s at ss_cold |
 | 2 | shorter preamble and only seven saved nodes | included in the figure above |
 | 3 | 12-cycle later trials, 74 cycles in all | 94 s to 107 s at the three corners |
-| 4 | `option trtol=20 xmu=0.4 chgtol=1e-13` before the transient, as in the dc sweep | 84 s against 120 s at tt, two runs side by side on their own cores; trim code 11 in both, full-scale error 0.7213 % against 0.7233 %, untrimmed -0.5918 % in both |
+| 4 | `option trtol=20 xmu=0.4 chgtol=1e-13` before the transient, as in the dc sweep | 84 s against 120 s at tt without mismatch, with the same code (11) and full scale to 0.002 %. In the two-core CI run of b8a53da the 15 trim runs took 1.24 minutes on average, but three of them (tt samples 3 and 5, ff_hot sample 3) ended one code lower than in the CI run of f9b21b7, and tt sample 5 rose from 0.42 % to 1.02 % error. Rerun side by side, tt sample 5 had IOUTP within 0.02 mV in both decks at every trial's end, 2.2 mV below VREF before the last strobe, and the comparator's own kickback (about 8 mV on IOUTP) differed by 0.5 mV between the decks at the strobe, which was enough to turn the decision. Rejected, because a comparator decision near its threshold must not hang on the step control |
 
-The clock edges still set the cost, at about a second of CPU a cycle, so the next step would be a slower clock edge in the bench or fewer cycles between trim_start and the read. Attempt 4 is in the deck, and its CI figure is in the README.
+The clock edges still set the cost, at about a second of CPU a cycle, so the next step would be a slower clock edge in the bench or fewer cycles between trim_start and the read. The budget item stands in `signoff/pending`.
