@@ -43,8 +43,8 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - medium
      - Reset loads 14 only as the untrimmed code; trim_start loads 10000, and trial k keeps the
        decided bits, sets bit k and clears the bits below it.
-     - trim bench at every corner. The self-checking logic bench over every target is not built
-       yet.
+     - trim bench at every corner; the logic command bench over every target from below code 0 to
+       above code 31 against a round-to-nearest search (failures = 0 in the CI run of ae026c5).
    * - R5
      - Any corner, 10 samples: a 6 um2 cascode gives 8.6 mV of spread at 3.5 sigma, which with
        3 mV of OTA offset breaks the 10 mV drain-difference limit.
@@ -58,13 +58,15 @@ covers it. Where the covering part is not built yet, the row says so and the par
        0.1 to 0.4 % off, up to 1 LSB at full scale.
      - medium
      - The model's block run holds the unit array with the trim array, the OTA and the switch pairs.
-     - model bench, not built yet.
+     - model bench (``benches/model_blocks.sp``): error_lsb at most 0.081 LSB over the three corners
+       in the CI run of ae026c5.
    * - R7
      - Whole run: the plan's per-run caps added to about 170 CPU-minutes.
      - medium
-     - The latch clock is gated low during the search; the dc sweep holds each code for 20 ns in
-       one transient instead of solving 256 operating points. The runs are still longer than the
-       plan's caps (dc about 5 minutes, trim about 3.5), which stands in ``signoff/pending``.
+     - The latch clock is gated low during the search; the dc sweep holds each code for 16 ns to
+       24 ns in one transient instead of solving 256 operating points. The whole CI run of ae026c5
+       took 131.7 CPU-minutes on two cores; single dc, trim and power runs stay over the plan's
+       caps, which stands in ``signoff/pending``.
      - per-bench run times recorded in the README.
    * - R8
      - ss_cold, 0 to 255: settling is 18.5 ns from the falling edge that opens the latches but

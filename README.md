@@ -15,33 +15,36 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 5fb08a2 with an empty HOME, on 2026-12-25 from 19:17 to 19:43 UTC on eight cores (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`). A second clean-clone run on two cores, of commit 5fe5e42 (the same circuits and benches) from 19:44 to 21:02 UTC, gave the same tables figure for figure. The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim).
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit ae026c5 with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 00:10 to 01:18 UTC (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`). Both configurations ended SIGNOFF PASS. The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim). doc/datasheet.md gives the same run by corner.
 
 | Row | Limit | Worst | Where | Range over the runs |
 |---|---|---|---|---|
-| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.201 LSB | ss_cold sample 8 | 0.074 to 0.201 |
-| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.156 LSB | ss_cold sample 4 | 0.056 to 0.156 |
-| INL within half an LSB (stretch) | at most 0.5 LSB | 0.201 LSB | ss_cold sample 8 | 0.074 to 0.201 |
+| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.202 LSB | ss_cold sample 8 | 0.077 to 0.202 |
+| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.172 LSB | ss_cold sample 4 | 0.056 to 0.172 |
+| INL within half an LSB (stretch) | at most 0.5 LSB | 0.202 LSB | ss_cold sample 8 | 0.077 to 0.202 |
 | least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 131.2 mV | ss_cold sample 1 | 131.2 to 207.7 |
 | reference-to-array drain difference at full scale | at most 10 mV | 3.82 mV | ff_hot sample 1 | 1.00 to 3.82 |
 | full-scale error after trim, comparator offset included | at most 3 % | 0.83 % | tt sample 4 | 0.01 to 0.83 |
-| full-scale error before trim (printed only) | none | -0.33 % | tt sample 1 | -9.73 to +6.85 |
-| full-scale step settled to 0.5 LSB, from the falling CLK edge, array extracted | at most 40 ns | 19.27 ns | ss_cold | 13.65 to 19.27 |
+| full-scale error before trim (printed only) | none | -9.73 % | ff_hot sample 2 | -9.73 to +6.85 |
+| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.27 ns | ss_cold | 13.65 to 19.27 |
 | phase margin of the regulation loop | at least 55 deg | 63.4 deg | ff_hot | 63.4 to 66.9 |
 | start-up, from the supply at 99 % (1 us ramp) to settled | at most 10 us | 4.50 us | ss_cold | 3.48 to 4.50 |
 | worst segment's cascode node against XR at the end of the start-up run | at most 10 mV | 0.218 mV | ff_hot | 0.082 to 0.218 |
 | clocked code sequence error, typical (function_typical) | at most 1 LSB | 0.050 LSB | tt | 0.050 |
 | clocked code sequence error, every corner (function) | at most 1 LSB | 0.075 LSB | ff_hot | 0.047 to 0.075 |
-| total power, 20 MS/s, random codes | at most 3 mW | 1.04 mW | tt | 1.04 |
+| total power, 20 MS/s, random codes, logic included | at most 3 mW | 1.08 mW | tt | 1.08 |
+| model against transistors at 16 codes | at most 0.25 LSB | 0.081 LSB | ff_hot | 0.048 to 0.081 |
+| SFDR of a 1 MHz tone on the model (stretch) | at least 55 dBc | 67.4 dBc | tt | 67.4 |
+| failed checks of the logic bench around the model | 0 | 0 count | Icarus, no corner | 0 |
+| outputs unknown after reset in Icarus | 0 | 0 count | Icarus, no corner | 0 |
+| setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | 8.458 ns | flow, slow and fast Liberty | 8.458 |
+| hold slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | 0.105 ns | flow, slow and fast Liberty | 0.105 |
+| violations left after detailed routing of the logic | 0 | 0 count | flow, slow and fast Liberty | 0 |
 | unit_array alone, extracted: INL of the segment currents summed by code | at most 1 LSB | 0.187 LSB | ss_cold sample 7 | 0.058 to 0.187 |
-| model against transistors at 16 codes | at most 0.25 LSB | not measured | | the model is not built |
-| SFDR of a 1 MHz tone on the model (stretch) | at least 55 dBc | not measured | | the model is not built |
-| logic bench failures, logic reset unknowns | 0 | not measured as rows | | `make test` runs both benches in Icarus (0 and 0); their command benches wait for the model |
-| setup slack, hold slack, route violations of the logic | 0 or better | not measured | | the OpenROAD flow script is not built |
 
-The power figure includes the 10 uA reference current and the kit buffers that drive the logic inputs, but not the control logic itself, which runs in d_cosim. The project's own rows held in the same run: no wrong held comparator decision at any corner (comparator_held_decision), and trim_done was high at the read time in all 15 trim runs (trim_search_finished). The planted fault ota_polarity was caught by startup_regulation, and layout_reference_gate by the LVS of unit_array.
+The power row adds the routed control logic's power from the flow (OpenROAD's report at the tt Liberty, 20 MHz clock, activity 0.5 on the code inputs, 0.043 mW) to the DAC's own 1.037 mW, because the logic runs in d_cosim in the power bench and draws no current there. With the logic as kit cells the same bench gives 0.024 mW for the logic (`make power_cells`, doc/records.md). The project's own rows held in the same run: no wrong held comparator decision at any corner (comparator_held_decision), and trim_done was high at the read time in all 15 trim runs (trim_search_finished). The planted faults ota_polarity, decoder_order and sar_polarity were caught by their rows, and layout_reference_gate by the LVS of unit_array.
 
-signoff/unit_array.toml ended SIGNOFF PASS: no DRC error in either deck, an LVS match (293 devices once the parallel units are merged and the shorted dummies dropped), the row above, and the caught fault. signoff/nunitsteer.toml ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and they are the rows of the model, the logic's command bench and the flow, which are not built yet.
+signoff/unit_array.toml passed with no DRC error in either deck, an LVS match (293 devices once the parallel units are merged and the shorted dummies dropped), its row and its caught fault. What stays open is in `signoff/pending`: the run times of single dc, trim and power runs, and findings that no specification row covers (the latch driver's dummy load and CD headroom, the trim cell's gate charge, the start-up overshoot, the comparator latch at an operating point).
 
 After a 1 us supply ramp the full-scale output overshoots its final level for about 1 us while VBP settles. In the start-up runs of the same CI run it peaked at 0.738 V against 0.497 V at tt, 0.873 V against 0.533 V at ss_cold and 0.526 V against 0.453 V at ff_hot. No row covers it, and it stands in `signoff/pending`.
 
@@ -109,7 +112,7 @@ Runs too long for CI are make targets, and their figures are recorded in doc/rec
 | devices | each device type at its size and current, with body bias | VSG, threshold and Vdsat (no row) |
 | dc | top with CLK low: a binary search of TRIM on operating points to 0.5 V full scale, the sizing rules at full scale, then every code held 16 ns (24 ns where a unary segment turns on) in one transient | inl_lsb dnl_lsb sat_margin_mv drain_difference_mv |
 | trim | top with the control logic in d_cosim, reset code, then the SAR search | fs_error_untrimmed_pct fs_error_pct trim_code search_finished |
-| model (command) | block runs on the extracted array with trim_array, regulating_ota and the 19 switch pairs into the loads: each segment's current at two output levels, full scale at every trim code, the half step with SEARCH high; the model in Icarus at 16 codes and a 1.00098 MHz tone; the top at the same 16 codes with CLK low | error_lsb sfdr_dbc full_scale_v half_step_ua |
+| model (command) | block runs on the extracted array with trim_array, regulating_ota and the 19 switch pairs into the loads: each segment's current at two output levels and the load capacitance; then full scale at every trim code and the half step with SEARCH high, with each CD line held at the level the switch pairs gave it; the model in Icarus at 16 codes and a 1.00098 MHz tone; the top at the same 16 codes with CLK low | error_lsb sfdr_dbc full_scale_v half_step_ua |
 | logic (command, no corners) | nunitsteer_ctrl around the model in Icarus: 998 searches over targets from below code 0 to above code 31 and comparator offsets from -40 mV to 40 mV against a round-to-nearest search, the power-on trim, and the reset test | failures unknown_outputs |
 | flow (command, no corners) | the kit's OpenROAD flow on nunitsteer_ctrl for sky130hd, slow and fast Liberty, 5 % derate, seed 20, and OpenROAD's power report at the tt Liberty | setup_slack_ns hold_slack_ns route_violations logic_power_mw |
 | settle | top, 0 to 255 and back at 20 MS/s | settling_ns |
@@ -136,29 +139,29 @@ The block benches of the OTA and the latch driver (benches/regulating_ota.sp, be
 
 ## Run times
 
-The budget is 150 CPU-minutes for the whole of `.ci/run`, so that it finishes within 120 minutes on a two-core machine, with a dc run within 1.5 minutes and a trim run within 2 on one thread. We measured it by running `.ci/run` in a clean clone held to two cores (`taskset -c 0,1`, so signoff ran two simulations at a time), the second run named under Results:
+The budget is 150 CPU-minutes for the whole of `.ci/run`, so that it finishes within 120 minutes on a two-core machine, with a dc run within 1.5 minutes, a trim run within 2 and every other run within 3 on one thread. The CI run named under Results was held to two cores (`taskset -c 0,1`), so signoff ran two simulations at a time. `/usr/bin/time` and bash's `time` gave:
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| build (`make all`, layout included) | 4 s | 4 s |
-| tests (`make test`) | 2 s | 2 s |
-| `signoff run signoff/nunitsteer.toml` | 75.2 min | 148.6 CPU-minutes |
+| build (`make all`, layout and flow included) | 1.4 min | 1.4 CPU-minutes |
+| tests (`make test`) | 9 s | 9 s |
+| `signoff run signoff/nunitsteer.toml`, faults included | 65.3 min | 128.7 CPU-minutes |
 | `signoff run signoff/unit_array.toml` | 0.8 min | 1.4 CPU-minutes |
-| whole `.ci/run` | 78.5 min | 150.1 CPU-minutes |
+| whole `.ci/run` | 67.7 min | 131.7 CPU-minutes |
 
-Times per run on one thread in that run, with two runs sharing the two cores (from the time stamps of each run's folder):
+Times per run in that CI run, with two runs sharing the two cores (from the time stamps of each run's folder):
 
 | Bench | Runs | Mean | Longest |
 |---|---|---|---|
-| dc | 30 | 3.27 min | 4.00 min |
-| trim | 15 | 2.41 min | 2.76 min |
-| power | 1 | 3.61 min | 3.61 min |
-| function | 3 | 1.75 min | 1.87 min |
-| settle | 3 | 0.74 min | 0.76 min |
-| startup | 3 | 0.30 min | 0.33 min |
-| comparator | 3 | 0.28 min | 0.31 min |
-| loop | 3 | 0.07 min | 0.08 min |
+| dc | 30 | 2.17 min | 3.85 min |
+| trim | 15 | 2.84 min | 3.44 min |
+| power | 1 | 3.47 min | 3.47 min |
+| function | 3 | 2.00 min | 2.18 min |
+| model | 3 | 0.90 min | 1.13 min |
+| settle | 3 | 0.79 min | 0.87 min |
+| startup | 3 | 0.32 min | 0.39 min |
+| comparator | 3 | 0.30 min | 0.33 min |
+| logic | 1 | 0.12 min | 0.12 min |
+| loop | 3 | 0.06 min | 0.08 min |
 
-On eight cores, in the first run named under Results, the whole `.ci/run` took 25.4 minutes of wall time and about 176 CPU-minutes, because eight simulations at a time slow each one down (dc 3.74 minutes and trim 2.98 on average).
-
-The whole run sits on its 150 CPU-minutes with no margin, and dc and trim are over their per-run budgets, which stands in `signoff/pending` with the attempts in doc/design_notes/dc-bench-cpu.md and doc/design_notes/trim-run-time.md. Run alone, a trim run takes 1.6 to 1.8 minutes. The extracted array has 685 devices (the dummies and every cascode unit) against 293 in the schematic, which costs the dc sweep about 1.6 times the time of each iteration.
+The flow bench reads the flow that `make all` ran (1.4 CPU-minutes with one thread). The faults reran their rows in 2.8 minutes. The whole run is within its budget, while single dc, trim and power runs stay over theirs on two shared cores. Run alone on one thread, a dc run at tt took 85 s and a trim run at tt 120 s (2026-12-25, `signoff sim ... --samples 0`), and the power run 2.6 minutes. The attempts are in doc/design_notes/dc-bench-cpu.md, doc/design_notes/trim-run-time.md and doc/design_notes/power-bench-run-time.md, and the item stands in `signoff/pending`.

@@ -49,8 +49,15 @@ model/model_codes_tb.sv drives the model with a list of codes and writes one lin
 
 In the clocked mode CLK runs at 20 MS/s and each code is registered on a rising edge. It reaches the outputs on the falling edge, and the outputs are read on the next rising edge, 25 ns later. The first code starts from code 0 settled. 4096 codes take under 2 s.
 
+## Model bench
+
+The command bench model (measure/model_bench.py) takes the parameters at its corner from block runs on the extracted unit array with trim_array, regulating_ota and the 19 switch pairs into the loads (benches/model_blocks.sp). With every segment on IOUTP it reads each segment's current in its CD line at the normal output level and with the load's return moved to -0.5 V, which gives I_k and g_k, and the load capacitance of each output from its admittance at 10 MHz. The full scale at every trim code and the half step with SEARCH high come from a DC sweep of the trim code (benches/model_trim.sp) with each CD line held at the level that the switch pairs gave it. The switch pairs are left out of that sweep because a DC sweep through the segment latches fell back to gmin stepping at every point (1.4 s a point against 0.5 s), and holding the lines changes a segment's current by its output conductance (about 2 pS for a unary segment at tt) times the tens of millivolts that CD would move over the trim range, about a part in 10^9.
+
+The bench then runs the model at the 16 codes 16k + ((5k + 3) mod 16) with CLK held low, and the transistor top at the same codes, each held 32 ns with CLK low, and prints error_lsb, the largest difference on either output in LSB of the top's own endpoint line. It also runs the model on a 1.00098 MHz tone (205 cycles in 4096 samples at 20 MS/s) and prints sfdr_dbc, the worse of the two outputs. With `--records` it prints the INL and DNL over all 256 codes and the SFDR at eight tones in place of the top run, for `make model_mismatch`.
+
 ## Tests
 
+- tests/test_model_bench.py checks the agreement figure in the top's LSB, that the 16 codes switch every bit, and R12 of the design review: on the parameters the model bench wrote at tt, exchanging the currents of bits 1 and 2 gives an error_lsb of 2.0 at the 16 codes and 0.0 at the codes 16k + 8.
 - tests/test_model_known.py runs the codes bench on tests/cases/model_known.params, whose round values give levels that are worked out by hand in the test. The cases cover nonzero g_k, trim codes away from ref_code, SEARCH high and the exponential after a clocked code change. Spoilt parameter files must stop the run.
 - tests/logic/run.sh runs the control logic with the model (nunitsteer_ctrl_tb.sv, on tests/logic/nunitsteer_logic.params) and the reset test (nunitsteer_ctrl_reset_tb.sv). It prints `failures = N` and `unknown_outputs = N`, and exits non-zero only when a bench did not run to its figure. `make test` fails on any nonzero figure.
 
