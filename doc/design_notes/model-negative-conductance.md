@@ -6,7 +6,7 @@ The first model bench run at tt stopped in Icarus. The model refused the paramet
 
 ## Cause
 
-The block run gives g_k from each segment's current at two output levels. The unary segments came out near +2.2 pS, but the four binary segments came out between -8 pS and -29 pS, so their currents rose slightly as the output fell. The reference is regulated to the centre unary segment's cascode node, so a change of output level moves the whole array's bias a little, and the small binary segments show it with a sign of their own. At 1 kohm these conductances change a level by a few parts in 10^8, far below the figures the model is judged on.
+The block run gives g_k from each segment's current at two output levels. The unary segments came out near +2.2 pS, but the four binary segments came out between -8 pS and -29 pS, so their currents rose slightly as the output fell. We did not trace the sign further. A likely path is the regulation, which follows the centre unary segment's cascode node, so a change of output level can move every unit's bias a little. At 1 kohm these conductances change a level by a few parts in 10^8, far below the figures the model is judged on.
 
 ## Fix
 
