@@ -10,6 +10,17 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 PYTHON_EXE ?= python3
 
+# KIT CHECK: a missing kit stops make with the file it lacks, before any tool runs
+KIT_FILES := $(XSCHEMRC) $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice \
+	$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_MISSING := $(strip $(foreach file,$(KIT_FILES),$(if $(wildcard $(file)),,$(file))))
+ifneq ($(KIT_MISSING),)
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is $(PDK_ROOT), which lacks the SKY130 kit file $(firstword $(KIT_MISSING)); set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
+
 .PHONY: all requirements netlists generated layout layout-png rtl stimuli flow test crossings mismatch_200 model_mismatch power_cells plots clean
 
 all: requirements netlists layout rtl stimuli flow
@@ -106,11 +117,10 @@ test: all
 		|| { echo "logic benches: a figure is not zero"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
-# datasheet plots from the run folders of one signoff run, named by RUN
-RUNS ?= build/signoff/nunitsteer
+# datasheet plots from the folder of one whole signoff run (RUN), named on each plot by LABEL
 plots:
-	@test -n "$(RUN)" || { echo "make plots RUN='the run named on each plot'"; exit 1; }
-	$(PYTHON) scripts/plot_datasheet.py $(RUNS) doc/plots --label "$(RUN)"
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "usage: make plots RUN=build/signoff/nunitsteer LABEL='the run named on each plot'"; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py "$(RUN)" doc/plots --label "$(LABEL)"
 
 # runs outside CI, recorded in doc/records.md
 crossings: all

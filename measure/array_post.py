@@ -1,7 +1,7 @@
 import math
 import os
 
-from measure import linearity, run_post
+from measure import figure, linearity, read_raw, run_post
 
 SEGMENTS = 19
 UNARY = 15
@@ -25,17 +25,9 @@ def code_levels(currents):
 
 
 def segment_currents(raw_path):
-    from spicelib import RawRead
-
-    raw = RawRead(raw_path, verbose=False)
-    names = {name.lower(): name for name in raw.get_trace_names()}
-    currents = []
-    for segment in range(SEGMENTS):
-        name = names.get(f"i(vcd{segment})")
-        if name is None:
-            raise KeyError(f"{raw_path} has no i(vcd{segment})")
-        currents.append(float(raw.get_trace(name).get_wave(0)[0]))
-    return currents
+    names = [f"i(vcd{segment})" for segment in range(SEGMENTS)]
+    traces = read_raw(raw_path, names, time=False)
+    return [traces[name][0] for name in names]
 
 
 def main():
@@ -44,13 +36,13 @@ def main():
     levels = code_levels(currents)
     result = linearity.summary(levels)
     lsb = result["lsb_v"]
-    print(f"inl_lsb = {result['inl_lsb']:.4f}")
+    figure("inl_lsb", result["inl_lsb"])
     print(f"worst inl at code {result['inl_code']}")
-    print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
+    figure("dnl_lsb", result["dnl_lsb"])
     print(f"worst dnl at code {result['dnl_code']}")
-    print(f"lsb_ua = {lsb * 1e6:.4f}")
+    figure("lsb_ua", lsb * 1e6)
     for segment, current in enumerate(currents):
-        print(f"s{segment}_lsb = {current / lsb:.4f}")
+        figure(f"s{segment}_lsb", current / lsb)
 
 
 if __name__ == "__main__":

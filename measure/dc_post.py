@@ -1,18 +1,13 @@
 import os
 
-from measure import linearity, run_post, sizing_rules, stimulus
+from measure import figure, linearity, read_raw, run_post, sizing_rules, stimulus
 from measure.function_post import sample
 
 
 def sweep_levels(raw_path, trace):
     """Output level at the end of each code's window of the sweep."""
-    from spicelib import RawRead
-
-    raw = RawRead(raw_path, verbose=False)
-    if trace not in raw.get_trace_names():
-        raise KeyError(f"{raw_path} has no {trace}")
-    times = [float(t) for t in raw.get_trace("time").get_wave(0)]
-    values = [float(v) for v in raw.get_trace(trace).get_wave(0)]
+    traces = read_raw(raw_path, [trace])
+    times, values = traces["time"], traces[trace]
     return [sample(times, values, t * 1e-9) for t in stimulus.sweep_sample_times_ns()]
 
 
@@ -27,18 +22,18 @@ def sizing_report(folder):
     sizing_rules.require_full_array(report)
     for violation in report["violations"]:
         print(f"violation: {violation}")
-    print(f"sizing_violations = {len(report['violations'])}")
-    print(f"sat_margin_mv = {report['sat_margin_mv']:.2f}")
+    figure("sizing_violations", len(report["violations"]), 0)
+    figure("sat_margin_mv", report["sat_margin_mv"], 2)
     print(f"worst saturation margin at {report['sat_margin_device']}")
-    print(f"mirror_overdrive_mv = {report['mirror_overdrive_mv']:.2f}")
-    print(f"drain_difference_mv = {report['drain_difference_mv']:.3f}")
+    figure("mirror_overdrive_mv", report["mirror_overdrive_mv"], 2)
+    figure("drain_difference_mv", report["drain_difference_mv"], 3)
     print(f"worst drain difference at {report['drain_difference_net']}")
 
     # LEVELS
     for net in ("vreg", "vbc", "vbp", "xr", "xa"):
-        print(f"{net}_v = {sizing_rules.level(voltages, 'xdut.' + net):.4f}")
+        figure(f"{net}_v", sizing_rules.level(voltages, "xdut." + net))
     for segment in range(19):
-        print(f"cd{segment}_v = {sizing_rules.level(voltages, f'xdut.cd{segment}'):.4f}")
+        figure(f"cd{segment}_v", sizing_rules.level(voltages, f"xdut.cd{segment}"))
 
 
 def main():
@@ -48,10 +43,10 @@ def main():
     results = {}
     for output in ("ioutp", "ioutn"):
         results[output] = linearity.summary(sweep_levels(os.path.join(folder, "sweep.raw"), f"v({output})"))
-        print(f"{output}_inl_lsb = {results[output]['inl_lsb']:.4f}")
-        print(f"{output}_dnl_lsb = {results[output]['dnl_lsb']:.4f}")
-    print(f"inl_lsb = {max(r['inl_lsb'] for r in results.values()):.4f}")
-    print(f"dnl_lsb = {max(r['dnl_lsb'] for r in results.values()):.4f}")
+        figure(f"{output}_inl_lsb", results[output]["inl_lsb"])
+        figure(f"{output}_dnl_lsb", results[output]["dnl_lsb"])
+    figure("inl_lsb", max(r["inl_lsb"] for r in results.values()))
+    figure("dnl_lsb", max(r["dnl_lsb"] for r in results.values()))
 
 
     # SIZING RULES AT FULL SCALE

@@ -1,6 +1,6 @@
 import os
 
-from measure import run_post, stimulus
+from measure import figure, read_raw, run_post, stimulus
 
 
 def sample(times, values, at):
@@ -33,22 +33,20 @@ def errors_lsb(codes, levels):
 
 
 def main():
-    from spicelib import RawRead
-
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    raw = RawRead(os.path.join(folder, "wave.raw"), verbose=False)
-    times = [float(t) for t in raw.get_trace("time").get_wave(0)]
+    traces = read_raw(os.path.join(folder, "wave.raw"), ["v(ioutp)", "v(ioutn)"])
+    times = traces["time"]
     codes = stimulus.FUNCTION_CODES
     at = [t * 1e-9 for t in stimulus.sample_times_ns(len(codes))]
     worst = 0.0
     for output in ("ioutp", "ioutn"):
-        values = [float(v) for v in raw.get_trace(f"v({output})").get_wave(0)]
+        values = traces[f"v({output})"]
         errors = errors_lsb(codes, [sample(times, values, t) for t in at])
         index = max(range(len(errors)), key=lambda i: abs(errors[i]))
-        print(f"{output}_error_lsb = {abs(errors[index]):.4f}")
+        figure(f"{output}_error_lsb", abs(errors[index]))
         print(f"{output} worst at code {codes[index]}, sample {index}")
         worst = max(worst, abs(errors[index]))
-    print(f"error_lsb = {worst:.4f}")
+    figure("error_lsb", worst)
 
 
 if __name__ == "__main__":

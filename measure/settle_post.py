@@ -1,4 +1,4 @@
-from measure import read_traces, run_post
+from measure import figure, read_traces, run_post
 
 STEP_SHARE = 0.5          # a window whose output moves by half the span holds a full-scale step
 BAND_LSB = 0.5
@@ -68,7 +68,7 @@ def main():
         if len(steps) != STEPS:
             print(f"{output}: {len(steps)} full-scale steps for {STEPS}, counted as the whole window")
         worst = max(worst, settle)
-    print(f"settling_ns = {worst * 1e9:.3f}")
+    figure("settling_ns", worst * 1e9, 3)
 
 
 if __name__ == "__main__":

@@ -190,18 +190,15 @@ def require_full_array(report, units=UNITS, references=REFERENCE_UNITS, segments
 def load(device_map_path, raw_path):
     """Devices with their threshold and saturation voltage, and the probed node voltages, from
     probe_list's files."""
-    from spicelib import RawRead
+    from measure import read_raw
 
     with open(device_map_path) as handle:
         probe_map = json.load(handle)
     entries, nets = probe_map["devices"], probe_map["nets"]
-    raw = RawRead(raw_path, verbose=False)
-    names = set(raw.get_trace_names())
+    traces = read_raw(raw_path, ["vth", "vdsat", "levels"], time=False)
 
     def column(trace, count):
-        if trace not in names:
-            raise KeyError(f"{raw_path} has no {trace}")
-        values = [float(v) for v in raw.get_trace(trace).get_wave(0)]
+        values = traces[trace]
         if len(values) < count:
             raise ValueError(f"{raw_path}: {trace} holds {len(values)} values, not {count}")
         if not all(math.isfinite(v) for v in values[:count]):

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-from measure import linearity, model_bench  # noqa: E402
+from measure import linearity, model_bench, read_raw  # noqa: E402
 from measure.dc_post import sweep_levels  # noqa: E402
 
 SIZE = (6.0, 3.2)
@@ -21,13 +21,7 @@ DPI = 90
 
 
 def traces(path, names):
-    from spicelib import RawRead
-
-    if not os.path.isfile(path):
-        raise SystemExit(f"no {path}")
-    raw = RawRead(path, verbose=False)
-    return {name: numpy.array([float(value) for value in raw.get_trace(name).get_wave(0)])
-            for name in ["time", *names]}
+    return {name: numpy.array(values) for name, values in read_raw(path, names).items()}
 
 
 def worst_run(spec, row):
@@ -123,16 +117,22 @@ def plot_spectrum(spec, out, label):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("runs", help="build/signoff/nunitsteer of a signoff run")
+    parser.add_argument("run", help="the folder of one whole signoff run of signoff/nunitsteer.toml")
     parser.add_argument("out")
     parser.add_argument("--label", required=True, help="the run named on each plot")
     arguments = parser.parse_args()
-    spec = os.path.join(arguments.runs, "spec")
+    spec = os.path.join(arguments.run, "spec")
+    if not os.path.isfile(os.path.join(spec, "values.csv")):
+        raise SystemExit(f"plots: {arguments.run} is not the folder of a whole signoff run (it has no "
+                         "spec/values.csv); signoff sim leaves no such folder, so run signoff run first")
     os.makedirs(arguments.out, exist_ok=True)
-    plot_linearity(spec, arguments.out, arguments.label)
-    plot_settle(spec, arguments.out, arguments.label)
-    plot_trim(spec, arguments.out, arguments.label)
-    plot_spectrum(spec, arguments.out, arguments.label)
+    try:
+        plot_linearity(spec, arguments.out, arguments.label)
+        plot_settle(spec, arguments.out, arguments.label)
+        plot_trim(spec, arguments.out, arguments.label)
+        plot_spectrum(spec, arguments.out, arguments.label)
+    except (KeyError, ValueError, OSError) as error:
+        raise SystemExit(f"plots: a run folder of {arguments.run} lacks what a plot needs: {error}")
 
 
 if __name__ == "__main__":
