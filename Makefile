@@ -57,7 +57,8 @@ build/rtl/nunitsteer_ctrl.vvp: rtl/nunitsteer_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-stimuli: build/function.stim build/power.stim build/power_pwl.sp build/trim.stim build/sweep.sp
+stimuli: build/function.stim build/power.stim build/power_pwl.sp build/trim.stim build/sweep.sp \
+	build/startup.stim build/poweron.stim build/powerdown.stim
 
 build/%.stim: measure/stimulus.py | requirements
 	@mkdir -p build

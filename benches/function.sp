@@ -3,7 +3,12 @@
 .include benches/fixtures.sp
 .include benches/clocked_top.sp
 
-astim [rst_n trim_start c7 c6 c5 c4 c3 c2 c1 c0] codes
+astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
+xmacroclk clks macro_clk vdd vss drive
+
+* CLOCK: held low until 1970 ns, so the reference settles from the operating point to the reset
+* trim code at little cost
+vclk clks 0 pulse(0 {vdd} 1970n 100p 100p 24.9n 50n)
 .model codes d_source(input_file="$ROOT/build/function.stim")
 
 .control

@@ -6,8 +6,8 @@ vss vss 0 0
 iref vdd iref 10u
 
 * REFERENCE AND ARRAY, joined as in the top
-xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 search vbp ibo vbc trim_array
-xota vdd vss xa xr vreg ibo regulating_ota
+xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 search pd hold vbp ibo vbc trim_array
+xota vdd vss xa xr vreg ibo pd hold regulating_ota
 xarray vdd vbp vreg vbc xr xa ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 ca11 ca12 ca13 ca14
 + ca15 ca16 ca17 ca18 unit_array
 cwvbp vbp vss 30f
@@ -34,8 +34,12 @@ vcd16 ca16 cd16 0
 vcd17 ca17 cd17 0
 vcd18 ca18 cd18 0
 
-* SWITCH PAIRS: CLK low, so every latch is transparent and follows the common data line
-vdata data 0 {vdd}
+* SWITCH PAIRS: CLK low, so every latch is transparent and follows its data line. Segment 7, whose
+* cascode node the regulation follows, has a line of its own.
+vdatabit databit 0 1
+vcentrebit centrebit 0 1
+bdata data 0 v = {vdd} * v(databit)
+bcentre centre 0 v = {vdd} * v(centrebit)
 xclk vss clk vdd vss drive
 xseg0 vdd vss clk data cd0 ioutp ioutn latch_driver weight=16
 xseg1 vdd vss clk data cd1 ioutp ioutn latch_driver weight=16
@@ -44,7 +48,7 @@ xseg3 vdd vss clk data cd3 ioutp ioutn latch_driver weight=16
 xseg4 vdd vss clk data cd4 ioutp ioutn latch_driver weight=16
 xseg5 vdd vss clk data cd5 ioutp ioutn latch_driver weight=16
 xseg6 vdd vss clk data cd6 ioutp ioutn latch_driver weight=16
-xseg7 vdd vss clk data cd7 ioutp ioutn latch_driver weight=16
+xseg7 vdd vss clk centre cd7 ioutp ioutn latch_driver weight=16
 xseg8 vdd vss clk data cd8 ioutp ioutn latch_driver weight=16
 xseg9 vdd vss clk data cd9 ioutp ioutn latch_driver weight=16
 xseg10 vdd vss clk data cd10 ioutp ioutn latch_driver weight=16
@@ -67,7 +71,7 @@ iacp 0 ioutp dc 0 ac 0
 iacn 0 ioutn dc 0 ac 0
 
 * UNTRIMMED CODE
-xcontrols trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out cmp_load vdd vss untrimmed_controls
+xcontrols trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out cmp_load vdd vss untrimmed_controls
 vcmpout cmp_out 0 0
 
 .save v(ioutp) v(ioutn) v(loadp) i(vcd0) i(vcd1) i(vcd2) i(vcd3) i(vcd4) i(vcd5) i(vcd6) i(vcd7) i(vcd8)
@@ -90,8 +94,17 @@ ac lin 1 10meg 10meg
 write admittance_p.raw
 alter @iacp[acmag] = 0
 
+* the same with segment 7 on IOUTN, so the regulation no longer follows a node that moves with IOUTP
+alter vcentrebit dc = 0
+op
+write centre_n_high.raw
+alter vloadp dc = -0.5
+op
+write centre_n_low.raw
+alter vloadp dc = 0
+
 * every segment on IOUTN
-alter vdata dc = 0
+alter vdatabit dc = 0
 op
 write level_n.raw
 alter @iacn[acmag] = 1

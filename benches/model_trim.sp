@@ -9,8 +9,8 @@ vss vss 0 0
 iref vdd iref 10u
 
 * REFERENCE AND ARRAY, joined as in the top
-xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 search vbp ibo vbc trim_array
-xota vdd vss xa xr vreg ibo regulating_ota
+xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 search pd hold vbp ibo vbc trim_array
+xota vdd vss xa xr vreg ibo pd hold regulating_ota
 xarray vdd vbp vreg vbc xr xa ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 ca11 ca12 ca13 ca14
 + ca15 ca16 ca17 ca18 unit_array
 
@@ -43,6 +43,8 @@ btrim2 trim2 0 v = {vdd} * (floor(v(code) / 4 + 0.01) - 2 * floor(v(code) / 8 + 
 btrim3 trim3 0 v = {vdd} * (floor(v(code) / 8 + 0.01) - 2 * floor(v(code) / 16 + 0.01))
 btrim4 trim4 0 v = {vdd} * (floor(v(code) / 16 + 0.01) - 2 * floor(v(code) / 32 + 0.01))
 bsearch search 0 v = {vdd} * floor(v(code) / 32 + 0.01)
+vpd pd 0 0
+vhold hold 0 0
 
 .save i(vcd0) i(vcd1) i(vcd2) i(vcd3) i(vcd4) i(vcd5) i(vcd6) i(vcd7) i(vcd8) i(vcd9)
 + i(vcd10) i(vcd11) i(vcd12) i(vcd13) i(vcd14) i(vcd15) i(vcd16) i(vcd17) i(vcd18)
@@ -51,8 +53,8 @@ bsearch search 0 v = {vdd} * floor(v(code) / 32 + 0.01)
 dc vcode 0 31 1
 write trim_codes.raw
 
-* the half step: SEARCH high at the untrimmed code
-alter vcode dc = 42
+* the half step: SEARCH high at the untrimmed code 13
+alter vcode dc = 45
 op
 write search.raw
 .endc

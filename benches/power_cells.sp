@@ -54,7 +54,7 @@ cwlatch latch_enable vss 20f
 cwdone trim_done vss 20f
 
 * DAC AND LOADS
-xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search cmp_clk cmp_out
+xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out
 + iref vref ioutp ioutn nunitsteer
 xloadp ioutp vss output_load
 xloadn ioutn vss output_load

@@ -3,25 +3,36 @@
 .include benches/fixtures.sp
 .include benches/clocked_top.sp
 
-astim [rst_n trim_start c7 c6 c5 c4 c3 c2 c1 c0] codes
+astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="$ROOT/build/trim.stim")
 
-* The search starts on the 2170 ns edge and takes 74 cycles, so trim_done rises at 5.87 us.
-* The read waits 0.8 us for the half step that turns on at the end.
-.save v(ioutp) v(trim_done) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
+* CLOCK: the logic counts its bias and ready waits from the reset release at 100 ns while the
+* reference settles from the operating point. CLK at the DAC stays low, so the latches are
+* transparent, as the gated latch clock keeps them through the search anyway.
+vclk clks 0 pulse(0 {vdd} 20n 100p 100p 24.9n 50n)
+xmacroclk vss macro_clk vdd vss drive
+
+* The search starts at ready and takes 74 cycles, or 88 when it ends at code 0 or 31. The read
+* waits 0.8 us for the half step that turns on at the end.
+.save v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 
 .control
-tran 10n 6.67u
-write trim.raw v(ioutp) v(trim_done) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
-meas tran full_scale_untrimmed_v find v(ioutp) at=2.155u
-meas tran full_scale_trimmed_v find v(ioutp) at=6.67u
-meas tran trim_done_v find v(trim_done) at=6.67u
+tran 10n 11.2u
+write trim.raw v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
+meas tran search_start when v(bsearch) = 0.9 rise = 1
+let untrimmed_at = search_start - 10n
+meas tran full_scale_untrimmed_v find v(ioutp) at = untrimmed_at
+meas tran full_scale_trimmed_v find v(ioutp) at = 11.2u
+meas tran trim_done_v find v(trim_done) at = 11.2u
+meas tran saturated_v find v(trim_saturated) at = 11.2u
 let code = 16*(v(bt4) gt 0.9) + 8*(v(bt3) gt 0.9) + 4*(v(bt2) gt 0.9) + 2*(v(bt1) gt 0.9) + (v(bt0) gt 0.9)
-meas tran trim_code find code at=6.67u
+meas tran trim_code find code at = 11.2u
 let search_finished = trim_done_v gt 0.9
+let trim_saturated = saturated_v gt 0.9
 let untrimmed = 100 * (full_scale_untrimmed_v / 0.5 - 1)
 let trimmed = 100 * abs(full_scale_trimmed_v / 0.5 - 1)
 echo "search_finished = $&search_finished"
+echo "trim_saturated = $&trim_saturated"
 echo "fs_error_untrimmed_pct = $&untrimmed"
 echo "fs_error_pct = $&trimmed"
 .endc

@@ -4,11 +4,13 @@ import re
 import subprocess
 import sys
 
-from measure import linearity, run_post
+from measure import figure, linearity, read_raw, run_post
 
 SEGMENTS = 19
 TRIM_CODES = 32
-UNTRIMMED = 10
+UNTRIMMED = 13
+TRIM_ENDS = [0, 31]
+CENTRE_SEGMENT = 7           # the regulation follows this segment's cascode node (XA)          # full scale compared at both ends of the range too
 LOW_LEVEL_SHIFT = -0.5       # the IOUTP load's return in the low-level run (V)
 ADMITTANCE_HZ = 10e6
 
@@ -61,21 +63,8 @@ def run_ngspice(directory, deck_name, log_name):
         raise ValueError(f"ngspice {deck_name}: an operating point fell back to a transient one")
 
 
-def read_raw(directory, name, traces):
-    from spicelib import RawRead
-
-    path = os.path.join(directory, name)
-    if not os.path.isfile(path):
-        raise OSError(f"no {path}")
-    try:
-        raw = RawRead(path, verbose=False)
-        values = {trace: list(raw.get_trace(trace).get_wave(0)) for trace in traces}
-    except Exception as error:
-        raise ValueError(f"{path} is unreadable: {error}") from error
-    for trace, wave in values.items():
-        if not wave or not all(math.isfinite(abs(value)) for value in wave):
-            raise ValueError(f"{path}: {trace} is empty or not finite")
-    return values
+def read_block_raw(directory, name, traces):
+    return read_raw(os.path.join(directory, name), traces, time=False, same_length=False)
 
 
 # MODEL PARAMETERS FROM THE BLOCK RUN
@@ -93,19 +82,19 @@ def segment_current(values, k, point=0):
 
 def cd_levels(directory):
     """Each CD line's level with every segment on IOUTP at the untrimmed code."""
-    high = read_raw(directory, "level_high.raw", [f"v(cd{k})" for k in range(SEGMENTS)])
+    high = read_block_raw(directory, "level_high.raw", [f"v(cd{k})" for k in range(SEGMENTS)])
     return [high[f"v(cd{k})"][0].real for k in range(SEGMENTS)]
 
 
 def model_parameters(directory):
     currents = segment_traces()
-    high = read_raw(directory, "level_high.raw", ["v(ioutp)", *currents])
-    low = read_raw(directory, "level_low.raw", ["v(ioutp)", *currents])
-    level_n = read_raw(directory, "level_n.raw", ["v(ioutn)", *currents])
-    admittance_p = read_raw(directory, "admittance_p.raw", ["v(ioutp)"])
-    admittance_n = read_raw(directory, "admittance_n.raw", ["v(ioutn)"])
-    trim = read_raw(directory, "trim_codes.raw", currents)
-    search = read_raw(directory, "search.raw", currents)
+    high = read_block_raw(directory, "level_high.raw", ["v(ioutp)", *currents])
+    low = read_block_raw(directory, "level_low.raw", ["v(ioutp)", *currents])
+    level_n = read_block_raw(directory, "level_n.raw", ["v(ioutn)", *currents])
+    admittance_p = read_block_raw(directory, "admittance_p.raw", ["v(ioutp)"])
+    admittance_n = read_block_raw(directory, "admittance_n.raw", ["v(ioutn)"])
+    trim = read_block_raw(directory, "trim_codes.raw", currents)
+    search = read_block_raw(directory, "search.raw", currents)
 
     if len(trim["i(vcd0)"]) != TRIM_CODES:
         raise ValueError(f"trim_codes.raw has {len(trim['i(vcd0)'])} points for {TRIM_CODES} codes")
@@ -124,6 +113,13 @@ def model_parameters(directory):
         impedance = complex(values[trace][0])
         return (1 / impedance).imag / (2 * math.pi * ADMITTANCE_HZ)
 
+    # the same with the regulation's own segment 7 on IOUTN
+    centre_high = read_block_raw(directory, "centre_n_high.raw", ["v(ioutp)", *currents])
+    centre_low = read_block_raw(directory, "centre_n_low.raw", ["v(ioutp)", *currents])
+    centre_span = centre_high["v(ioutp)"][0].real - centre_low["v(ioutp)"][0].real
+    centre_conductance = [(segment_current(centre_low, k) - segment_current(centre_high, k)) / centre_span
+                          if k != CENTRE_SEGMENT else math.nan for k in range(SEGMENTS)]
+
     n_current = sum(segment_current(level_n, k) for k in range(SEGMENTS))
     return {
         "r_load_p": level_high / sum(high_currents),
@@ -135,6 +131,7 @@ def model_parameters(directory):
         "fs": full_scale,
         "half_step": full_scale[UNTRIMMED] - sum(segment_current(search, k) for k in range(SEGMENTS)),
         "full_scale_v": level_high,
+        "centre_n_conductance": centre_conductance,
     }
 
 
@@ -157,12 +154,12 @@ def compile_model(root, directory):
     return image
 
 
-def run_model(image, directory, params, codes, name, static):
+def run_model(image, directory, params, codes, name, static, trim=UNTRIMMED):
     codes_path = os.path.join(directory, f"{name}.codes")
     out_path = os.path.join(directory, f"{name}.levels")
     with open(codes_path, "w") as handle:
         handle.write("".join(f"{code}\n" for code in codes))
-    arguments = ["vvp", "-n", image, f"+params={params}", f"+codes={codes_path}", f"+trim={UNTRIMMED}",
+    arguments = ["vvp", "-n", image, f"+params={params}", f"+codes={codes_path}", f"+trim={trim}",
                  f"+out={out_path}"]
     if static:
         arguments.append("+static=1")
@@ -200,22 +197,33 @@ def code_sources(codes):
                 points.append((start, points[-1][1]))
                 points.append((start + TOP_EDGE_NS, level))
         pairs = " ".join(f"{time * 1e-9:.6e} {{vdd*{level}}}" for time, level in points)
-        lines.append(f"vd{bit}s d{bit}s 0 pwl({pairs})")
+        # the dc value is code 255, which the operating points at the ends of the trim range read
+        lines.append(f"vd{bit}s d{bit}s 0 dc {{vdd}} pwl({pairs})")
     return "\n".join(lines) + "\n"
 
 
+def trim_sources(code):
+    """Trim bits at the supply level from 0/1 sources that the control lines can alter."""
+    return "".join(f"vtrimbit{bit} trimbit{bit} 0 {(code >> bit) & 1}\nbt{bit}s t{bit}s 0 v = {{vdd}} * v(trimbit{bit})\n"
+                   for bit in range(5))
+
+
 def top_levels(directory, header, codes):
+    """Both outputs of the top at each code with the reset trim code, and at code 255 with each
+    end of the trim range, read from operating points after the code run."""
     stop_ns = len(codes) * TOP_WINDOW_NS
+    ends = ""
+    for code in TRIM_ENDS:
+        ends += "".join(f"alter vtrimbit{bit} = {(code >> bit) & 1}\n" for bit in range(5))
+        ends += f"op\nprint v(ioutp) v(ioutn) > trim_{code}.txt\n"
     with open(os.path.join(directory, "top.sp"), "w") as handle:
-        handle.write(header + code_sources(codes) + ".include model_top_circuit.sp\n"
-                     f".control\ntran 1n {stop_ns:.1f}n\nwrite top.raw v(ioutp) v(ioutn)\n.endc\n.end\n")
+        handle.write(header + code_sources(codes) + trim_sources(UNTRIMMED) + ".include model_top_circuit.sp\n"
+                     f".control\ntran 1n {stop_ns:.1f}n\nwrite top.raw v(ioutp) v(ioutn)\n{ends}.endc\n.end\n")
     run_ngspice(directory, "top.sp", "top.log")
 
-    from spicelib import RawRead
-    raw = RawRead(os.path.join(directory, "top.raw"), verbose=False)
-    times = [float(value) for value in raw.get_trace("time").get_wave(0)]
-    traces = {name: [float(value) for value in raw.get_trace(name).get_wave(0)] for name in ("v(ioutp)", "v(ioutn)")}
-    if len(times) < 2 or times[-1] < stop_ns * 1e-9 * 0.999:
+    traces = read_raw(os.path.join(directory, "top.raw"), ["v(ioutp)", "v(ioutn)"])
+    times = traces["time"]
+    if times[-1] < stop_ns * 1e-9 * 0.999:
         raise ValueError("top.raw ends before the last code's window")
 
     def at(trace, time):
@@ -226,17 +234,48 @@ def top_levels(directory, header, codes):
         raise ValueError(f"top.raw has no point at {time} s")
 
     reads = [((index + 1) * TOP_WINDOW_NS - 0.5) * 1e-9 for index in range(len(codes))]
-    return [(at(traces["v(ioutp)"], time), at(traces["v(ioutn)"], time)) for time in reads]
+    levels = [(at(traces["v(ioutp)"], time), at(traces["v(ioutn)"], time)) for time in reads]
+    return levels, {code: printed_levels(os.path.join(directory, f"trim_{code}.txt")) for code in TRIM_ENDS}
+
+
+def printed_levels(path):
+    """v(ioutp) and v(ioutn) from an ngspice print of an operating point."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*(v\(iout[pn]\))\s*=\s*(\S+)", line, flags=re.I)
+            if match:
+                values[match.group(1).lower()] = float(match.group(2))
+    if set(values) != {"v(ioutp)", "v(ioutn)"} or not all(math.isfinite(v) for v in values.values()):
+        raise ValueError(f"{path} has no finite v(ioutp) and v(ioutn)")
+    return values["v(ioutp)"], values["v(ioutn)"]
 
 
 # FIGURES
 
-def agreement_lsb(codes, model, top):
-    """Largest model-to-top difference on either output, in LSB of the top's own endpoint line."""
+def conductance_report(parameters):
+    """Output conductances with every segment on IOUTP and with segment 7 on IOUTN, and the largest
+    change that either set makes to a level, R_L x sum |g_k| of the full scale, in LSB."""
+    ways = {"all_p": [g for _, g in parameters["seg"]], "centre_n": parameters["centre_n_conductance"]}
+    largest = 0.0
+    for way, conductances in ways.items():
+        unary = [g for k, g in enumerate(conductances[:15]) if k != CENTRE_SEGMENT]
+        binary = conductances[15:]
+        figure(f"g_unary_{way}_ps", sum(unary) / len(unary) * 1e12, 2)
+        figure(f"g_binary_min_{way}_ps", min(binary) * 1e12, 2)
+        figure(f"g_binary_max_{way}_ps", max(binary) * 1e12, 2)
+        total = sum(abs(g) for k, g in enumerate(conductances) if k != CENTRE_SEGMENT or way == "all_p")
+        largest = max(largest, parameters["r_load_p"] * total * 255)
+    figure("conductance_effect_lsb", largest, 6)
+
+
+def agreement_lsb(codes, model, top, model_ends=(), top_ends=()):
+    """Largest model-to-top difference on either output, in LSB of the top's own endpoint line,
+    over the codes and any pairs of full-scale levels at the ends of the trim range."""
     worst = 0.0
     for side in (0, 1):
         lsb = abs(top[-1][side] - top[0][side]) / (codes[-1] - codes[0])
-        for model_level, top_level in zip(model, top):
+        for model_level, top_level in zip(list(model) + list(model_ends), list(top) + list(top_ends)):
             worst = max(worst, abs(model_level[side] - top_level[side]) / lsb)
     return worst
 
@@ -256,12 +295,12 @@ def records(image, directory, params_path):
     results = [linearity.summary([level[side] for level in levels]) for side in (0, 1)]
     inl = max(result["inl_lsb"] for result in results)
     dnl = max(result["dnl_lsb"] for result in results)
-    print(f"inl_lsb = {inl:.4f}")
-    print(f"dnl_lsb = {dnl:.4f}")
+    figure("inl_lsb", inl)
+    figure("dnl_lsb", dnl)
     for cycles in RECORD_CYCLES:
         tone = run_model(image, directory, params_path, tone_codes(cycles), f"tone_{cycles}", static=False)
         worst = min(sfdr_dbc([p for p, _ in tone], cycles), sfdr_dbc([n for _, n in tone], cycles))
-        print(f"sfdr_dbc_{cycles} = {worst:.2f}")
+        figure(f"sfdr_dbc_{cycles}", worst, 2)
 
 
 def main():
@@ -308,7 +347,9 @@ def main():
         records(image, directory, params_path)
         return
     model = run_model(image, directory, params_path, AGREEMENT_CODES, "agreement", static=True)
-    top = top_levels(directory, header, AGREEMENT_CODES)
+    top, top_ends = top_levels(directory, header, AGREEMENT_CODES)
+    model_ends = {code: run_model(image, directory, params_path, [255], f"trim_{code}", static=True, trim=code)[0]
+                  for code in TRIM_ENDS}
     tone = run_model(image, directory, params_path, tone_codes(), "tone", static=False)
 
     with open(os.path.join(directory, "agreement.csv"), "w") as handle:
@@ -316,10 +357,15 @@ def main():
         for code, (model_p, model_n), (top_p, top_n) in zip(AGREEMENT_CODES, model, top):
             handle.write(f"{code},{model_p:.9e},{model_n:.9e},{top_p:.9e},{top_n:.9e}\n")
 
-    print(f"full_scale_v = {parameters['full_scale_v']:.6f}")
-    print(f"half_step_ua = {parameters['half_step'] * 1e6:.4f}")
-    print(f"error_lsb = {agreement_lsb(AGREEMENT_CODES, model, top):.4f}")
-    print(f"sfdr_dbc = {min(sfdr_dbc([p for p, _ in tone], TONE_CYCLES), sfdr_dbc([n for _, n in tone], TONE_CYCLES)):.2f}")
+    figure("full_scale_v", parameters["full_scale_v"], 6)
+    conductance_report(parameters)
+    figure("half_step_ua", parameters["half_step"] * 1e6)
+    figure("codes_error_lsb", agreement_lsb(AGREEMENT_CODES, model, top))
+    for code in TRIM_ENDS:
+        figure(f"trim{code}_error_lsb", agreement_lsb(AGREEMENT_CODES, model, top, [model_ends[code]], [top_ends[code]]))
+    figure("error_lsb", agreement_lsb(AGREEMENT_CODES, model, top, [model_ends[c] for c in TRIM_ENDS],
+                                      [top_ends[c] for c in TRIM_ENDS]))
+    figure("sfdr_dbc", min(sfdr_dbc([p for p, _ in tone], TONE_CYCLES), sfdr_dbc([n for _, n in tone], TONE_CYCLES)), 2)
 
 
 if __name__ == "__main__":

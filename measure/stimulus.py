@@ -9,9 +9,13 @@ SETUP_NS = 10.0           # code changes this long before the rising CLK edge th
 # every major carry of the binary and the unary part, and both ends
 FUNCTION_CODES = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 17, 31, 32, 47, 48, 63, 64, 95, 96,
                   127, 128, 129, 159, 160, 191, 192, 223, 224, 239, 240, 254, 255]
+RAMP_NS = 1000.0          # supply ramp of the start-up benches
+RELEASE_NS = 1100.0       # rst_n released 0.1 us after the ramp
+WAKE_NS = 600.0           # power_down falls here in the powerdown bench
 POWER_SEED = 20
 POWER_CODES = 64
-TRIM_START_NS = 2160.0    # one period after code 255 reaches the outputs, so the search starts on the 2170 ns edge
+TRIM_RELEASE_NS = 100.0   # the trim bench's clock runs from 20 ns, so its waits pass while the reference settles
+TRIM_START_NS = 210.0     # a request inside the bias wait, kept until ready
 SWEEP_START_NS = 20.0     # the dc sweep holds full scale until here, then steps through every code
 SWEEP_FIRST_NS = 40.0     # code 0 follows the full-scale step: ten output time constants at ss_cold
 SWEEP_STEP_NS = 16.0      # a one-LSB step settles to 0.01 LSB in about 14 ns at ss_cold
@@ -34,12 +38,12 @@ def first_edge_ns():
     return RESET_NS + PERIOD_NS + CLOCK_DELAY_NS
 
 
-def code_rows(codes, trim_start_ns=None):
-    """(time in ns, levels of rst_n, trim_start, code7..code0) at every change."""
+def code_rows(codes):
+    """(time in ns, levels of rst_n, trim_start, power_down, code7..code0) at every change."""
     rows = []
 
     def row(time_ns, reset_released, start, code):
-        levels = [1 if reset_released else 0, 1 if start else 0]
+        levels = [1 if reset_released else 0, 1 if start else 0, 0]
         rows.append((time_ns, levels + [(code >> bit) & 1 for bit in range(7, -1, -1)]))
 
     # rst_n falls after the start, so the register sees the edge of its asynchronous reset
@@ -48,25 +52,42 @@ def code_rows(codes, trim_start_ns=None):
     row(RESET_NS / 2, True, False, 0)
     for index, code in enumerate(codes):
         row(first_edge_ns() + index * PERIOD_NS - SETUP_NS, True, False, code)
-    if trim_start_ns is not None:
-        row(trim_start_ns, True, True, codes[-1])
-        row(trim_start_ns + 2 * PERIOD_NS, True, False, codes[-1])
     return rows
 
 
-def code_stimulus(codes, trim_start_ns=None):
-    """d_source lines for rst_n, trim_start and code[7:0], in that column order."""
-    lines = ["* time rst_n trim_start code7..code0"]
-    for time_ns, levels in code_rows(codes, trim_start_ns):
+def stimulus_text(rows):
+    """d_source lines for rst_n, trim_start, power_down and code[7:0], in that column order."""
+    lines = ["* time rst_n trim_start power_down code7..code0"]
+    for time_ns, levels in rows:
         lines.append(f"{time_ns * 1e-9:.4e} " + " ".join(f"{level}s" for level in levels))
     return "\n".join(lines) + "\n"
 
 
+def code_stimulus(codes):
+    return stimulus_text(code_rows(codes))
+
+
+def sequence_rows(release_ns, trim_start, power_down_ns=None, reset_ns=None):
+    """Code 255 throughout, rst_n low from reset_ns (or the start) until release_ns, trim_start held
+    at one level, and power_down high from the start until power_down_ns when that is given."""
+    def levels(released, down):
+        return [released, trim_start, down] + [1] * 8
+
+    down = 1 if power_down_ns is not None else 0
+    rows = [(0.0, levels(1 if reset_ns is not None else 0, down))]
+    if reset_ns is not None:
+        rows.append((reset_ns, levels(0, down)))
+    rows.append((release_ns, levels(1, down)))
+    if power_down_ns is not None:
+        rows.append((power_down_ns, levels(1, 0)))
+    return rows
+
+
 def code_pwl(codes):
-    """PWL sources rst_ns, trim_starts and c7s..c0s with the levels of code_stimulus, for benches
-    that run the logic as kit cells and need no digital source."""
+    """PWL sources rst_ns, trim_starts, power_downs and c7s..c0s with the levels of code_stimulus, for
+    benches that run the logic as kit cells and need no digital source."""
     rows = code_rows(codes)
-    names = ["rst_n", "trim_start"] + [f"c{bit}" for bit in range(7, -1, -1)]
+    names = ["rst_n", "trim_start", "power_down"] + [f"c{bit}" for bit in range(7, -1, -1)]
     lines = ["* code sources, written by measure/stimulus.py"]
     for column, name in enumerate(names):
         points = [(0.0, rows[0][1][column])]
@@ -122,15 +143,35 @@ def sweep_sample_times_ns():
     return [stop - 0.5 for stop in starts[1:] + [end]]
 
 
+def trim_rows():
+    """Reset, code 255 from its release, and one trim_start pulse while the logic counts its waits."""
+    def levels(released, start, code):
+        return [released, start, 0] + [(code >> bit) & 1 for bit in range(7, -1, -1)]
+
+    return [(0.0, levels(1, 0, 0)), (5.0, levels(0, 0, 0)), (TRIM_RELEASE_NS, levels(1, 0, 255)),
+            (TRIM_START_NS, levels(1, 1, 255)), (TRIM_START_NS + 2 * PERIOD_NS, levels(1, 0, 255))]
+
+
+SEQUENCES = {
+    # rst_n falls just after the start, so the logic sees the edge of its asynchronous reset
+    "startup": lambda: sequence_rows(RELEASE_NS, 0, reset_ns=5.0),
+    "poweron": lambda: sequence_rows(RELEASE_NS, 1, reset_ns=5.0),
+    "powerdown": lambda: sequence_rows(60.0, 0, power_down_ns=WAKE_NS, reset_ns=5.0),
+}
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("function", "power", "power_pwl", "trim", "sweep"):
-        raise SystemExit("usage: stimulus.py function|power|power_pwl|trim|sweep FILE")
-    if argv[1] == "sweep":
+    modes = ("function", "power", "power_pwl", "trim", "sweep", *SEQUENCES)
+    if len(argv) != 3 or argv[1] not in modes:
+        raise SystemExit(f"usage: stimulus.py {'|'.join(modes)} FILE")
+    if argv[1] in SEQUENCES:
+        text = stimulus_text(SEQUENCES[argv[1]]())
+    elif argv[1] == "sweep":
         text = sweep_stimulus()
     elif argv[1] == "power_pwl":
         text = code_pwl(power_codes())
     elif argv[1] == "trim":
-        text = code_stimulus([255], trim_start_ns=TRIM_START_NS)
+        text = stimulus_text(trim_rows())
     else:
         text = code_stimulus(FUNCTION_CODES if argv[1] == "function" else power_codes())
     with open(argv[2], "w") as handle:

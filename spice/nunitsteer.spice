@@ -1,11 +1,11 @@
 * nunitsteer top level
 
-.subckt nunitsteer VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH
+.subckt nunitsteer VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH PD HOLD
 + CMP_CLK CMP_OUT IREF VREF IOUTP IOUTN
 
 * REGULATED REFERENCE
-xtrim VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH VBP IBO VBC trim_array
-xota VDD VSS XA XR VREG IBO regulating_ota
+xtrim VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH PD HOLD VBP IBO VBC trim_array
+xota VDD VSS XA XR VREG IBO PD HOLD regulating_ota
 xarray VDD VBP VREG VBC XR XA CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11 CD12 CD13 CD14
 + CD15 CD16 CD17 CD18 unit_array
 
@@ -35,10 +35,12 @@ cwcd17 CD17 VSS 20f
 cwcd18 CD18 VSS 20f
 
 * LATCH CLOCK
-* The gate closes while SEARCH is high, so the latches stay transparent and the code static
-* through the trim search.
-xsearchinv SEARCH VSS VSS VDD VDD LATCH_EN sky130_fd_sc_hd__inv_2          $ static enable, any drive
-xclkin CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4                  $ sharp edge into the gate cell
+* PD stops CLK at the pin, so nothing behind it switches in power-down. The gate closes while
+* SEARCH or HOLD is high: through the search the latches stay transparent and the code static,
+* and while the bias comes up no latch switches.
+xclkpin PD CLK VSS VSS VDD VDD CLKG sky130_fd_sc_hd__and2b_1                 $ CLK and not PD
+xlatchen SEARCH HOLD VSS VSS VDD VDD LATCH_EN sky130_fd_sc_hd__nor2_1        $ static enable, any drive
+xclkin CLKG VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4                 $ sharp edge into the gate cell
 xclkgate CLKB LATCH_EN VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
 xclktree GCLK VSS VSS VDD VDD LCLK sky130_fd_sc_hd__clkbuf_8               $ 19 latch clock inputs and the wire
 cwlclk LCLK VSS 150f                                                       $ wire estimate across the segments

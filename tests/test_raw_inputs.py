@@ -17,7 +17,7 @@ def wave(*names, level=0.5):
 
 
 def startup_traces():
-    names = ["v(vdd)", "v(ioutp)", "v(xdut.xr)", "v(xdut.vreg)", "v(xdut.vbc)"]
+    names = ["v(vdd)", "v(ioutp)", "v(ioutn)", "v(hold)", "v(ready)", "v(xdut.xr)", "v(xdut.vreg)", "v(xdut.vbc)"]
     names += [startup_post.segment_node(k) for k in range(startup_post.SEGMENTS)]
     return wave(*names)
 

@@ -17,6 +17,10 @@ def startup_run(folder, offset):
         "v(ioutp)": numpy.minimum(times / 2e-6, 1.0) * 0.5,
         "v(xdut.xr)": reference,
         "v(xdut.vreg)": numpy.full_like(times, 0.3),
+        "v(ioutn)": numpy.zeros_like(times),
+        "v(hold)": numpy.where(times < 5e-6, 1.8, 0.0),
+        "v(ready)": numpy.where(times < 7e-6, 0.0, 1.8),
+        "v(xdut.vbc)": numpy.where(times < 2.1e-6, 1.0, 0.45),
     }
     for segment in range(startup_post.SEGMENTS):
         traces[startup_post.segment_node(segment)] = reference + offset
@@ -89,3 +93,32 @@ def test_a_garbled_or_incomplete_result_exits_non_zero(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         run_post(startup_post.main, "startup_post")
     assert stop.value.code == 1
+
+
+def test_bias_up_counts_while_held_and_reads_the_held_time_when_late():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    vbc = [1.6, 1.2, 0.6, 0.505, 0.5, 0.5]
+    assert startup_post.bias_up(times, vbc, 1.0, 4.5) == pytest.approx(1.0)
+    late = [1.6, 1.2, 0.9, 0.8, 0.7, 0.5]
+    assert startup_post.bias_up(times, late, 1.0, 4.0) == pytest.approx(3.0)
+
+
+def test_overshoot_takes_the_larger_output_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0]
+    high = [0.0, 0.51, 0.5, 0.5]        # 2 % of 0.5 V
+    low = [0.0, 0.003, 0.0, 0.0]        # 0.6 %
+    assert startup_post.overshoot_pct(times, [high, low], 0.5, 0.5) == pytest.approx(2.0)
+    assert startup_post.overshoot_pct(times, [low, high], 0.5, 0.5) == pytest.approx(2.0)
+    assert startup_post.overshoot_pct(times, [[0.0, 0.2, 0.4, 0.5]], 0.5, 0.5) == pytest.approx(0.0)
+
+
+def test_a_sequenced_run_prints_its_bias_and_overshoot(tmp_path, monkeypatch, capsys):
+    startup_run(tmp_path, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_post(startup_post.main, "startup_post")
+    printed = figures(capsys.readouterr().out)
+    # VBC reaches its level at 2.1 us, 1.0 us after the reset release at 1.1 us; HOLD falls at 5 us
+    assert printed["bias_up_us"] == pytest.approx(1.0, abs=0.011)
+    assert printed["hold_release_us"] == pytest.approx(5.0 - 0.99, abs=0.02)
+    assert printed["ready_us"] == pytest.approx(7.0 - 0.99, abs=0.02)
+    assert printed["overshoot_pct"] == pytest.approx(0.0)

@@ -1,0 +1,73 @@
+import numpy
+import pytest
+
+from rawfiles import write_raw
+
+from measure import poweron_post, powerdown_bench, run_post
+
+TIMES = numpy.linspace(0.0, 12e-6, 1201)
+
+
+def poweron_run(folder, code=5, level=0.503, strobe_us=(8.0, 8.8, 9.4, 10.0, 10.6), ready_us=7.5):
+    high = lambda since: numpy.where(TIMES >= since * 1e-6, 1.8, 0.0)
+    traces = {"time": TIMES.copy(), "v(vdd)": numpy.minimum(TIMES / 1e-6, 1.0) * 1.8,
+              "v(ioutp)": numpy.full_like(TIMES, level), "v(ready)": high(ready_us),
+              "v(trim_done)": high(11.0), "v(trim_saturated)": numpy.zeros_like(TIMES),
+              "v(bcmpclk)": sum(high(t) - high(t + 0.05) for t in strobe_us)}
+    for bit in range(5):
+        traces[f"v(bt{bit})"] = numpy.full_like(TIMES, 1.8 * ((code >> bit) & 1))
+    write_raw(folder / "wave.raw", traces)
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
+def test_poweron_reads_code_error_and_strobe_order(tmp_path, monkeypatch, capsys):
+    poweron_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_post(poweron_post.main, "poweron_post")
+    printed = figures(capsys.readouterr().out)
+    assert printed["trim_code"] == 5
+    assert printed["fs_error_pct"] == pytest.approx(0.6)
+    assert printed["strobes"] == 5
+    assert printed["early_strobes"] == 0
+    assert printed["ready_us"] == pytest.approx(7.5 - 0.99, abs=0.02)
+    assert printed["search_finished"] == 1
+
+
+def test_poweron_counts_a_strobe_before_ready_and_a_low_level(tmp_path, monkeypatch, capsys):
+    poweron_run(tmp_path, code=26, level=0.48, strobe_us=(1.2, 8.0, 8.8), ready_us=7.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_post(poweron_post.main, "poweron_post")
+    printed = figures(capsys.readouterr().out)
+    assert printed["early_strobes"] == 1
+    assert printed["trim_code"] == 26
+    assert printed["fs_error_pct"] == pytest.approx(4.0)
+
+
+def test_poweron_without_ready_counts_every_strobe_early(tmp_path, monkeypatch, capsys):
+    poweron_run(tmp_path, ready_us=20.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_post(poweron_post.main, "poweron_post")
+    printed = figures(capsys.readouterr().out)
+    assert printed["early_strobes"] == 5
+    assert printed["ready_us"] == pytest.approx(12.0 - 0.99, abs=0.02)
+
+
+def test_wake_overshoot_is_taken_against_the_level_before_power_down_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0]
+    p = [0.0, 0.505, 0.5, 0.5]          # 1 % of 0.5 V above 0.5 V
+    n = [0.0, 0.012, 0.0, 0.0]          # 2 % above 0.002 V
+    assert powerdown_bench.overshoot_pct(times, [p, n], [0.5, 0.002], 0.5, 0.5) == pytest.approx(2.0)
+    assert powerdown_bench.overshoot_pct(times, [n, p], [0.002, 0.5], 0.5, 0.5) == pytest.approx(2.0)
+    assert powerdown_bench.overshoot_pct(times, [p], [0.6], 0.5, 0.5) == pytest.approx(0.0)
+
+
+def test_the_wake_deck_inlines_its_includes_and_links_the_logic():
+    deck = powerdown_bench.wake_deck("* header\n", ".")
+    assert ".include benches/" not in deck
+    assert 'sim_args=["ctrl.vvp"]' in deck
+    assert "$ROOT" not in deck
+    assert "tran 10n 11.10u" in deck
