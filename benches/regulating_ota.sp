@@ -1,4 +1,5 @@
 * regulating_ota in its reference loop
+.include benches/fixtures.sp
 
 * SUPPLY
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -26,7 +27,9 @@ bxa xa_source 0 v = max(v(vdd) - 0.35, 0)
 rxa xa_source xa 1k
 
 * OTA AND LOOP PROBE
-xdut vdd_ota 0 xa xr vreg ibo regulating_ota
+xdut vdd_ota 0 xa xr vreg ibo pd hold regulating_ota
+xpd 0 pd vdd 0 drive
+xhold 0 hold vdd 0 drive
 vprobe vgate vreg dc 0 ac 0
 iprobe 0 vreg dc 0 ac 0
 

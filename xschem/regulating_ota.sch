@@ -10,6 +10,8 @@ C {ipin.sym} -200 80 0 0 {name=p3 lab=INP}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=INN}
 C {opin.sym} -200 160 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=IBO}
+C {ipin.sym} -200 240 0 0 {name=p7 lab=PD}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=HOLD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M_BIAS
 L=20
 W=30
@@ -387,3 +389,163 @@ C {capa.sym} 1400 1200 0 0 {name=C_WIRE_OUT m=1 value=20f footprint=1206 device=
 C {lab_pin.sym} 1400 1170 0 0 {name=l81 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1400 1230 0 0 {name=l82 sig_type=std_logic lab=VSS}
 T {wire estimates} 500 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M_PDINVP
+L=0.5
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1570 2 0 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1630 2 0 {name=l84 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} -20 1600 0 0 {name=l85 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 1600 2 0 {name=l86 sig_type=std_logic lab=VDD}
+T {PD inverter, static, so long and narrow for low leakage} -60 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=M_PDINVN
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1570 2 0 {name=l87 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 520 1630 2 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 1600 0 0 {name=l89 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 520 1600 2 0 {name=l90 sig_type=std_logic lab=VSS}
+T {PD inverter} 440 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=M_PDIBO
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1570 2 0 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1630 2 0 {name=l92 sig_type=std_logic lab=IBO}
+C {lab_pin.sym} 980 1600 0 0 {name=l93 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1020 1600 2 0 {name=l94 sig_type=std_logic lab=VDD}
+T {IBO to VDD in power-down. The sink is off by then, so any size holds it} 940 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=M_PDVCP
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1570 2 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1630 2 0 {name=l96 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1480 1600 0 0 {name=l97 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1520 1600 2 0 {name=l98 sig_type=std_logic lab=VDD}
+T {VCP to VDD in power-down} 1440 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=M_PDNBIAS
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 1570 2 0 {name=l99 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 2020 1630 2 0 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 1600 0 0 {name=l101 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2020 1600 2 0 {name=l102 sig_type=std_logic lab=VSS}
+T {NBIAS to VSS in power-down} 1940 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1600 0 0 {name=M_PDVCN
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 1570 2 0 {name=l103 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2520 1630 2 0 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2480 1600 0 0 {name=l105 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2520 1600 2 0 {name=l106 sig_type=std_logic lab=VSS}
+T {VCN to VSS in power-down} 2440 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M_PDMIRROR
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1970 2 0 {name=l107 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 20 2030 2 0 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2000 0 0 {name=l109 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 2000 2 0 {name=l110 sig_type=std_logic lab=VSS}
+T {MIRROR to VSS in power-down. Its leakage at ff_hot is far below the 2 uA of the mirror} -60 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=M_HOLD
+L=0.5
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1970 2 0 {name=l111 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 520 2030 2 0 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 2000 0 0 {name=l113 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 520 2000 2 0 {name=l114 sig_type=std_logic lab=VSS}
+T {OUT to VSS while HOLD is high. About 1.5 kohm at ss_cold, so 5 uA of OTA output moves OUT by under 10 mV} 440 2050 0 0 0.2 0.2 {}
