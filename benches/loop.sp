@@ -22,27 +22,32 @@ xota vdd vss xa xr vreg_ota ibo pd hold regulating_ota
 xarray vdd vbp vreg vbc xr xa cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cd8 cd9 cd10 cd11 cd12 cd13 cd14
 + cd15 cd16 cd17 cd18 unit_array
 
-* segment drains held where the on-switches put them
-vcd cdbias 0 0.9
-rcd0 cd0 cdbias 1
-rcd1 cd1 cdbias 1
-rcd2 cd2 cdbias 1
-rcd3 cd3 cdbias 1
-rcd4 cd4 cdbias 1
-rcd5 cd5 cdbias 1
-rcd6 cd6 cdbias 1
-rcd7 cd7 cdbias 1
-rcd8 cd8 cdbias 1
-rcd9 cd9 cdbias 1
-rcd10 cd10 cdbias 1
-rcd11 cd11 cdbias 1
-rcd12 cd12 cdbias 1
-rcd13 cd13 cdbias 1
-rcd14 cd14 cdbias 1
-rcd15 cd15 cdbias 1
-rcd16 cd16 cdbias 1
-rcd17 cd17 cdbias 1
-rcd18 cd18 cdbias 1
+* SWITCH PAIRS AT FULL SCALE: code 255 with CLK low, so every latch is transparent
+xclk vss clk vdd vss drive
+xdata vdd data vdd vss drive
+xseg0 vdd vss clk data cd0 ioutp ioutn latch_driver weight=16
+xseg1 vdd vss clk data cd1 ioutp ioutn latch_driver weight=16
+xseg2 vdd vss clk data cd2 ioutp ioutn latch_driver weight=16
+xseg3 vdd vss clk data cd3 ioutp ioutn latch_driver weight=16
+xseg4 vdd vss clk data cd4 ioutp ioutn latch_driver weight=16
+xseg5 vdd vss clk data cd5 ioutp ioutn latch_driver weight=16
+xseg6 vdd vss clk data cd6 ioutp ioutn latch_driver weight=16
+xseg7 vdd vss clk data cd7 ioutp ioutn latch_driver weight=16
+xseg8 vdd vss clk data cd8 ioutp ioutn latch_driver weight=16
+xseg9 vdd vss clk data cd9 ioutp ioutn latch_driver weight=16
+xseg10 vdd vss clk data cd10 ioutp ioutn latch_driver weight=16
+xseg11 vdd vss clk data cd11 ioutp ioutn latch_driver weight=16
+xseg12 vdd vss clk data cd12 ioutp ioutn latch_driver weight=16
+xseg13 vdd vss clk data cd13 ioutp ioutn latch_driver weight=16
+xseg14 vdd vss clk data cd14 ioutp ioutn latch_driver weight=16
+xseg15 vdd vss clk data cd15 ioutp ioutn latch_driver weight=1
+xseg16 vdd vss clk data cd16 ioutp ioutn latch_driver weight=2
+xseg17 vdd vss clk data cd17 ioutp ioutn latch_driver weight=4
+xseg18 vdd vss clk data cd18 ioutp ioutn latch_driver weight=8
+cwioutp ioutp vss 100f
+cwioutn ioutn vss 100f
+xloadp ioutp vss output_load
+xloadn ioutn vss output_load
 
 * TIAN PROBE between the OTA output and the reference cascode gate
 vprobe vreg_ota vreg dc 0 ac 1
