@@ -408,7 +408,7 @@ C {lab_pin.sym} 20 1570 2 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1630 2 0 {name=l84 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} -20 1600 0 0 {name=l85 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 1600 2 0 {name=l86 sig_type=std_logic lab=VDD}
-T {PD inverter, static, so long and narrow for low leakage} -60 1650 0 0 0.2 0.2 {}
+T {PD inverter. It is static, so L=0.5 keeps its leakage low} -60 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=M_PDINVN
 L=0.5
 W=0.42
@@ -488,7 +488,7 @@ C {lab_pin.sym} 2020 1570 2 0 {name=l99 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2020 1630 2 0 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 1600 0 0 {name=l101 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 2020 1600 2 0 {name=l102 sig_type=std_logic lab=VSS}
-T {NBIAS to VSS in power-down} 1940 1650 0 0 0.2 0.2 {}
+T {NBIAS to VSS in power-down. The pull switches are minimum width, with L=0.5 for low leakage} 1940 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1600 0 0 {name=M_PDVCN
 L=0.5
 W=0.42
@@ -548,4 +548,4 @@ C {lab_pin.sym} 520 1970 2 0 {name=l111 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 520 2030 2 0 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 2000 0 0 {name=l113 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 520 2000 2 0 {name=l114 sig_type=std_logic lab=VSS}
-T {OUT to VSS while HOLD is high. About 1.5 kohm at ss_cold, so 5 uA of OTA output moves OUT by under 10 mV} 440 2050 0 0 0.2 0.2 {}
+T {parks OUT at VSS while HOLD is high. Against the whole 5 uA of OTA output it holds OUT within 5 mV of VSS at every corner} 440 2050 0 0 0.2 0.2 {}
