@@ -10,6 +10,8 @@ module model_codes_tb;
     logic [7:0] d = 8'd0;
     logic [4:0] trim;
     logic       search = 1'b0;
+    logic       pd = 1'b0;
+    logic       hold = 1'b0;
     real        v_p;
     real        v_n;
 
@@ -18,6 +20,8 @@ module model_codes_tb;
         .d(d),
         .trim(trim),
         .search(search),
+        .pd(pd),
+        .hold(hold),
         .v_p(v_p),
         .v_n(v_n)
     );
@@ -27,6 +31,8 @@ module model_codes_tb;
     string out_file;
     int    trim_code;
     int    search_flag = 0;
+    int    pd_flag = 0;
+    int    hold_flag = 0;
     int    static_mode = 0;
     int    codes[$];
 
@@ -54,7 +60,7 @@ module model_codes_tb;
     // SAMPLES
     int fd_out;
     real tau_max;
-    real hold;
+    real dwell;                            // ns a code is held in the static mode
 
     initial begin
         if (!$value$plusargs("codes=%s", codes_file)) $fatal(1, "no +codes=FILE");
@@ -62,11 +68,15 @@ module model_codes_tb;
         if (!$value$plusargs("trim=%d", trim_code) || trim_code < 0 || trim_code > 31)
             $fatal(1, "no +trim=N with N from 0 to 31");
         void'($value$plusargs("search=%d", search_flag));
+        void'($value$plusargs("pd=%d", pd_flag));
+        void'($value$plusargs("hold=%d", hold_flag));
         void'($value$plusargs("static=%d", static_mode));
         read_codes(codes_file);
 
         trim = trim_code[4:0];
         search = (search_flag != 0);
+        pd = (pd_flag != 0);
+        hold = (hold_flag != 0);
         fd_out = $fopen(out_file, "w");
         if (fd_out == 0) $fatal(1, "cannot write %s", out_file);
         wait (model.loaded);
@@ -76,10 +86,10 @@ module model_codes_tb;
             // only shortens the time constant, so R_L x C_L bounds it.
             tau_max = model.c_load_p * model.r_load_p;
             if (model.c_load_n * model.r_load_n > tau_max) tau_max = model.c_load_n * model.r_load_n;
-            hold = SETTLE_TAUS * tau_max * 1.0e9;
+            dwell = SETTLE_TAUS * tau_max * 1.0e9;
             foreach (codes[i]) begin
                 d = codes[i];
-                #(hold);
+                #(dwell);
                 model.update_outputs();
                 $fdisplay(fd_out, "%0d %.9e %.9e", codes[i], v_p, v_n);
             end

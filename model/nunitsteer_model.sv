@@ -8,6 +8,8 @@ module nunitsteer_model #(
     input  logic [7:0] d,
     input  logic [4:0] trim,
     input  logic       search,
+    input  logic       pd,
+    input  logic       hold,
     output real        v_p,
     output real        v_n
 );
@@ -143,13 +145,13 @@ module nunitsteer_model #(
     end
 
     // LATCH CLOCK
-    // The clock gate holds the latch clock low while SEARCH is high, so the latches stay
+    // The clock gate holds the latch clock low while SEARCH or PD is high, so the latches stay
     // transparent through a search. Its enable is latched while CLK is low.
     logic enable;
     logic latch_clk;
     logic [7:0] latched;
 
-    always_latch if (!clk) enable = !search;
+    always_latch if (!clk) enable = !search && !pd;
     assign latch_clk = clk && enable;
 
     // SEGMENT LATCHES
@@ -157,7 +159,7 @@ module nunitsteer_model #(
 
     // STEADY STATE
     // I_k(trim) = I_k x I_FS(trim) / I_FS(ref_code), times (I_FS(trim) - i_half) / I_FS(trim)
-    // while SEARCH is high
+    // while SEARCH is high, and 0 with g_k = 0 for every segment while PD or HOLD is high
     // V = R_L x sum(I_k) / (1 + R_L x sum(g_k)) and tau = C_L x R_L / (1 + R_L x sum(g_k)),
     // each sum over the segments steered to that output
     real final_p;
@@ -173,7 +175,7 @@ module nunitsteer_model #(
         real conductance_n = 0.0;
         bit  on;
 
-        if (^{latched, trim, search} === 1'bx) begin
+        if (^{latched, trim, search, pd, hold} === 1'bx) begin
             level_p = 0.0 / 0.0;
             level_n = level_p;
             time_p = 0.0;
@@ -184,14 +186,16 @@ module nunitsteer_model #(
         scale = fs_current[trim] / fs_current[ref_code];
         if (search) scale = scale * (fs_current[trim] - half_step) / fs_current[trim];
 
-        for (int k = 0; k < SEGMENTS; k++) begin
-            on = (k < UNARY) ? (latched[7:4] > k) : latched[k - UNARY];
-            if (on) begin
-                current_p += seg_current[k] * scale;
-                conductance_p += seg_conductance[k];
-            end else begin
-                current_n += seg_current[k] * scale;
-                conductance_n += seg_conductance[k];
+        if (!pd && !hold) begin
+            for (int k = 0; k < SEGMENTS; k++) begin
+                on = (k < UNARY) ? (latched[7:4] > k) : latched[k - UNARY];
+                if (on) begin
+                    current_p += seg_current[k] * scale;
+                    conductance_p += seg_conductance[k];
+                end else begin
+                    current_n += seg_current[k] * scale;
+                    conductance_n += seg_conductance[k];
+                end
             end
         end
 
@@ -228,7 +232,7 @@ module nunitsteer_model #(
         end
     endtask
 
-    always @(latched, trim, search, loaded) begin
+    always @(latched, trim, search, pd, hold, loaded) begin
         if (loaded) begin
             update_outputs();
             steady_state(final_p, final_n, tau_p, tau_n);

@@ -7,7 +7,10 @@ from measure import model_bench
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# Written by the model bench (measure/model_bench.py) at tt on the extracted array, no mismatch.
+# Written by the model bench (measure/model_bench.py) at tt on the extracted array, no mismatch,
+# when ITRIM was 31.4 uA x (54 + code) / 64. The trim table has since been moved to the recentred
+# range, 31.4 uA x (51 + code) / 64: code c holds the run's code c - 3, codes 0 to 2 continue
+# below it by the run's mean step, and ref_code 13 is the run's code 10.
 TT_PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
 
 
