@@ -26,6 +26,9 @@ set_input_delay {*}$outside -min 0.0 [get_ports {code[*]}]
 set_input_delay {*}$outside -max 25.0 [get_ports {rst_n trim_start cmp_out}]
 set_input_delay {*}$outside -min 0.0 [get_ports {rst_n trim_start cmp_out}]
 
+# power_down is asynchronous and enters through the two-flop synchroniser.
+set_false_path -from [get_ports power_down]
+
 # The DAC's latches open on the falling edge, so every output must settle 5 ns before it,
 # which leaves the DAC's decoder time to settle before the latches open.
 set_output_delay {*}$outside -clock_fall -max 5.0 [all_outputs]

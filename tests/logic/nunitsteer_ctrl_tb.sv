@@ -9,7 +9,7 @@ module nunitsteer_ctrl_tb;
     localparam real MODEL_STEP = 5.0;      // ns, the comparator reads settled levels
 
     // SEQUENCER TIMING, in clock cycles
-    // Edges are counted from bias enable: edge 1 is the first rising edge after reset release,
+    // Edges are counted from bias enable. Edge 1 is the first rising edge after reset release,
     // or after the edge on which pd falls.
     localparam int BIAS_WAIT = 48;         // hold falls on this edge
     localparam int READY_WAIT = 80;        // ready rises this many edges later
@@ -279,7 +279,7 @@ module nunitsteer_ctrl_tb;
             trim_start_last = trim_start_before;
 
             if (pd_was) begin
-                // POWER-DOWN: everything waits, and a running search is given up
+                // POWER-DOWN
                 enabled = 0;
                 `CHECK(hold === 1'b1 && ready === 1'b0,
                        $sformatf("power-down: hold = %b, ready = %b", hold, ready));
@@ -391,7 +391,7 @@ module nunitsteer_ctrl_tb;
 
     // SEQUENCES
     // Edges 1 to FIRST_STROBE after bias enable, counted here from the bench's own constants.
-    // The caller returns just after the enable: reset release or the edge on which pd fell.
+    // The caller returns just after reset release or the edge on which pd fell.
     task automatic check_waits(input string label, input bit expect_search);
         for (int count = 1; count <= FIRST_STROBE; count++) begin
             @(posedge clk) #2;
@@ -404,7 +404,7 @@ module nunitsteer_ctrl_tb;
         end
     endtask
 
-    // power_down rises after a falling edge; pd follows on the second rising edge, and hold,
+    // power_down rises after a falling edge. pd follows on the second rising edge, and hold,
     // ready and an abort on the third.
     task automatic enter_power_down(input string label);
         @(negedge clk) power_down = 1'b1;
@@ -663,7 +663,7 @@ module nunitsteer_ctrl_tb;
         repeat (5) @(negedge clk);
 
         // TRIM_START TIED HIGH THROUGH RESET
-        // A power-on trim: exactly one search, which starts when ready rises.
+        // A power-on trim gives exactly one search, which starts when ready rises.
         set_target(19.4, 0.0);
         reset_and_release(1'b1, "in reset with trim_start high");
         started = searches;

@@ -10,9 +10,9 @@ Each segment k has a short-circuit current I_k and an output conductance g_k. Th
 
 with the time constant C_L x R_L / (1 + R_L x sum(g_k)), both sums taken over the segments on that output. S0 to S14 are on when code[7:4] is above k, and S15 to S18 follow code[0] to code[3].
 
-The currents follow the trim code as I_k x I_FS(trim) / I_FS(ref_code), where I_FS is the simulated full-scale table, so each code carries its own step error. While SEARCH is high the half-step cell is off and the currents are scaled by (I_FS(trim) - half_step) / I_FS(trim).
+The currents follow the trim code as I_k x I_FS(trim) / I_FS(ref_code), where I_FS is the simulated full-scale table, so each code carries its own step error. While SEARCH is high the half-step cell is off and the currents are scaled by (I_FS(trim) - half_step) / I_FS(trim). While PD or HOLD is high every segment is off, with neither current nor conductance, so both outputs relax to 0 V with the time constant C_L x R_L.
 
-The segment latches are transparent while CLK is low, so a code registered on the rising edge reaches the outputs on the falling edge. The latch clock goes through the clock gate, which holds it low while SEARCH is high. TRIM and SEARCH act on the reference at once, and the settling of the reference itself is not modelled.
+The segment latches are transparent while CLK is low, so a code registered on the rising edge reaches the outputs on the falling edge. The latch clock goes through the clock gate, which holds it low while SEARCH or PD is high. TRIM and SEARCH act on the reference at once, and the settling of the reference itself is not modelled.
 
 After every change the outputs relax from where they stood towards the new levels. The exponential is evaluated in closed form at each update, every STEP ns (0.1 ns by default) until both outputs are within 1 pV of their levels. A bench that calls `model.update_outputs()` just before it reads v_p and v_n gets exact values at any time. Unknown inputs give NaN outputs.
 
@@ -45,6 +45,7 @@ model/model_codes_tb.sv drives the model with a list of codes and writes one lin
 | `+trim=N` | trim code 0 to 31 (required) |
 | `+out=FILE` | samples (required) |
 | `+search=1` | SEARCH high, half-step cell off (default 0) |
+| `+pd=1`, `+hold=1` | PD or HOLD high, every segment off (default 0) |
 | `+static=1` | CLK held low, each code sampled 20 x R_L x C_L after it is applied (default 0) |
 
 In the clocked mode CLK runs at 20 MS/s and each code is registered on a rising edge. It reaches the outputs on the falling edge, and the outputs are read on the next rising edge, 25 ns later. The first code starts from code 0 settled. 4096 codes take under 2 s.
@@ -58,7 +59,9 @@ The bench then runs the model at the 16 codes 16k + ((5k + 3) mod 16) with CLK h
 ## Tests
 
 - tests/test_model_bench.py checks the agreement figure in the top's LSB, that the 16 codes switch every bit, and R12 of the design review: on the parameters the model bench wrote at tt, exchanging the currents of bits 1 and 2 gives an error_lsb of 2.0 at the 16 codes and 0.0 at the codes 16k + 8.
-- tests/test_model_known.py runs the codes bench on tests/cases/model_known.params, whose round values give levels that are worked out by hand in the test. The cases cover nonzero g_k, trim codes away from ref_code, SEARCH high and the exponential after a clocked code change. Spoilt parameter files must stop the run.
+- tests/test_model_known.py runs the codes bench on tests/cases/model_known.params, whose round values give levels that are worked out by hand in the test. Its full scale follows the trim range, 7.8125 uA x (51 + code) with ref_code 13, except code 20, which lies 5 uA above that line. The cases cover nonzero g_k, trim codes away from ref_code, SEARCH high, PD and HOLD, and the exponential after a clocked code change. Spoilt parameter files must stop the run.
 - tests/logic/run.sh runs the control logic with the model (nunitsteer_ctrl_tb.sv, on tests/logic/nunitsteer_logic.params) and the reset test (nunitsteer_ctrl_reset_tb.sv). It prints `failures = N` and `unknown_outputs = N`, and exits non-zero only when a bench did not run to its figure. `make test` fails on any nonzero figure.
 
-The logic bench sets vref so that vref + offset lands on chosen fractional trim codes, from 2 steps below code 0 to 3.5 steps above code 31 and at 0.4, 0.5 and 0.6 of a step above every code, each at offsets of -5, -2, -1, 0, 1, 2 and 5 mV. It then holds vref at 0.5 V and sweeps the offset from -40 mV to 40 mV. Every result is compared with the code whose trimmed full scale (SEARCH low) is nearest to vref + offset. A threshold halfway between two codes is decided by rounding in the comparator, so both codes are accepted there. One run checks 998 searches, 217 of them at such a tie, and takes about 7 s.
+The logic bench's parameters (tests/logic/nunitsteer_logic.params) give 0.5 mA x (51 + code) / 64 of full scale, 0.5 V at ref_code 13. The bench sets vref so that vref + offset lands on chosen fractional trim codes, from 2 steps below code 0 to 3.5 steps above code 31 and at 0.4, 0.5 and 0.6 of a step above every code, each at offsets of -5, -2, -1, 0, 1, 2 and 5 mV. It then holds vref at 0.5 V and sweeps the offset from -40 mV to 40 mV. Every result is compared with the code whose trimmed full scale (SEARCH low) is nearest to vref + offset. A threshold halfway between two codes is decided by rounding in the comparator, so both codes are accepted there. trim_saturated is compared with the level the comparator sees at code 0 or 31 during the search, computed from the parameters.
+
+Besides the sweeps, a monitor follows the sequencer on every edge from the bench's own constants (the bias wait of 48 edges, the ready wait of 80 and the first trial's 16, so no strobe before edge 144 after bias enable) and checks pd against power_down two edges earlier, d frozen while pd is high, hold, ready, the request flag, each trial and each abort. The sequences cover the power-up with trim_start low and tied high, trim_start edges in the bias and ready waits and on the edge that raises ready, edges during a search, targets 0.4 and 0.6 of a step beyond both ends, power-down in the bias wait, in the ready wait and at the strobe, the edge after it and the decision of every trial (the confirming strobe included), and reset during a search, at a strobe and in power-down. A run of tests/logic/run.sh checks 1049 searches, 220 of them at a tie, and 17 aborts, and both benches together took 3.3 s.
