@@ -107,7 +107,7 @@ The control logic holds the segments off until the bias is up, and it starts a s
 
 Bias is enabled by reset release or by the edge on which pd falls. hold falls on the 48th rising edge after it (BIAS_WAIT_CYCLES) and ready rises on the 128th (READY_WAIT_CYCLES = 80 more). A pending search starts on the edge that raises ready, so its first strobe falls on edge 144. The input register keeps d at 0 in reset and frozen while pd is high.
 
-A search request is one flag. It is set at reset release when trim_start is high and by every rising edge of trim_start, sampled on CLK, so a pulse must be high for one clock period and low for one period before it. The flag survives power-down and a running search (an edge during a search asks for exactly one more), and a search clears it when it starts. Tying trim_start high therefore gives one search at power-on, which starts when ready rises.
+A search request is one flag. It is set at reset release when trim_start is high and by every rising edge of trim_start, sampled on CLK, so a pulse must be high for one clock period and low for one period before it. The flag survives power-down and a running search (any number of edges during a search ask for one more search), and a search clears it when it starts. Tying trim_start high therefore gives one search at power-on, which starts when ready rises.
 
 The logic acts on pd from the edge after pd rises. On that edge hold rises, ready falls and cmp_clk stays low. A running search is aborted, and trim, trim_done and trim_saturated return to their values from before that search (code 13 after reset). The request is set again, so the search runs after the wake, following the same bias and ready waits. A search whose last decision falls on the edge where pd rises finishes and is not repeated.
 
