@@ -19,4 +19,8 @@ VBC, the gate line of the 272 cascode units (about 18 pF), is pulled up with the
 
 ## Fix
 
-The start is sequenced by the control logic (Power sequencing in the datasheet). A HOLD control keeps VBP at VDD and parks VREG at VSS while the bias comes up, a start path in trim_array brings VBC to its level while HOLD is high, and the logic counts a bias wait and a ready wait before the first comparator strobe. The poweron bench now runs that sequence at every corner.
+- The control logic started a search on the first clock edge after the release, because a trim_start high at reset release counted as an edge and nothing in the logic knew when the bias was up. A search now starts only with ready high. A trim_start edge at any other time sets a request flag, which survives power-down and a running search.
+- The macro gains PD and HOLD. HOLD keeps VBP at VDD and parks VREG at VSS while the bias comes up, so no unit conducts and XA cannot drag the reference, and a start path in trim_array brings VBC to its level while HOLD is high.
+- The logic holds HOLD high for a counted bias wait after reset release or after pd falls, then counts a ready wait before it raises ready (BIAS_WAIT_CYCLES and READY_WAIT_CYCLES in rtl/nunitsteer_ctrl.sv, set from the startup and powerdown runs).
+
+The poweron bench runs that sequence at every corner, and the logic bench fails on any strobe before the stated cycle. The planted fault poweron_wait, a search that starts without waiting for ready, gave 14396 failed checks in tests/logic/run.sh on a patched copy, among them strobes from edge 17 after the release.
