@@ -20,6 +20,7 @@ xclk clks clk vddb vss drive
 * CODE SOURCES through kit buffers
 xrst rst_ns rst_n vddb vss drive
 xstart trim_starts trim_start vddb vss drive
+xdown power_downs power_down vddb vss drive
 xc7 c7s c7 vddb vss drive
 xc6 c6s c6 vddb vss drive
 xc5 c5s c5 vddb vss drive
@@ -30,9 +31,13 @@ xc1 c1s c1 vddb vss drive
 xc0 c0s c0 vddb vss drive
 
 * CONTROL LOGIC
-xctrl vddl vss clk cmp_clk cmp_out latch_enable rst_n search trim_done trim_start
-+ c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
+xctrl vddl vss clk cmp_clk cmp_out logic_hold latch_enable logic_pd power_down ready rst_n search trim_done
++ trim_saturated trim_start c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
 + nunitsteer_ctrl_cells
+
+* PD and HOLD held low at the DAC, as in benches/clocked_top.sp
+xpd vss pd vddb vss drive
+xhold vss hold vddb vss drive
 
 * route estimates from the logic to the DAC, as the flow's output load
 cwd0 d0 vss 20f

@@ -38,6 +38,11 @@ crossings)
     sim build/study/crossings.toml dc ff_hot_low_supply 0
     sim build/study/crossings.toml dc ff_cold_res_high 0
     sim build/study/crossings.toml trim ff_cold_res_high 0
+    # the hot end of the trim range, where the untrimmed full scale is highest
+    for corner in fs_hot_res_high ss_hot_res_high_low_supply; do
+        sim build/study/crossings.toml dc "$corner" 5
+        sim build/study/crossings.toml trim "$corner" 5
+    done
     ;;
 mismatch_200)
     python3 scripts/study_config.py signoff/nunitsteer.toml build/study/records.toml --corners typical \

@@ -11,6 +11,9 @@ CROSSINGS = [
     {"name": "ss_cold_res_low", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
     {"name": "ff_hot_low_supply", "process": "ff", "vdd": 1.62, "temp": 105, "res": "low", "cap": "low"},
     {"name": "ff_cold_res_high", "process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+    # the trim range's hot end: the largest untrimmed full scale, at both supplies
+    {"name": "fs_hot_res_high", "process": "fs", "vdd": 1.98, "temp": 105, "res": "high", "cap": "high"},
+    {"name": "ss_hot_res_high_low_supply", "process": "ss", "vdd": 1.62, "temp": 105, "res": "high", "cap": "high"},
 ]
 TYPICAL = [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}]
 
