@@ -51,11 +51,16 @@ build/layout/unit_array.gds: scripts/gen_unit_array_layout.py
 layout-png: build/layout/unit_array.gds
 	$(PYTHON_EXE) scripts/plot_unit_array_layout.py build/layout/unit_array.gds doc/unit_array_layout.png
 
-rtl: build/rtl/nunitsteer_ctrl.vvp
+rtl: build/rtl/nunitsteer_ctrl.vvp build/rtl/nunitsteer_ctrl_short_waits.vvp
 
 build/rtl/nunitsteer_ctrl.vvp: rtl/nunitsteer_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# for the trim bench, which holds PD and HOLD low at the DAC, so the waits have nothing to cover
+build/rtl/nunitsteer_ctrl_short_waits.vvp: rtl/nunitsteer_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -P nunitsteer_ctrl.BIAS_WAIT_CYCLES=2 -P nunitsteer_ctrl.READY_WAIT_CYCLES=2 -o $@ $<
 
 stimuli: build/function.stim build/power.stim build/power_pwl.sp build/trim.stim build/sweep.sp \
 	build/startup.stim build/poweron.stim build/powerdown.stim

@@ -1,6 +1,7 @@
 * nunitsteer_ctrl in d_cosim, its bridges, and kit buffers that give the DAC real edges
 * The deck that includes this supplies the analog clk and the digital rst_n, trim_start, power_down
-* and c7..c0, joins pd and hold to the DAC or holds them low, and feeds the DAC's supply vdd_dac.
+* and c7..c0 and the logic's .model, joins pd and hold to the DAC or holds them low, and feeds the
+* DAC's supply vdd_dac.
 
 aclk [clk] [clk_d] logic_in
 acmp [cmp_load] [cmp_d] logic_in
@@ -8,8 +9,6 @@ acmp [cmp_load] [cmp_d] logic_in
 actrl [clk_d rst_n c7 c6 c5 c4 c3 c2 c1 c0 trim_start power_down cmp_d]
 + [q7 q6 q5 q4 q3 q2 q1 q0 qt4 qt3 qt2 qt1 qt0 qsearch qpd qhold qlatch qcmpclk qdone qsaturated qready]
 + null nunitsteer_ctrl
-* the delay stands for the clock-to-output time of the register's kit flip-flops
-.model nunitsteer_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nunitsteer_ctrl.vvp"] delay=300p
 aout [q7 q6 q5 q4 q3 q2 q1 q0 qt4 qt3 qt2 qt1 qt0 qsearch qpd qhold qcmpclk qdone qsaturated qready]
 + [b7 b6 b5 b4 b3 b2 b1 b0 bt4 bt3 bt2 bt1 bt0 bsearch bpd bhold bcmpclk trim_done trim_saturated ready]
 + logic_out

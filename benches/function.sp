@@ -9,6 +9,9 @@ xmacroclk clks macro_clk vdd vss drive
 * CLOCK: held low until 1970 ns, so the reference settles from the operating point to the reset
 * trim code at little cost
 vclk clks 0 pulse(0 {vdd} 1970n 100p 100p 24.9n 50n)
+* the logic image with the waits of the product; the delay stands for the clock-to-output time of
+* the register's kit flip-flops
+.model nunitsteer_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nunitsteer_ctrl.vvp"] delay=300p
 .model codes d_source(input_file="$ROOT/build/function.stim")
 
 .control

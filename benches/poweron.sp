@@ -18,7 +18,7 @@ astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 .control
 save v(vdd) v(ioutp) v(ioutn) v(ready) v(hold) v(trim_done) v(trim_saturated) v(bcmpclk)
 + v(bt4) v(bt3) v(bt2) v(bt1) v(bt0) v(xdut.vbc) v(xdut.vbp) v(xdut.vreg)
-tran 10n 12.2u uic
+tran 10n 11.4u uic
 write wave.raw
 .endc
 .end

@@ -8,4 +8,7 @@ vdac vdd vdd_dac 0
 xvref vref vss reference_source
 xclk clks clk vdd vss drive
 xmacroclk clks macro_clk vdd vss drive
+* the logic image with the waits of the product; the delay stands for the clock-to-output time of
+* the register's kit flip-flops
+.model nunitsteer_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nunitsteer_ctrl.vvp"] delay=300p
 .include benches/control_logic.sp

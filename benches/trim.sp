@@ -6,27 +6,33 @@
 astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="$ROOT/build/trim.stim")
 
-* CLOCK: the logic counts its bias and ready waits from the reset release at 100 ns while the
-* reference settles from the operating point. CLK at the DAC stays low, so the latches are
-* transparent, as the gated latch clock keeps them through the search anyway.
-vclk clks 0 pulse(0 {vdd} 20n 100p 100p 24.9n 50n)
+* CLOCK: held low until 1970 ns, so the reference settles from the operating point to the reset
+* trim code at little cost. CLK at the DAC stays low, so the latches are transparent, as the gated
+* latch clock keeps them through the search anyway.
+vclk clks 0 pulse(0 {vdd} 1970n 100p 100p 24.9n 50n)
 xmacroclk vss macro_clk vdd vss drive
 
-* The search starts at ready and takes 74 cycles, or 88 when it ends at code 0 or 31. The read
-* waits 0.8 us for the half step that turns on at the end.
+* LOGIC WITH SHORT WAITS: PD and HOLD are low at the DAC here and its reference settles before the
+* trim_start edge, so the logic image has both waits at 2 cycles. The waits themselves are judged by
+* the startup, poweron and powerdown benches and by the logic bench. The delay stands for the
+* clock-to-output time of the register's kit flip-flops.
+.model nunitsteer_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nunitsteer_ctrl_short_waits.vvp"] delay=300p
+
+* The search starts at about 2.2 us and takes 74 cycles, or 88 when it ends at code 0 or 31.
+* The read waits 0.8 us for the half step that turns on at the end.
 .save v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 
 .control
-tran 10n 11.2u
+tran 10n 7.37u
 write trim.raw v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 meas tran search_start when v(bsearch) = 0.9 rise = 1
 let untrimmed_at = search_start - 10n
 meas tran full_scale_untrimmed_v find v(ioutp) at = untrimmed_at
-meas tran full_scale_trimmed_v find v(ioutp) at = 11.2u
-meas tran trim_done_v find v(trim_done) at = 11.2u
-meas tran saturated_v find v(trim_saturated) at = 11.2u
+meas tran full_scale_trimmed_v find v(ioutp) at = 7.37u
+meas tran trim_done_v find v(trim_done) at = 7.37u
+meas tran saturated_v find v(trim_saturated) at = 7.37u
 let code = 16*(v(bt4) gt 0.9) + 8*(v(bt3) gt 0.9) + 4*(v(bt2) gt 0.9) + 2*(v(bt1) gt 0.9) + (v(bt0) gt 0.9)
-meas tran trim_code find code at = 11.2u
+meas tran trim_code find code at = 7.37u
 let search_finished = trim_done_v gt 0.9
 let trim_saturated = saturated_v gt 0.9
 let untrimmed = 100 * (full_scale_untrimmed_v / 0.5 - 1)

@@ -38,7 +38,7 @@ def wake_deck(header, root):
     stop_us = stimulus.WAKE_NS / 1000 + WAKE_SPAN_US
     saves = "v(ioutp) v(ioutn) i(vdac) v(hold) v(pd) v(ready) v(xdut.vbc) v(xdut.vbp)"
     return (header + inlined(root, "benches/powerdown.sp") +
-            f".control\nsave {saves}\ntran 10n {stop_us:.2f}u\nwrite wave.raw {saves}\n.endc\n.end\n")
+            f".control\nsave {saves}\ntran 10n {stop_us:.2f}u\nwrite wake.raw {saves}\n.endc\n.end\n")
 
 
 def overshoot_pct(times, outputs, levels, start, full_scale):
@@ -83,6 +83,10 @@ def main():
     with open(os.path.join(directory, "wake.sp"), "w") as handle:
         handle.write(wake_deck(header, root))
     run_ngspice(directory, "wake.sp", "wake.log")
+    report(directory, before_p, before_n)
+
+
+def report(directory, before_p, before_n):
     traces = read_raw(os.path.join(directory, "wake.raw"),
                       ["v(ioutp)", "v(ioutn)", "i(vdac)", "v(hold)", "v(ready)", "v(xdut.vbc)"])
     times, output = traces["time"], traces["v(ioutp)"]

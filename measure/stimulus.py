@@ -14,8 +14,7 @@ RELEASE_NS = 1100.0       # rst_n released 0.1 us after the ramp
 WAKE_NS = 600.0           # power_down falls here in the powerdown bench
 POWER_SEED = 20
 POWER_CODES = 64
-TRIM_RELEASE_NS = 100.0   # the trim bench's clock runs from 20 ns, so its waits pass while the reference settles
-TRIM_START_NS = 210.0     # a request inside the bias wait, kept until ready
+TRIM_START_NS = 2160.0    # one period after code 255 reaches the outputs, so the search starts on the 2170 ns edge
 SWEEP_START_NS = 20.0     # the dc sweep holds full scale until here, then steps through every code
 SWEEP_FIRST_NS = 40.0     # code 0 follows the full-scale step: ten output time constants at ss_cold
 SWEEP_STEP_NS = 16.0      # a one-LSB step settles to 0.01 LSB in about 14 ns at ss_cold
@@ -144,19 +143,21 @@ def sweep_sample_times_ns():
 
 
 def trim_rows():
-    """Reset, code 255 from its release, and one trim_start pulse while the logic counts its waits."""
-    def levels(released, start, code):
-        return [released, start, 0] + [(code >> bit) & 1 for bit in range(7, -1, -1)]
-
-    return [(0.0, levels(1, 0, 0)), (5.0, levels(0, 0, 0)), (TRIM_RELEASE_NS, levels(1, 0, 255)),
-            (TRIM_START_NS, levels(1, 1, 255)), (TRIM_START_NS + 2 * PERIOD_NS, levels(1, 0, 255))]
+    """The reset and code 255 of code_rows, and one trim_start pulse after the reference has settled."""
+    rows = code_rows([255])
+    levels = rows[-1][1]
+    rows.append((TRIM_START_NS, [levels[0], 1] + levels[2:]))
+    rows.append((TRIM_START_NS + 2 * PERIOD_NS, levels))
+    return rows
 
 
 SEQUENCES = {
-    # rst_n falls just after the start, so the logic sees the edge of its asynchronous reset
-    "startup": lambda: sequence_rows(RELEASE_NS, 0, reset_ns=5.0),
-    "poweron": lambda: sequence_rows(RELEASE_NS, 1, reset_ns=5.0),
-    "powerdown": lambda: sequence_rows(60.0, 0, power_down_ns=WAKE_NS, reset_ns=5.0),
+    # rst_n is low from the start: an edge during the first nanoseconds of the run, while the
+    # supply or the operating point still moves, can meet a rejected time step, which d_cosim
+    # cannot take back
+    "startup": lambda: sequence_rows(RELEASE_NS, 0),
+    "poweron": lambda: sequence_rows(RELEASE_NS, 1),
+    "powerdown": lambda: sequence_rows(60.0, 0, power_down_ns=WAKE_NS),
 }
 
 

@@ -21,8 +21,10 @@ module nunitsteer_ctrl (
 );
 
     // BIAS AND READY WAITS, in clock cycles from reset release or from the edge on which pd falls
-    localparam int BIAS_WAIT_CYCLES = 48;   // HOLD keeps the segments off while VBC, a slow gate line, comes up
-    localparam int READY_WAIT_CYCLES = 80;  // VBP and the regulation loop settle with the segments on before a decision
+    // Both waits count 20 MHz cycles and are set from the startup and powerdown runs: VBC and IBO
+    // up within 2 us of bias enable, and the output settled within 2.7 us of HOLD falling.
+    parameter int BIAS_WAIT_CYCLES = 48;    // HOLD keeps the segments off while VBC, a slow gate line, comes up
+    parameter int READY_WAIT_CYCLES = 64;   // VBP and the regulation loop settle with the segments on before a decision
     localparam int WAIT_CYCLES = BIAS_WAIT_CYCLES + READY_WAIT_CYCLES;
     localparam int WAIT_WIDTH = $clog2(WAIT_CYCLES + 1);
     localparam logic [WAIT_WIDTH-1:0] HOLD_LAST = WAIT_WIDTH'(BIAS_WAIT_CYCLES - 1);

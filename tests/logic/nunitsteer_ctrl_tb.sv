@@ -12,7 +12,7 @@ module nunitsteer_ctrl_tb;
     // Edges are counted from bias enable. Edge 1 is the first rising edge after reset release,
     // or after the edge on which pd falls.
     localparam int BIAS_WAIT = 48;         // hold falls on this edge
-    localparam int READY_WAIT = 80;        // ready rises this many edges later
+    localparam int READY_WAIT = 64;        // ready rises this many edges later
     localparam int FIRST_SETTLE = 16;      // first trial, from its start to its strobe
     localparam int LATER_SETTLE = 12;      // each later trial and the confirming strobe
     localparam int DECISION_DELAY = 2;     // from the strobe to the edge that reads cmp_out

@@ -120,7 +120,7 @@ The control logic holds the segments off until the bias is up, and it starts a s
 | trim_saturated | out | the stored code is at an end of the range and the target lies beyond it |
 | latch_enable | out | ~search & ~pd, the enable of the latch clock gate, which the macro also derives from SEARCH and PD |
 
-Bias is enabled by reset release or by the edge on which pd falls. hold falls on the 48th rising edge after it (BIAS_WAIT_CYCLES) and ready rises on the 128th (READY_WAIT_CYCLES = 80 more). A pending search starts on the edge that raises ready, so its first strobe falls on edge 144. The input register keeps d at 0 in reset and frozen while pd is high.
+Bias is enabled by reset release or by the edge on which pd falls. hold falls on the 48th rising edge after it (BIAS_WAIT_CYCLES) and ready rises on the 112th (READY_WAIT_CYCLES = 64 more). A pending search starts on the edge that raises ready, so its first strobe falls on edge 128. The input register keeps d at 0 in reset and frozen while pd is high.
 
 A search request is one flag. It is set at reset release when trim_start is high and by every rising edge of trim_start, sampled on CLK, so a pulse must be high for one clock period and low for one period before it. The flag survives power-down and a running search (any number of edges during a search ask for one more search), and a search clears it when it starts. Tying trim_start high therefore gives one search at power-on, which starts when ready rises.
 

@@ -64,4 +64,4 @@ The bench then runs the model at the 16 codes 16k + ((5k + 3) mod 16) with CLK h
 
 The logic bench's parameters (tests/logic/nunitsteer_logic.params) give 0.5 mA x (51 + code) / 64 of full scale, 0.5 V at ref_code 13. The bench sets vref so that vref + offset lands on chosen fractional trim codes, from 2 steps below code 0 to 3.5 steps above code 31 and at 0.4, 0.5 and 0.6 of a step above every code, each at offsets of -5, -2, -1, 0, 1, 2 and 5 mV. It then holds vref at 0.5 V and sweeps the offset from -40 mV to 40 mV. Every result is compared with the code whose trimmed full scale (SEARCH low) is nearest to vref + offset. A threshold halfway between two codes is decided by rounding in the comparator, so both codes are accepted there. trim_saturated is compared with the level the comparator sees at code 0 or 31 during the search, computed from the parameters.
 
-Besides the sweeps, a monitor follows the sequencer on every edge from the bench's own constants (the bias wait of 48 edges, the ready wait of 80 and the first trial's 16, so no strobe before edge 144 after bias enable) and checks pd against power_down two edges earlier, d frozen while pd is high, hold, ready, the request flag, each trial and each abort. The sequences cover the power-up with trim_start low and tied high, trim_start edges in the bias and ready waits and on the edge that raises ready, edges during a search, targets 0.4 and 0.6 of a step beyond both ends, power-down in the bias wait, in the ready wait and at the strobe, the edge after it and the decision of every trial (the confirming strobe included), and reset during a search, at a strobe and in power-down. A run of tests/logic/run.sh checks 1049 searches, 220 of them at a tie, and 17 aborts, and both benches together took 3.3 s.
+Besides the sweeps, a monitor follows the sequencer on every edge from the bench's own constants (the bias wait of 48 edges, the ready wait of 64 and the first trial's 16, so no strobe before edge 128 after bias enable) and checks pd against power_down two edges earlier, d frozen while pd is high, hold, ready, the request flag, each trial and each abort. The sequences cover the power-up with trim_start low and tied high, trim_start edges in the bias and ready waits and on the edge that raises ready, edges during a search, targets 0.4 and 0.6 of a step beyond both ends, power-down in the bias wait, in the ready wait and at the strobe, the edge after it and the decision of every trial (the confirming strobe included), and reset during a search, at a strobe and in power-down. A run of tests/logic/run.sh checks 1049 searches, 220 of them at a tie, and 17 aborts, and both benches together took 3.3 s.
