@@ -15,6 +15,10 @@ vclk clks 0 pulse(0 {vdd} 1970n 100p 100p 24.9n 50n)
 .model codes d_source(input_file="$ROOT/build/function.stim")
 
 .control
+* XSPICE sets trtol to 1 in any deck with A devices; xtrtol gives back the analog default of 7,
+* which left the figures of the startup and poweron runs unchanged and halved their time
+* (doc/design_notes/sequence-bench-cpu.md).
+set xtrtol=7
 tran 5n 3.7u
 linearize v(ioutp) v(ioutn)
 write wave.raw v(ioutp) v(ioutn)

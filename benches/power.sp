@@ -19,6 +19,10 @@ vclk clks 0 pulse(0 {vdd} 1970n 100p 100p 24.9n 50n)
 
 .control
 save v(vdd) i(vdd)
+* XSPICE sets trtol to 1 in any deck with A devices; xtrtol gives back the analog default of 7,
+* which left the figures of the startup and poweron runs unchanged and halved their time
+* (doc/design_notes/sequence-bench-cpu.md).
+set xtrtol=7
 tran 5n 5.3u
 meas tran supply_current avg i(vdd) from=2.1u to=5.3u
 meas tran supply_level find v(vdd) at=1u

@@ -152,3 +152,64 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - dc and trim benches at that crossing with five mismatch samples (codes 26 to 27) and at
        ff, -40 C, 1.98 V with high resistors (code 4), ``make crossings``, recorded in
        ``doc/records.md``.
+   * - R15
+     - ss_cold, 1 us ramp, rst_n 0.1 us after it, trim_start high: VBC slews from the supply on the
+       4 uA of IBC, XA sits at VDD, the OTA drives XR to VDD and VBP collapses; the search stored
+       code 24 with trim_done high and the output overshot to 1.45 times its final level.
+     - high
+     - PD and HOLD from the logic. HOLD keeps VBP at VDD and parks VREG at VSS while the bias comes
+       up, a start path in trim_array (eight copies of the VBC diode with their own sink, joined to
+       VBC only while HOLD is high) brings VBC up, and the search waits for ready.
+     - poweron bench at every corner (poweron_fs_error and poweron_early_strobes rows); startup bench's
+       overshoot_pct (startup_overshoot row); the failing run is kept in
+       ``doc/design_notes/poweron-dead-reference.md``.
+   * - R16
+     - A single PD control that both holds the array and stops the bias leaves VBC 5.7 us to come
+       down after PD falls, so the search strobes into the same failure.
+     - high
+     - HOLD is separate from PD: the bias runs while HOLD holds the array, and the bias wait is set
+       from the bias-up time that the startup and powerdown benches print with the array held.
+     - startup bench (bias_up_us) and powerdown bench (bias_up_us from the drifted power-down state);
+       poweron bench at every corner.
+   * - R17
+     - A trim_start edge inside the wait starts an early search or is lost; power_down during a trial
+       leaves the trial code; a SAR that counts in power-down stores stale decisions.
+     - medium
+     - One request flag set at reset release with trim_start high or on any edge and kept through
+       power-down; a search only with ready high; power_down aborts a search and restores the stored
+       code, trim_done and trim_saturated, and sets the request again.
+     - logic bench: edges in the bias and ready waits, power-down in both waits and at the strobe,
+       the edge after it and the decision of every trial, reset during a search (logic_bench row).
+   * - R18
+     - The half step is a fixed half of a nominal step, so with 9 mV of comparator offset the
+       full-scale error reaches 3.47 %.
+     - medium
+     - Comparator offset at most 5 mV and trim DNL at most 0.5 step, locked as block limits.
+     - the trim row on the whole DAC now; the block rows of strongarm_comparator and trim_array come
+       with their drawn blocks and stand in ``signoff/pending`` until then.
+   * - R19
+     - IREF taken from VDD is counted in the power-down current and loses its DC path; the CLK
+       buffers and the transparent latches still switch; with IBC off VBC drifts up, so every wake
+       repeats R15.
+     - medium
+     - IREF keeps its diode to VSS in power-down; PD gates CLK at the pin; the input register is
+       frozen; the wake runs the same HOLD and waits as the power-on.
+     - powerdown bench at every corner, started from the power-down operating point with VBC where
+       its diode leaves it and IREF on its own source (pd_current, wake_time, wake_error and
+       wake_overshoot rows).
+   * - R20
+     - The added benches cost about 40 CPU-minutes, near 171 in all.
+     - medium
+     - Each sequence bench was timed at one corner before it was written out; the trim bench runs
+       the logic with short waits because PD and HOLD are low at the DAC there.
+     - the two-core ``.ci/run`` with its CPU per configuration in the README; the cpu_budget row of
+       ``signoff/pending`` states any excess.
+   * - R21
+     - trim_saturated on every search that ends at code 0 flags a correct code; a check of "no strobe
+       before ready" misses a wait that is merely too short.
+     - low
+     - One more strobe at an end code decides trim_saturated; the logic bench counts cycles from
+       bias enable itself.
+     - logic bench at targets 0.4 and 0.6 of a step beyond both ends; poweron_wait fault caught by
+       logic_bench. At code 31 the extra strobe sees code 30.5, because SEARCH keeps the half step
+       off, so every search that stores 31 is flagged; this stays in ``signoff/pending``.

@@ -38,7 +38,7 @@ def wake_deck(header, root):
     stop_us = stimulus.WAKE_NS / 1000 + WAKE_SPAN_US
     saves = "v(ioutp) v(ioutn) i(vdac) v(hold) v(pd) v(ready) v(xdut.vbc) v(xdut.vbp)"
     return (header + inlined(root, "benches/powerdown.sp") +
-            f".control\nsave {saves}\ntran 10n {stop_us:.2f}u\nwrite wake.raw {saves}\n.endc\n.end\n")
+            f".control\nsave {saves}\nset xtrtol=7\ntran 10n {stop_us:.2f}u\nwrite wake.raw {saves}\n.endc\n.end\n")
 
 
 def overshoot_pct(times, outputs, levels, start, full_scale):
