@@ -93,8 +93,8 @@ def report(directory, before_p, before_n):
     high = 0.5 * max(traces["v(hold)"])
     wake = stimulus.WAKE_NS * 1e-9
 
-    # POWER-DOWN CURRENT, the supply's own sign turned to current drawn
-    window = [(t, -i) for t, i in zip(times, traces["i(vdac)"]) if PD_WINDOW_NS[0] * 1e-9 <= t <= PD_WINDOW_NS[1] * 1e-9]
+    # POWER-DOWN CURRENT: vdac runs from the supply to the DAC's VDD, so its branch current is the draw
+    window = [(t, i) for t, i in zip(times, traces["i(vdac)"]) if PD_WINDOW_NS[0] * 1e-9 <= t <= PD_WINDOW_NS[1] * 1e-9]
     if len(window) < 2:
         raise ValueError("wake.raw has no points in the power-down window")
     charge = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(window, window[1:]))
