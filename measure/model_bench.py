@@ -52,6 +52,23 @@ def kit_cells_missing(netlist_text, used_text, kit_text):
     return "\n".join(cells) + "\n"
 
 
+def prepare_folder(root, directory, bench_files):
+    """Write the kit cells that the bench files use and the netlist lacks, and ngspice's settings,
+    into a command bench's run folder."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist_text = handle.read()
+    used = ""
+    for name in bench_files:
+        with open(os.path.join(root, name)) as handle:
+            used += handle.read()
+    with open(os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)) as handle:
+        kit_text = handle.read()
+    with open(os.path.join(directory, "kit_cells.spice"), "w") as handle:
+        handle.write(kit_cells_missing(netlist_text, used, kit_text))
+    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICE_INIT) + "\n")
+
+
 def run_ngspice(directory, deck_name, log_name):
     result = subprocess.run(["ngspice", "-b", deck_name, "-o", log_name], cwd=directory,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -308,20 +325,8 @@ def main():
     directory = os.environ["SIGNOFF_DIR"]
     header_path = os.environ["SIGNOFF_HEADER"]
     netlist_path = os.environ["SIGNOFF_NETLIST"]
-
-    with open(netlist_path) as handle:
-        netlist_text = handle.read()
-    used = ""
-    for name in ("spice/nunitsteer.spice", "benches/fixtures.sp", "benches/model_blocks.sp", "benches/model_trim.sp",
-                 "benches/model_top.sp"):
-        with open(os.path.join(root, name)) as handle:
-            used += handle.read()
-    with open(os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)) as handle:
-        kit_text = handle.read()
-    with open(os.path.join(directory, "kit_cells.spice"), "w") as handle:
-        handle.write(kit_cells_missing(netlist_text, used, kit_text))
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(SPICE_INIT) + "\n")
+    prepare_folder(root, directory, ("spice/nunitsteer.spice", "benches/fixtures.sp", "benches/model_blocks.sp",
+                                     "benches/model_trim.sp", "benches/model_top.sp"))
     with open(os.path.join(directory, "model_top_circuit.sp"), "w") as handle:
         handle.write(f".include {root}/spice/nunitsteer.spice\n.include {root}/benches/model_top.sp\n")
 

@@ -3,7 +3,7 @@ import re
 import shutil
 
 from measure import figure, read_raw, run_post, stimulus
-from measure.model_bench import kit_cells_missing, printed_levels, run_ngspice, KIT_CELLS, SPICE_INIT
+from measure.model_bench import prepare_folder, printed_levels, run_ngspice
 from measure.settle_post import last_outside
 from measure.startup_post import BIAS_BAND, first_crossing, first_fall
 
@@ -51,23 +51,11 @@ def overshoot_pct(times, outputs, levels, start, full_scale):
 def main():
     root = os.getcwd()
     directory = os.environ["SIGNOFF_DIR"]
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        netlist_text = handle.read()
-
-    # the logic's image is linked under a lower-case name, because ngspice lowers sim_args
+    # the logic's image is copied under a lower-case name, because ngspice lowers sim_args
     shutil.copyfile(os.path.join(root, "build", "rtl", "nunitsteer_ctrl.vvp"), os.path.join(directory, "ctrl.vvp"))
     shutil.copyfile(os.path.join(root, "build", "powerdown.stim"), os.path.join(directory, "powerdown.stim"))
-    used = ""
-    for name in ("spice/nunitsteer.spice", "benches/fixtures.sp", "benches/control_logic.sp",
-                 "benches/sequenced_top.sp", "benches/powerdown.sp"):
-        with open(os.path.join(root, name)) as handle:
-            used += handle.read()
-    with open(os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)) as handle:
-        kit_text = handle.read()
-    with open(os.path.join(directory, "kit_cells.spice"), "w") as handle:
-        handle.write(kit_cells_missing(netlist_text, used, kit_text))
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(SPICE_INIT) + "\n")
+    prepare_folder(root, directory, ("spice/nunitsteer.spice", "benches/fixtures.sp", "benches/control_logic.sp",
+                                     "benches/sequenced_top.sp", "benches/powerdown.sp"))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     header = (f"* nunitsteer powerdown bench at {corner}\n.include {os.environ['SIGNOFF_HEADER']}\n"
               f".include {os.environ['SIGNOFF_NETLIST']}\n.include kit_cells.spice\n"

@@ -79,6 +79,7 @@ def plot_settle(spec, out, label):
 def plot_trim(spec, out, label):
     names = ["v(ioutp)", "v(trim_done)", "v(bt4)", "v(bt3)", "v(bt2)", "v(bt1)", "v(bt0)"]
     wave = traces(os.path.join(spec, "trim", "tt_sample_1", "trim.raw"), names)
+    # the clock is held low until 1970 ns, so the plot starts at 2 us
     time_us = wave["time"] * 1e6
     high = 0.5 * max(wave["v(trim_done)"].max(), wave["v(bt4)"].max())
     code = sum((wave[f"v(bt{bit})"] > high) * 2 ** bit for bit in range(5))
@@ -88,12 +89,37 @@ def plot_trim(spec, out, label):
     axes[0].set_ylabel("IOUTP (V)")
     axes[0].set_ylim(0.4, 0.6)
     axes[1].step(time_us, code, lw=1, where="post")
+    axes[1].set_xlim(2.0, time_us[-1])
     axes[1].set_ylabel("TRIM code")
     axes[1].set_xlabel("time (us)")
     axes[0].set_title(f"SAR search at code 255, tt sample 1, {label}", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     save(figure, out, "trim_search.png")
+
+
+# POWER-ON SEQUENCE
+
+def plot_poweron(spec, out, label):
+    names = ["v(vdd)", "v(ioutp)", "v(hold)", "v(ready)", "v(trim_done)", "v(xdut.vbc)", "v(xdut.vbp)", "v(xdut.vreg)"]
+    wave = traces(os.path.join(spec, "poweron", "ss_cold", "wave.raw"), names)
+    time_us = wave["time"] * 1e6
+    figure, axes = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    for name, text in (("v(vdd)", "VDD"), ("v(xdut.vbc)", "VBC"), ("v(xdut.vbp)", "VBP"), ("v(xdut.vreg)", "VREG")):
+        axes[0].plot(time_us, wave[name], lw=1, label=text)
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=7, loc="right", ncol=2)
+    axes[1].plot(time_us, wave["v(ioutp)"], lw=1, label="IOUTP")
+    high = max(wave["v(vdd)"])
+    for offset, (name, text) in enumerate((("v(hold)", "HOLD"), ("v(ready)", "ready"), ("v(trim_done)", "trim_done"))):
+        axes[1].plot(time_us, 0.08 * wave[name] / high - 0.12 - 0.1 * offset, lw=0.8, label=text)
+    axes[1].set_ylabel("IOUTP (V)")
+    axes[1].set_xlabel("time (us)")
+    axes[1].legend(fontsize=7, loc="right")
+    axes[0].set_title(f"power-on with trim_start high, ss_cold, {label}", fontsize=9)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    save(figure, out, "poweron.png")
 
 
 # MODEL SPECTRUM
@@ -130,6 +156,7 @@ def main():
         plot_linearity(spec, arguments.out, arguments.label)
         plot_settle(spec, arguments.out, arguments.label)
         plot_trim(spec, arguments.out, arguments.label)
+        plot_poweron(spec, arguments.out, arguments.label)
         plot_spectrum(spec, arguments.out, arguments.label)
     except (KeyError, ValueError, OSError) as error:
         raise SystemExit(f"plots: a run folder of {arguments.run} lacks what a plot needs: {error}")
