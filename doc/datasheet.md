@@ -1,59 +1,70 @@
 # nunitsteer datasheet
 
-nunitsteer is an 8-bit, 20 MS/s segmented current-steering DAC on SKY130 for the analog interface of industrial mixed-signal controllers. It runs from 1.8 V and drives complementary PMOS current outputs of 0.5 mA full scale into 1 kohm and 2 pF each, so a full-scale output is 0.5 V. Full scale is trimmed on chip by a 5-bit SAR search against a 0.5 V reference, and INL stays within 1 LSB at every corner with full scale trimmed.
+nunitsteer is an 8-bit, 20 MS/s segmented current-steering DAC on SKY130 for the analog interface of industrial mixed-signal controllers. It runs from 1.8 V and drives complementary PMOS current outputs of 0.5 mA full scale into 1 kohm and 2 pF each, so a full-scale output is 0.5 V. Full scale is trimmed on chip by a 5-bit SAR search against a 0.5 V reference, and INL stays within 1 LSB at every corner with full scale trimmed. The control logic sequences the start-up and power-down of the analog bias.
 
 ## Design
 
 The four MSBs are thermometer-decoded into 15 unary segments of 16 units and the four LSBs drive binary segments of 8, 4, 2 and 1 units, so full scale is 255 units of 1.961 uA. Each segment is a group of PMOS unit sources (pfet_01v8, W=5 L=6) with a common LVT cascode and a PMOS switch pair that steers the current to IOUTP or IOUTN.
 
-The reference is regulated. Sixteen unit sources inside the array form the reference mirror. A folded-cascode OTA drives the gate of the reference cascode (VREG) until the mirror's drain (XR) sits at the cascode node of the centre unary segment (XA), so the reference sees the same VGS and VDS as every unit at every corner and supply and the mirror ratio carries no channel-length-modulation error. The trim array sinks the reference current ITRIM = 31.4 uA x (54 + code) / 64 from the gate line VBP.
+The reference is regulated. Sixteen unit sources inside the array form the reference mirror. A folded-cascode OTA drives the gate of the reference cascode (VREG) until the mirror's drain (XR) sits at the cascode node of the centre unary segment (XA), so the reference sees the same VGS and VDS as every unit at every corner and supply and the mirror ratio carries no channel-length-modulation error. The trim array sinks the reference current ITRIM = 31.4 uA x (51 + code) / 64 from the gate line VBP.
 
 ```
  IREF 10uA -> trim_array --ITRIM--> VBP (diode node) <-- reference cascode <-- XR <-- 16 reference units
-               |  TRIM[4:0], SEARCH        |                  ^ VREG                |
-               +--IBO--> regulating_ota ---+------------------+   (+) XA   (-) XR --+
-               +--IBC--> VBC diode (in unit_array)
+               |  TRIM[4:0], SEARCH, PD, HOLD |               ^ VREG                |
+               +--IBO--> regulating_ota ------+---------------+   (+) XA   (-) XR --+
+               +--IBC--> VBC diode (in unit_array), start path while HOLD is high
  D[7:0] -> thermometer_decoder -> 19 x latch_driver (gated CLK) -> switch pairs -> IOUTP / IOUTN -> 1k || 2pF
- CMP_CLK -> strongarm_comparator (IOUTP against VREF 0.5 V) -> CMP_OUT -> nunitsteer_ctrl (SAR)
+ CMP_CLK -> strongarm_comparator (IOUTP against VREF 0.5 V) -> CMP_OUT -> nunitsteer_ctrl (SAR, power sequencer)
 ```
 
 | Block | Contents |
 |---|---|
 | unit_array | 255 unit sources, 16 reference units, one spare, 19 segment cascodes and the reference cascode in a common-centroid matrix with a dummy ring, the VBC diode (drawn and extracted) |
-| regulating_ota | NMOS-input folded cascode biased from IBO, 3.2 pF MIM compensation |
-| trim_array | IREF diode, ITRIM of 53.5 fixed steps, a half step and five gate-switched binary cells, fixed IBO and IBC sinks |
+| regulating_ota | NMOS-input folded cascode biased from IBO, 3.2 pF MIM compensation; PD pulls its bias lines to their off rails, HOLD parks VREG at VSS |
+| trim_array | IREF diode, ITRIM of 50.5 fixed steps, a half step and five gate-switched binary cells, fixed IBO and IBC sinks; PD turns every sink off and pulls VBP to VDD; HOLD pulls VBP to VDD and joins a start path (eight copies of the VBC diode with their own 32 uA sink) to VBC |
 | latch_driver | transmission-gate latch, cross-coupled NOR driver, switch pair sized by the segment's weight |
 | thermometer_decoder | kit static CMOS cells, a delay gate on every input, matched buffers on the binary bits |
 | strongarm_comparator | PMOS-input StrongARM latch with a NOR set-reset latch that holds the decision |
-| nunitsteer_ctrl | input register, trim sequencer with the 5-bit SAR, comparator clock (SystemVerilog, routed with OpenROAD) |
+| nunitsteer_ctrl | input register, power sequencer, trim sequencer with the 5-bit SAR, comparator clock (SystemVerilog, routed with OpenROAD) |
 
 ## Pins
 
-The analog macro, nunitsteer, and its control logic, nunitsteer_ctrl, are delivered together. The logic registers the code and runs the trim search, and it drives the macro's D, TRIM, SEARCH and CMP_CLK inputs.
+The analog macro, nunitsteer, and its control logic, nunitsteer_ctrl, are delivered together. The logic registers the code, sequences the bias and runs the trim search, and it drives the macro's D, TRIM, SEARCH, PD, HOLD and CMP_CLK inputs.
 
-| Pin | Direction | Function |
+| Pin | Direction | Function and limits |
 |---|---|---|
-| VDD, VSS | supply | 1.8 V supply and ground |
-| CLK | in | sample clock, 20 MHz; the latches are transparent while it is low |
+| VDD, VSS | supply | 1.62 V to 1.98 V, and ground |
+| CLK | in | sample clock, 20 MHz; the latches are transparent while it is low; PD stops it at the pin |
 | D0..D7 | in | registered code from the logic, D7 the MSB |
 | TRIM0..TRIM4 | in | full-scale trim code from the logic |
 | SEARCH | in | high during the trim search: the half-step cell is off and the latch clock is gated low |
+| PD | in | high: every bias branch off, VBP at VDD, CLK stopped at the pin, both outputs without current |
+| HOLD | in | high: VBP held at VDD and VREG parked at VSS while the bias and the VBC start path run, so no segment conducts |
 | CMP_CLK | in | comparator clock; the decision is taken on its rising edge |
 | CMP_OUT | out | held comparator decision, 1 when IOUTP is above VREF |
-| IREF | in | 10 uA reference current into the trim array |
-| VREF | in | 0.5 V full-scale reference for the comparator |
-| IOUTP, IOUTN | out | complementary current outputs, each into 1 kohm and 2 pF to VSS |
+| IREF | in | 10 uA sourced into the pin and sunk to VSS by an NMOS diode; the pin sits at the diode's VGS, about 0.62 V at tt, 0.68 V at ss_cold and 0.56 V at ff_hot (the trim finger at the same current density in the devices bench); the diode stays connected in power-down, so the source keeps its DC path |
+| VREF | in | 0.5 V; the comparator input is a gate and draws no DC current, and the benches feed it through 1 kohm; the trimmed full scale follows VREF one for one, so a VREF error adds to the full-scale error of the table below, which assumes an exact 0.5 V |
+| IOUTP, IOUTN | out | complementary current outputs, each into 1 kohm and 2 pF to VSS; the sizing rules are judged at the trimmed full scale of 0.5 V, where every unit and cascode keeps at least 133 mV of VDS - Vdsat; a higher output voltage is not characterised |
+
+All logic levels are CMOS at VDD: the macro's inputs drive the kit's sky130_fd_sc_hd cells or gates of the same kind, and CMP_OUT is a full-swing kit output.
 
 | Logic port | Direction | Function |
 |---|---|---|
-| clk | in | sample clock, the same as CLK |
-| rst_n | in | asynchronous reset, low active; loads trim code 10 |
-| code[7:0] | in | input code, registered on the rising edge |
-| trim_start | in | a rising edge starts the trim search; held high through reset, it starts one search at power-on |
+| clk | in | sample clock, the same as CLK; it must run during the bias and ready waits |
+| rst_n | in | asynchronous reset, low active |
+| code[7:0] | in | input code, registered on the rising edge; it must be stable from 10 ns before the edge until the edge (met in the flow with 8.75 ns of set-up and 0.150 ns of hold slack at the slow and fast Liberty with a 5 % derate) |
+| trim_start | in | a rising edge, or a high level at reset release, asks for a search; sampled on clk, so a pulse must be high for one clock period after one period low |
+| power_down | in | asynchronous request to power down, synchronised by two flip-flops |
 | cmp_out | in | from CMP_OUT |
-| d[7:0], trim[4:0], search, cmp_clk | out | to D0..D7, TRIM0..TRIM4, SEARCH and CMP_CLK |
-| latch_enable | out | low while the search runs |
-| trim_done | out | high once a search has stored its code |
+| d[7:0], trim[4:0], search, pd, hold, cmp_clk | out | to D0..D7, TRIM0..TRIM4, SEARCH, PD, HOLD and CMP_CLK |
+| latch_enable | out | ~search & ~pd, the enable of a latch clock gate for a digital top that gates the latch clock itself; the macro derives its own enable from SEARCH and HOLD and stops CLK with PD, so the macro has no pin for it and the benches leave it open |
+| ready | out | high once the bias and ready waits have run after reset or after a wake |
+| trim_done | out | high once a search has stored its code; it falls on the edge where a search starts and returns to its earlier value when power_down aborts a search |
+| trim_saturated | out | high with trim_done when the stored code is an end of the range and the target lies beyond it (see Trim) |
+
+### Reset state
+
+In reset d = 0, trim = 13 (the nominal full scale), search, pd, cmp_clk, ready, trim_done and trim_saturated are low, and hold is high. The macro therefore carries no segment current until the bias wait and the ready wait after the reset release have passed; from then on code 0 puts the whole current on IOUTN.
 
 ## Operating conditions
 
@@ -61,7 +72,7 @@ The analog macro, nunitsteer, and its control logic, nunitsteer_ctrl, are delive
 |---|---|
 | Supply VDD | 1.62 V to 1.98 V |
 | Temperature | -40 C to 105 C |
-| Sample rate | up to 20 MS/s |
+| Sample rate | up to 20 MS/s, and CLK running during the waits |
 | IREF | 10 uA |
 | VREF | 0.5 V, through 1 kohm in the benches |
 | Load on each output | 1 kohm (res_high_po) and 2 pF (MIM) to VSS |
@@ -70,31 +81,41 @@ The results are taken at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -
 
 ## Results
 
-The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit ae026c5, on two cores, on 2026-12-26 from 00:10 to 01:18 UTC, where both configurations ended SIGNOFF PASS. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them.
+The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit f2d768c, on two cores, on 2026-12-26 from 05:35 to 07:06 UTC, where both configurations ended SIGNOFF PASS and all five planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them. «FINAL_CHECK»
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | LSB | 0.174 | 0.202 | 0.162 | transistors, array extracted |
-| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | LSB | 0.130 | 0.172 | 0.110 | transistors, array extracted |
-| INL within half an LSB (stretch) | at most 0.5 LSB | LSB | 0.174 | 0.202 | 0.162 | transistors, array extracted |
-| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | mV | 165.3 | 131.2 | 188.8 | transistors, array extracted |
-| reference-to-array drain difference at full scale | at most 10 mV | mV | 3.75 | 3.71 | 3.82 | transistors, array extracted |
-| full-scale error after trim, comparator offset included | at most 3 % | % | 0.83 | 0.46 | 0.42 | transistors, array extracted, logic in d_cosim |
-| full-scale error before trim (printed only) | none | % | -0.95 to -0.33 | +6.14 to +6.85 | -9.73 to -9.19 | transistors, array extracted |
-| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | ns | 15.65 | 19.27 | 13.65 | transistors, array extracted |
-| phase margin of the regulation loop | at least 55 deg | deg | 65.1 | 66.9 | 63.4 | transistors, array extracted |
-| start-up, from the supply at 99 % (1 us ramp) to settled | at most 10 us | us | 3.96 | 4.50 | 3.48 | transistors, array extracted |
-| worst segment's cascode node against XR at the end of the start-up run | at most 10 mV | mV | 0.102 | 0.082 | 0.218 | transistors, array extracted |
-| clocked code sequence error at 20 MS/s, both outputs | at most 1 LSB | LSB | 0.050 | 0.047 | 0.075 | transistors, array extracted, logic in d_cosim |
-| total power, 20 MS/s, random codes, logic included | at most 3 mW | mW | 1.080 |  |  | transistors, array extracted, and the flow for the logic |
-| model against transistors at 16 codes | at most 0.25 LSB | LSB | 0.050 | 0.048 | 0.081 | model and transistors |
+| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | LSB | 0.142 | 0.161 | 0.122 | transistors, array extracted |
+| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | LSB | 0.113 | 0.123 | 0.098 | transistors, array extracted |
+| INL within half an LSB (stretch) | at most 0.5 LSB | LSB | 0.142 | 0.161 | 0.122 | transistors, array extracted |
+| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | mV | 163.8 | 133.4 | 188.5 | transistors, array extracted |
+| reference-to-array drain difference at full scale | at most 10 mV | mV | 3.13 | 3.17 | 3.25 | transistors, array extracted |
+| full-scale error after trim, comparator offset included | at most 3 % | % | 1.00 | 0.33 | 0.53 | transistors, array extracted, logic in d_cosim |
+| full-scale error before trim (printed only) | none | % | -0.66 to +0.43 | +6.57 to +7.96 | -9.58 to -8.75 | transistors, array extracted |
+| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | ns | 15.75 | 19.48 | 13.75 | transistors, array extracted |
+| phase margin of the regulation loop | at least 55 deg | deg | 65.3 | 67.1 | 63.6 | transistors, array extracted |
+| start-up, from the supply at 99 % (1 us ramp) to settled, with the logic's sequence | at most 10 us | us | 4.43 | 4.51 | 5.28 | transistors, array extracted, logic in d_cosim |
+| worst segment's cascode node against XR at the end of the start-up run | at most 10 mV | mV | 0.102 | 0.079 | 0.213 | transistors, array extracted, logic in d_cosim |
+| overshoot of either output after the supply ramp | at most 2 % | % | 0.65 | 0.74 | 1.21 | transistors, array extracted, logic in d_cosim |
+| full-scale error after the power-on search | at most 3 % | % | 0.50 (code 13) | 0.21 (code 9) | 1.04 (code 19) | transistors, array extracted, logic in d_cosim |
+| comparator strobes before ready in the power-on run | 0 | count | 0 | 0 | 0 | transistors, array extracted, logic in d_cosim |
+| VDD current in power-down, CLK running at 20 MHz, IREF on its own source | at most 1 uA at tt | uA | 0.006 | 0.144 (printed) | 1.741 (printed) | transistors, array extracted, logic in d_cosim |
+| wake from power_down falling to full scale within 0.5 LSB | at most 10 us | us | 4.30 | 4.53 | 5.21 | transistors, array extracted, logic in d_cosim |
+| full-scale difference from before power-down, end of the wake run | at most 0.5 LSB | LSB | 0.0002 | 0.0001 | 0.0003 | transistors, array extracted, logic in d_cosim |
+| overshoot of either output during the wake | at most 2 % | % | 0.15 | 0.10 | 1.08 | transistors, array extracted, logic in d_cosim |
+| clocked code sequence error at 20 MS/s, both outputs | at most 1 LSB | LSB | 0.062 | 0.061 | 0.086 | transistors, array extracted, logic in d_cosim |
+| total power, 20 MS/s, random codes, logic included | at most 3 mW | mW | 1.123 |  |  | transistors, array extracted, and the flow for the logic |
+| model against transistors at 16 codes and at code 255 with trim codes 0 and 31 | at most 0.25 LSB | LSB | 0.050 | 0.049 | 0.081 | model and transistors |
 | SFDR of a 1 MHz tone on the model (stretch) | at least 55 dBc | dBc | 67.4 | 67.4 | 67.4 | model |
+| wrong held comparator decisions at +-20 mV and +-2 mV | 0 | count | 0 | 0 | 0 | transistors, comparator schematic |
 | failed checks of the logic bench around the model | 0 | count | 0 (no corner) |  |  | Icarus |
 | outputs unknown after reset in Icarus | 0 | count | 0 (no corner) |  |  | Icarus |
-| setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | ns | 8.458 (slow and fast Liberty) |  |  | OpenROAD flow |
-| hold slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | ns | 0.105 (slow and fast Liberty) |  |  | OpenROAD flow |
+| setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | ns | 8.747 (slow and fast Liberty) |  |  | OpenROAD flow |
+| hold slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | ns | 0.150 (slow and fast Liberty) |  |  | OpenROAD flow |
 | violations left after detailed routing of the logic | 0 | count | 0 (no corner) |  |  | OpenROAD flow |
 | unit_array alone: INL of the segment currents summed by code | at most 1 LSB | LSB | 0.166 | 0.187 | 0.150 | transistors, array extracted |
+
+The power-down current at ff_hot (1.74 uA) is leakage of the array and the bias at 105 C; the limit is stated at tt only. The model agreement row compares the model with the top both at the 16 codes with the reset trim code and at code 255 with trim codes 0 and 31, where the two agreed within 0.1 uV at tt. The model's output conductances were measured with segment 7, whose cascode node the regulation follows, on either output (+2.3 pS and +178.5 pS for a unary segment at tt); the larger set moves a level by 0.00066 LSB at full scale (doc/design_notes/model-negative-conductance.md).
 
 ![INL and DNL against code](plots/inl_dnl.png)
 
@@ -102,66 +123,127 @@ The SFDR row is that of the static model with its first-order output, sampled at
 
 ![Model spectrum at 1.00098 MHz](plots/model_spectrum.png)
 
-Records too long for CI use the model. Over 100 mismatch samples at tt (`make model_mismatch`, 2026-12-25 22:40 to 23:03 UTC, sources of commit 60d10b5) the model gave an INL of mean 0.116 LSB, sigma 0.035 LSB and at most 0.211 LSB, a DNL of at most 0.186 LSB, and an SFDR of at least 64.7 dBc at every one of eight tones from 0.06 MHz to 10 MHz (doc/records.md).
+Records too long for CI are in doc/records.md, each with its run: the crossings of the specification's ranges, the drain difference over 200 mismatch samples, the model over 100 mismatch samples and the power with the logic in kit cells.
 
 ## Trim
 
-A rising edge on trim_start (or trim_start held high through reset) starts the search. The logic forces code 255, raises SEARCH, which turns the half-step cell off and gates the latch clock low, and loads the trim register with 10000. Each of the five trials keeps the bits already decided, sets the next one and clears the bits below it, waits for VBP to settle, clocks the comparator once and reads its held decision two cycles later. A decision of 1 (IOUTP above VREF) clears the bit. The first trial settles for 16 clock cycles because it carries the largest code change and the gate charge of the 16-step cell, and the four others for 12, so the search takes 74 cycles (3.7 us at 20 MHz) in place of the 160 first planned, five trials of 32 cycles (doc/design_notes/trim-run-time.md). After bit 0 the code is stored, SEARCH falls, trim_done rises and the half-step cell turns back on, so the stored code is the one nearest to 0.5 V.
+A search is asked for by a rising edge on trim_start, or by trim_start high at reset release, and it starts when ready is high. The logic forces code 255, raises SEARCH, which turns the half-step cell off and gates the latch clock low, and loads the trim register with 10000. Each of the five trials keeps the bits already decided, sets the next one and clears the bits below it, waits for VBP to settle, clocks the comparator once and reads its held decision two cycles later. A decision of 1 (IOUTP above VREF) clears the bit. The first trial settles for 16 clock cycles and the four others for 12, so the search takes 74 cycles (3.7 us at 20 MHz). After bit 0 the code is stored, SEARCH falls, trim_done rises and the half-step cell turns back on, so the stored code is the one nearest to 0.5 V.
 
-ITRIM is 31.4 uA x (54 + code) / 64. One step is 1.56 % of full scale, codes 0 to 31 span 0.84 to 1.33 of nominal, and reset loads code 10.
+ITRIM is 31.4 uA x (51 + code) / 64. One step is 1.56 % of the nominal current, codes 0 to 31 span 0.80 to 1.28 of nominal, and reset loads code 13. The crossings of the specification's ranges need 0.83 to 1.25 of nominal, codes 2 to 29 before mismatch.
 
-![SAR search at code 255](plots/trim_search.png)
+When the search ends at code 0 or 31 it adds one more strobe at that code (88 cycles in all) and raises trim_saturated with trim_done if the output still lies beyond VREF. At code 0 the strobe sees the level of code -0.5, so the flag marks a target more than half a step below the range. At code 31 the half-step cell is still off, so the strobe sees code 30.5 and every search that stores 31 is flagged, also for a load that code 31 matches within half a step. This stands in signoff/pending.
 
-The untrimmed error is the signed error at the reset code 10, read just before the search. The trimmed error is its magnitude at the code the search stored, comparator offset included. The search ran on the control logic in d_cosim against the transistor DAC at every corner and mismatch sample of the trim row.
+The untrimmed error is the signed error at the reset code 13, read just before the search. The trimmed error is its magnitude at the code the search stored, comparator offset included. The search ran on the control logic in d_cosim against the transistor DAC at every corner and mismatch sample of the trim row.
 
 | Corner | Sample | Untrimmed error (%) | Code found | Trimmed error (%) |
 |---|---|---|---|---|
-| tt | 1 | -0.33 | 10 | 0.47 |
-| tt | 2 | -0.95 | 11 | 0.37 |
-| tt | 3 | -0.57 | 11 | 0.77 |
-| tt | 4 | -0.49 | 11 | 0.83 |
-| tt | 5 | -0.89 | 11 | 0.42 |
-| ss_cold | 1 | +6.85 | 6 | 0.01 |
-| ss_cold | 2 | +6.14 | 6 | 0.46 |
-| ss_cold | 3 | +6.55 | 6 | 0.12 |
-| ss_cold | 4 | +6.70 | 6 | 0.05 |
-| ss_cold | 5 | +6.23 | 6 | 0.37 |
-| ff_hot | 1 | -9.19 | 17 | 0.33 |
-| ff_hot | 2 | -9.73 | 17 | 0.04 |
-| ff_hot | 3 | -9.38 | 17 | 0.42 |
-| ff_hot | 4 | -9.37 | 17 | 0.29 |
-| ff_hot | 5 | -9.69 | 17 | 0.11 |
+| tt | 1 | -0.56 | 13 | 0.57 |
+| tt | 2 | -0.56 | 14 | 1.00 |
+| tt | 3 | +0.43 | 13 | 0.42 |
+| tt | 4 | -0.57 | 13 | 0.58 |
+| tt | 5 | -0.66 | 13 | 0.67 |
+| ss_cold | 1 | +6.78 | 9 | 0.11 |
+| ss_cold | 2 | +6.71 | 9 | 0.21 |
+| ss_cold | 3 | +7.96 | 8 | 0.33 |
+| ss_cold | 4 | +6.69 | 9 | 0.12 |
+| ss_cold | 5 | +6.57 | 9 | 0.03 |
+| ff_hot | 1 | -9.54 | 20 | 0.11 |
+| ff_hot | 2 | -9.49 | 20 | 0.53 |
+| ff_hot | 3 | -8.75 | 19 | 0.26 |
+| ff_hot | 4 | -9.50 | 20 | 0.33 |
+| ff_hot | 5 | -9.58 | 20 | 0.25 |
+
+At the crossings of the specification's ranges (`make crossings`, doc/records.md) the stored codes ran from 2 (fast-slow, 105 C, 1.98 V, high resistors, untrimmed +20.2 % to +21.3 %) to 29 (slow, -40 C, 1.62 V, low resistors, untrimmed -20.0 % to -19.0 %) over five mismatch samples each, two codes inside either end.
+
+![SAR search at code 255](plots/trim_search.png)
+
+## Power-on sequence
+
+The user ties trim_start high, holds rst_n low while the supply ramps and releases it once the supply is up, and keeps CLK running. The logic then runs this sequence, counted in CLK cycles from the reset release (bias enable):
+
+| Cycle | Event |
+|---|---|
+| reset | HOLD high: the IREF diode, IBO, IBC and the OTA run, the start path pulls VBC to its level, VBP is held at VDD and VREG at VSS, so no segment conducts |
+| 48 | HOLD falls (BIAS_WAIT_CYCLES): VBP comes down on ITRIM and the regulation loop takes VREG to its level |
+| 112 | ready rises (READY_WAIT_CYCLES = 64 more), and a pending search starts |
+| 128 | first comparator strobe |
+| 186 | trim_done rises (202 when the search ends at code 0 or 31) |
+
+At 20 MHz the bias wait is 2.4 us and ready follows 5.6 us after the release. The waits are set from the startup and powerdown runs: VBC was within 10 mV of its level at most 0.58 us (startup, ss_cold) and 1.01 us (powerdown, tt) after bias enable (the OTA's bias, IBO, needs up to 1.94 us from VDD in its block bench), and both outputs were settled to 0.5 LSB at most 2.80 us (startup, ff_hot) after HOLD fell. A slower CLK stretches the waits in proportion.
+
+In the CI run the sequence ran at every corner from a 1 us supply ramp with rst_n released 0.1 us after it (startup and poweron benches) and from the power-down state (powerdown bench):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VBC within 10 mV of its level, from the reset release (startup) | 0.37 us | 0.58 us | 0.22 us |
+| HOLD falls, from the supply at 99 % | 2.48 us | 2.48 us | 2.48 us |
+| outputs settled, from the supply at 99 % (startup, code 255, no search) | 4.43 us | 4.51 us | 5.28 us |
+| ready, from the supply at 99 % | 5.68 us | 5.68 us | 5.68 us |
+| largest output overshoot, in % of full scale (startup) | 0.65 | 0.74 | 1.21 |
+| code stored by the power-on search, and its full-scale error (poweron) | 13, 0.50 % | 9, 0.21 % | 19, 1.04 % |
+| comparator strobes before ready (poweron) | 0 | 0 | 0 |
+
+![Power-on: supply ramp, HOLD, ready and the search at ss_cold](plots/poweron.png)
+
+## Power-down and wake-up
+
+power_down high, after the two-flop synchroniser, raises PD and HOLD and drops ready. PD turns off every sink of the trim array (ITRIM, IBO, IBC and the start path), pulls VBP to VDD and the OTA's bias lines to their off rails, and stops CLK at the pin, so neither output carries current and nothing behind the pin switches. The IREF diode stays on IREF, so the user's reference keeps its path to VSS. The logic freezes its input register and keeps the stored trim code, trim_done and trim_saturated. A search that is running is aborted, the code it started from is restored, and the search is asked for again, so it runs after the wake.
+
+When power_down falls the same bias wait and ready wait run (HOLD falls on cycle 48, ready rises on cycle 112), and a pending search starts at ready. In power-down VBC drifts towards VDD on its diode, and the start path brings it back while HOLD is high.
+
+| Figure (powerdown bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VDD current in power-down, CLK running at 20 MHz, IREF on its own source | 0.006 uA | 0.144 uA | 1.741 uA |
+| VBC in power-down, where its diode leaves it | 1.733 V | 1.307 V | 1.975 V |
+| VBC within 10 mV of its level, from power_down falling | 1.01 us | 0.95 us | 1.00 us |
+| ready, from power_down falling | 5.67 us | 5.67 us | 5.67 us |
+| full scale within 0.5 LSB of its level before power-down, from power_down falling | 4.30 us | 4.53 us | 5.21 us |
+| full-scale difference at the end of the run | 0.0002 LSB | 0.0001 LSB | 0.0003 LSB |
+| largest output overshoot, in % of full scale | 0.15 | 0.10 | 1.08 |
+
+The limit on the power-down current (1 uA) is stated at tt, and the other corners print it.
 
 ## Timing
 
 | Event | Time |
 |---|---|
-| code registered | rising CLK edge |
+| code registered | rising CLK edge; the code must be stable from 10 ns before it |
 | decoder settles | while CLK is high |
 | latches open, outputs start to move | falling CLK edge, half a clock (25 ns) after the registering edge |
-| output settled to 0.5 LSB after a full-scale step, from the falling edge | 19.27 ns worst (ss_cold) |
+| output settled to 0.5 LSB after a full-scale step, from the falling edge | 19.48 ns worst (ss_cold) |
+| search | 74 cycles from ready or from the trim_start edge (88 at an end of the range) |
+| bias wait and ready wait | 48 and 64 cycles after reset release or power_down falling |
 
 The latency from the registering edge to the output is therefore half a clock period plus the settling time. The decoder's inputs pass through kit delay gates, because the register and the latch clock share the rising edge and the new code must not reach the latches before they have closed.
 
 ![Full-scale step and return at 20 MS/s, ss_cold](plots/settle.png)
 
-## Start-up
-
-With code 255 applied and CLK static, the supply ramps from 0 V to VDD in 1 us. The reference settles as the OTA pulls XR to XA, and the output is settled 4.50 us after the supply reaches 99 % at worst (ss_cold; 3.96 us at tt and 3.48 us at ff_hot). At the end of the run every segment's cascode node is within 0.218 mV of XR. For about 1 us after the ramp the full-scale output overshoots its final level while VBP settles, peaking at 0.738 V against 0.497 V at tt, 0.873 V against 0.533 V at ss_cold and 0.526 V against 0.453 V at ff_hot. No row covers this, and it is listed in signoff/pending.
-
 ## Power
 
-The power bench runs the DAC at 20 MS/s with 64 seeded random codes at tt and averages the supply current over 3.2 us. The DAC drew 1.037 mW, the 10 uA reference current and the kit buffers on the logic inputs included. The control logic runs in d_cosim there and draws no current, so the power row adds the routed logic's figure from the flow (OpenROAD's report at the tt Liberty, 20 MHz clock, activity 0.5 on the code inputs), 0.043 mW, for 1.080 mW in all. The split by block below takes the array and the bias currents from their design values at the reset code, and the rest by difference.
+The power bench runs the DAC at 20 MS/s with 64 seeded random codes at tt and averages the supply current over 3.2 us. In the CI run the DAC drew 1.039 mW, the 10 uA reference current and the kit buffers on the logic inputs included. The control logic runs in d_cosim there and draws no current, so the power row adds the routed logic's figure from the flow (OpenROAD's report at the tt Liberty, 20 MHz clock, activity 0.5 on the code inputs), 0.084 mW, for 1.123 mW in all. With the logic as kit cells the same bench gave 0.053 mW for the logic and 1.037 mW for the DAC (`make power_cells`, doc/records.md). The split by block below takes the array and the bias currents from their design values at the reset code, and the rest by difference.
 
 | Block | Power (mW) | Basis |
 |---|---|---|
-| unit array, full scale to one output | 0.888 | 0.493 mA at tt (model bench full scale 0.497 V into 1007 ohm) at 1.8 V |
-| reference mirror (ITRIM) | 0.057 | 31.4 uA at code 10 |
+| unit array, full scale to one output | 0.895 | 0.497 mA at tt (dc bench full scale 0.497 V into about 1 kohm) at 1.8 V |
+| reference mirror (ITRIM) | 0.057 | 31.4 uA at code 13 |
 | IREF | 0.018 | 10 uA |
 | IBO and IBC | 0.016 | 5 uA and 4 uA |
-| OTA branches, decoder, latches, clock, comparator, input buffers | 0.058 | the power bench's 1.037 mW less the rows above |
-| control logic | 0.043 | flow, tt Liberty; 0.024 mW with the logic as kit cells in the same bench (`make power_cells`) |
-| total | 1.080 | power row |
+| OTA branches, decoder, latches, clock, comparator, input buffers | 0.053 | the power bench's 1.039 mW less the rows above |
+| control logic | 0.084 | flow, tt Liberty; 0.053 mW with the logic as kit cells |
+| total | 1.123 | power row |
+
+In power-down the DAC draws 0.006 uA at tt with CLK running (see Power-down and wake-up).
+
+## Device levels
+
+The devices bench measures each device type at its size and current, with its body bias, at the three corners (`signoff sim signoff/nunitsteer.toml devices`, schematic netlists, run on 2026-12-25, the trim finger at 23:00 UTC). These levels, not hand estimates, set the sizes.
+
+| Device | Size | Condition | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| unit source, pfet_01v8 | W=5 L=6 | 1.961 uA, VSD 0.35 V | VSG / Vth / Vdsat (V) | 1.292 / 1.047 / 0.233 | 1.376 / 1.155 / 0.204 | 1.189 / 0.922 / 0.261 |
+| segment cascode, pfet_01v8_lvt | W=10 L=2.5 a unit | 1.961 uA, n-well 0.35 V above source | VSG / Vth / Vdsat (V) | 0.675 / 0.558 / 0.139 | 0.866 / 0.776 / 0.109 | 0.467 / 0.321 / 0.171 |
+| reference cascode, pfet_01v8_lvt | W=10 L=2.5 a unit | 1.961 uA, n-well on its source | VSG / Vth / Vdsat (V) | 0.594 / 0.463 / 0.141 | 0.787 / 0.684 / 0.111 | 0.385 / 0.220 / 0.174 |
+| trim sink finger, nfet_01v8 | W=4 L=4 | two steps of 0.490 uA, VDS 0.25 V | VGS / Vth / Vdsat (V) | 0.621 / 0.538 / 0.094 | 0.679 / 0.624 / 0.075 | 0.561 / 0.441 / 0.116 |
 
 ## Layout
 

@@ -17,51 +17,63 @@ No sample had a sizing-rule violation. The largest drain difference is about 4.3
 
 ## Crossings of the specification's ranges
 
-`make crossings` runs the shortest bench of each block once at the three crossings that the sign-off corners leave out, and the dc and trim benches with five mismatch samples where the trim range and the headroom are tightest. The configurations are written from signoff/nunitsteer.toml and signoff/unit_array.toml by scripts/study_config.py, so the benches, the cells and the extracted array are the ones CI signs off.
+`make crossings` runs the shortest bench of each block once at the crossings that the sign-off corners leave out, and the dc and trim benches with five mismatch samples where the trim range and the headroom are tightest. The configurations are written from signoff/nunitsteer.toml and signoff/unit_array.toml by scripts/study_config.py, so the benches, the cells and the extracted array are the ones CI signs off. The last two crossings are the hot end of the trim range, where the untrimmed full scale is highest.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
 | ss_cold_res_low | ss | 1.62 V | -40 C | low |
 | ff_hot_low_supply | ff | 1.62 V | 105 C | low |
 | ff_cold_res_high | ff | 1.98 V | -40 C | high |
+| fs_hot_res_high | fs | 1.98 V | 105 C | high |
+| ss_hot_res_high_low_supply | ss | 1.62 V | 105 C | high |
 
-Run of 2026-12-25, 18:55 to 19:16 UTC, on commit caad207, extracted array. No run failed, and every figure below meets the limit of its row where the row has one.
+Run of 2026-12-26, 05:35 to 06:27 UTC, on commit f2d768c (trim range 31.4 uA x (51 + code) / 64, power sequencing in the logic), extracted array, on six cores beside a CI run. No run failed, and every figure below meets the limit of its row where the row has one.
 
 | Bench (block) | Figure | ss_cold_res_low | ff_hot_low_supply | ff_cold_res_high |
 |---|---|---|---|---|
 | array (unit_array, no mismatch) | inl_lsb / dnl_lsb | 0.0001 / 0.0001 | 0.0000 / 0.0000 | 0.0000 / 0.0001 |
-| loop (regulating_ota) | phase margin (deg) | 61.9 | 63.9 | 67.0 |
-| loop | unity-gain frequency (MHz), DC loop gain (dB) | 3.59, 72.8 | 2.55, 65.6 | 3.05, 76.8 |
+| loop (regulating_ota) | phase margin (deg) | 62.1 | 64.1 | 67.2 |
+| loop | unity-gain frequency (MHz), DC loop gain (dB) | 3.52, 73.0 | 2.49, 65.9 | 2.99, 76.8 |
 | comparator (strongarm_comparator) | wrong held decisions at +-20 mV and +-2 mV | 0 | 0 | 0 |
 | latch_driver, weight 16 | settled to 0.5 LSB (ns), CD (V) | 6.45, 0.996 | 6.75, 0.697 | 10.34, 0.884 |
-| startup (whole DAC) | settled_us / drain_difference_mv / VREG at the end (V) | 4.49 / 0.070 / 0.502 | 3.57 / 0.127 / 0.756 | 3.67 / 0.127 / 0.992 |
-| settle (whole DAC, thermometer_decoder) | settling_ns | 12.27 | 14.85 | 18.55 |
-| dc (whole DAC, trim_array search) | trim_code | 26 to 27 (5 samples) | 18 | 4 |
-| dc | inl_lsb / dnl_lsb | 0.108 to 0.155 / 0.075 to 0.132 | 0.059 / 0.059 | 0.025 / 0.017 |
-| dc | sat_margin_mv | 87.0 to 108.5 | 195.8 | 175.9 |
-| dc | drain_difference_mv | 0.97 to 3.54 | 0.111 | 0.134 |
-| trim (whole DAC with the control logic) | trim_code | 26 to 27 (5 samples) | not run | 4 |
-| trim | fs_error_pct / fs_error_untrimmed_pct | 0.13 to 1.00 / -20.4 to -19.8 | not run | 0.41 / +10.9 |
+| startup (whole DAC with the control logic) | settled_us / overshoot_pct / bias_up_us | 4.53 / 0.74 / 0.58 | 4.46 / 0.92 / 0.33 | 5.01 / 1.16 / 0.26 |
+| startup | drain_difference_mv / VREG at the end (V) | 0.068 / 0.506 | 0.125 / 0.762 | 0.127 / 0.998 |
+| settle (whole DAC, thermometer_decoder) | settling_ns | 12.48 | 14.95 | 18.55 |
+| dc (whole DAC, trim_array search) | trim_code | 28 to 29 (5 samples) | 21 | 7 |
+| dc | inl_lsb / dnl_lsb | 0.073 to 0.147 / 0.054 to 0.092 | 0.050 / 0.056 | 0.017 / 0.013 |
+| dc | sat_margin_mv | 90.8 to 99.3 | 189.1 | 170.3 |
+| dc | drain_difference_mv | 1.19 to 2.99 | 0.111 | 0.134 |
+| trim (whole DAC with the control logic) | trim_code | 29 (5 samples) | not run | 7 |
+| trim | fs_error_pct / fs_error_untrimmed_pct | 0.11 to 0.79 / -20.0 to -19.0 | not run | 0.71 / +11.1 |
 
-The found codes lie inside codes 1 to 30 at every crossing, with three codes to spare at the top (ss_cold_res_low) and four at the bottom (ff_cold_res_high). Two margins are tighter here than at the sign-off corners:
+| Bench (block) | Figure | fs_hot_res_high | ss_hot_res_high_low_supply |
+|---|---|---|---|
+| dc (whole DAC, trim_array search) | trim_code | 2 (5 samples) | 3 (5 samples) |
+| dc | inl_lsb / dnl_lsb | 0.112 to 0.141 / 0.102 to 0.116 | 0.078 to 0.138 / 0.067 to 0.080 |
+| dc | sat_margin_mv | 268.1 to 275.0 | 147.6 to 158.4 |
+| dc | drain_difference_mv | 1.40 to 2.84 | 1.24 to 2.80 |
+| trim (whole DAC with the control logic) | trim_code | 2 (5 samples) | 3 (5 samples) |
+| trim | fs_error_pct / fs_error_untrimmed_pct | 0.16 to 0.75 / +20.2 to +21.3 | 0.19 to 0.94 / +17.4 to +18.5 |
 
-- At ss_cold_res_low the trim raises the current to 1.25 of nominal, and the least saturation margin (at a unit source) falls to 87 mV, against 50 mV.
-- At ff_cold_res_high the trim lowers the current to 0.90 of nominal, and the least mirror overdrive is 204.9 mV against the measurement's 200 mV rule. No row holds the overdrive, and the sizing rules reported no violation in this run, which had no mismatch.
+With the range recentred the found codes run from 2 (fs_hot_res_high) to 29 (ss_cold_res_low) over every crossing and sample, two codes inside either end of the range and none at an end, so trim_saturated stayed low in every trim run. Two margins are tighter here than at the sign-off corners:
+
+- At ss_cold_res_low the trim raises the current to 1.25 of nominal, and the least saturation margin (at a unit source) falls to 90.8 mV, against 50 mV.
+- At ff_cold_res_high the trim lowers the current, and the least mirror overdrive is 205.1 mV against the measurement's 200 mV rule. No row holds the overdrive, and the sizing rules reported no violation.
 
 ## Power with the control logic in kit cells
 
-`make power_cells` runs benches/power_cells.sp at tt. It is the power bench with the routed control logic in place of d_cosim: the 153 cells of the flow's 6_final.v (1740 transistors), converted by scripts/netlist_to_spice.py, with the same 64 seeded random codes at 20 MS/s as PWL sources (build/power_pwl.sp) through kit buffers. The cells drive the DAC's D, TRIM, SEARCH and CMP_CLK inputs directly, each with 20 fF for the route, and CMP_OUT returns to the logic. The DAC, the logic and the bench's buffers have their own supplies, averaged from 2.1 us to 5.3 us.
+`make power_cells` runs benches/power_cells.sp at tt. It is the power bench with the routed control logic in place of d_cosim: the 279 cells of the flow's 6_final.v, converted by scripts/netlist_to_spice.py, with the same 64 seeded random codes at 20 MS/s as PWL sources (build/power_pwl.sp) through kit buffers. The cells drive the DAC's D, TRIM, SEARCH and CMP_CLK inputs directly, each with 20 fF for the route, and CMP_OUT returns to the logic. PD and HOLD are held low at the DAC, as in the power bench. The DAC, the logic and the bench's buffers have their own supplies, averaged from 2.1 us to 5.3 us.
 
-Run of 2026-12-25, 22:42 to 22:48 UTC, on commit 91cca29, extracted array:
+Run of 2026-12-26, 05:59 to 06:10 UTC, on the sources of commit ce70549 (waits of 48 and 64 cycles), extracted array, on six cores beside a CI run:
 
 | Supply | Power |
 |---|---|
-| DAC, with the 10 uA reference | 1.0362 mW |
-| control logic | 0.0239 mW |
-| bench buffers on the clock and the logic inputs | 0.0018 mW |
-| total | 1.0619 mW |
+| DAC, with the 10 uA reference | 1.0365 mW |
+| control logic | 0.0531 mW |
+| bench buffers on the clock and the logic inputs | 0.0022 mW |
+| total | 1.0918 mW |
 
-The run took 5.5 minutes on one thread, and no operating point fell back to a transient one. A copy of the deck that saved the codes and the outputs showed D following the code one period later and TRIM holding the reset code 10. The flow's typical figure for the same logic (OpenROAD, activity 0.5 on the code inputs, extracted parasitics) is 0.0427 mW, so the figure that CI's power bench adds is 0.019 mW above the transistors.
+No operating point fell back to a transient one. The flow's typical figure for the same logic (OpenROAD, activity 0.5 on the code inputs) was 0.0844 mW in the flow that the same make run built, so the figure that CI's power bench adds is 0.031 mW above the transistors.
 
 ## Model over 100 mismatch samples
 

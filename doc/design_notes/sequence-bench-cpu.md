@@ -19,7 +19,8 @@ Each run is `signoff sim signoff/nunitsteer.toml BENCH --corner C --samples 0` o
 | 3 | maximum step 50 ns | 590 s and the same figures: the clock edges, not the maximum step, set the time points |
 | 4 | `set xtrtol=7`, the control variable that XSPICE reads in place of its 1 | 325 s; settled_us 5.276, overshoot_pct 1.205, drain_difference_mv 0.213 |
 | 5 | attempt 4 on poweron at ss_cold | 341 s against 534 s for poweron at tt without it; the same stored code (9) and full-scale error (0.214 %) as the run without it at ss_cold |
+| 6 | attempt 4 on the trim bench, five samples at each corner | about 95 s a run against about 125 s in the CI run beside it; the same codes and errors at ss_cold and ff_hot, but at tt sample 5 stored a code one higher (1.01 % against 0.67 %), so a decision near the threshold turned |
 
 ## Fix
 
-The startup, poweron, powerdown, function and power decks set `xtrtol=7`. The trim bench keeps XSPICE's 1, because a looser step control there once moved the comparator's kickback by 0.5 mV and turned decisions near the threshold (doc/design_notes/trim-run-time.md, attempt 4). The trim bench runs the logic with both waits at 2 cycles, because PD and HOLD are held low at the DAC there and its reference settles from the operating point before the trim_start edge, so its run is as long as before the sequencer. The ota_polarity fault is caught by the loop bench (15 s a corner) instead of the startup bench.
+The startup, poweron, powerdown, function and power decks set `xtrtol=7`. The trim bench keeps XSPICE's 1, because a looser step control there turns decisions near the threshold (attempt 6 here, and doc/design_notes/trim-run-time.md, attempt 4, where the comparator's kickback moved by 0.5 mV). The poweron bench also searches, with xtrtol at 7: a turned decision there moves the stored code by one step, which its row (3 %) absorbs, while the locked full-scale row is judged by the trim bench. The trim bench runs the logic with both waits at 2 cycles, because PD and HOLD are held low at the DAC there and its reference settles from the operating point before the trim_start edge, so its run is as long as before the sequencer. The ota_polarity fault is caught by the loop bench (15 s a corner) instead of the startup bench.
