@@ -22,7 +22,7 @@ module nunitsteer_ctrl (
 
     // BIAS AND READY WAITS, in clock cycles from reset release or from the edge on which pd falls
     // Both waits count 20 MHz cycles and are set from the startup and powerdown runs: VBC and IBO
-    // up within 2 us of bias enable, and the output settled within 2.7 us of HOLD falling.
+    // up within 2 us of bias enable, and the outputs settled within 2.8 us of HOLD falling.
     parameter int BIAS_WAIT_CYCLES = 48;    // HOLD keeps the segments off while VBC, a slow gate line, comes up
     parameter int READY_WAIT_CYCLES = 64;   // VBP and the regulation loop settle with the segments on before a decision
     localparam int WAIT_CYCLES = BIAS_WAIT_CYCLES + READY_WAIT_CYCLES;

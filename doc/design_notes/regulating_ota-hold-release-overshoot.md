@@ -19,3 +19,5 @@ The tail (6 uA) is larger than a top source (5 uA). While the OTA slews up, M_IN
 ## Open
 
 Clamping FOLDP or MIRROR would need a level within about 50 mV of its normal value at every corner, so it would load the folding nodes in normal operation. A top current above the tail would remove the collapse but changes the bias, gain and offset of the regulation loop. We leave the OTA as it is and check the output overshoot on the whole DAC once trim_array drives HOLD.
+
+On the whole DAC, in the two-core CI run of commit f2d768c (2026-12-26, 05:35 to 07:06 UTC), the largest output overshoot after the supply ramp was 0.65 % (tt), 0.74 % (ss_cold) and 1.21 % (ff_hot) of full scale, and after a wake from power-down 0.15 %, 0.10 % and 1.08 %, all within the 2 % rows.

@@ -17,3 +17,7 @@ While the units are off, the cascode nodes (X) of the segments sag toward their 
 ## Fix
 
 None in trim_array, because the start path must draw nothing once HOLD falls. The DAC's start-up run will show whether the recovery fits the 10 us start-up row. If it does not, the start path can be given its own control that stays high for about 3 us after HOLD falls, since its current density equals that of the VBC diode and it does not move VBC's level.
+
+## Outcome on the whole DAC
+
+In the two-core CI run of commit f2d768c (2026-12-26, 05:35 to 07:06 UTC, array extracted) the startup bench had both outputs settled within 1.95 us (tt), 2.04 us (ss_cold) and 2.80 us (ff_hot) of HOLD falling, and start-up took at most 5.28 us against the 10 us row, with the largest output overshoot at 1.21 % of full scale. The ready wait of 64 cycles (3.2 us) covers that recovery, so the start path keeps HOLD as its only control.
