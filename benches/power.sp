@@ -20,7 +20,7 @@ vclk clks 0 pulse(0 {vdd} 1970n 100p 100p 24.9n 50n)
 .control
 save v(vdd) i(vdd)
 * XSPICE sets trtol to 1 in any deck with A devices; xtrtol gives back the analog default of 7,
-* which left the figures of the startup and poweron runs unchanged and halved their time
+* which left the startup, poweron and function figures as they were and halved the run time
 * (doc/design_notes/sequence-bench-cpu.md).
 set xtrtol=7
 tran 5n 5.3u

@@ -8,7 +8,7 @@ virefsupply irefsupply 0 {vdd}
 iref irefsupply iref 10u
 vclk clks 0 pulse(0 {vdd} 20n 100p 100p 24.9n 50n)
 
-* rst_n pulses low at the start with power_down high, which falls at 0.6 us (measure/stimulus.py)
+* rst_n is low until 60 ns with power_down high, which falls at 0.6 us (measure/stimulus.py)
 astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="powerdown.stim")
 

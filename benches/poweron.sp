@@ -19,7 +19,7 @@ astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 save v(vdd) v(ioutp) v(ioutn) v(ready) v(hold) v(trim_done) v(trim_saturated) v(bcmpclk)
 + v(bt4) v(bt3) v(bt2) v(bt1) v(bt0) v(xdut.vbc) v(xdut.vbp) v(xdut.vreg)
 * XSPICE sets trtol to 1 in any deck with A devices; xtrtol gives back the analog default of 7,
-* which left the figures of the startup and poweron runs unchanged and halved their time
+* which left the startup, poweron and function figures as they were and halved the run time
 * (doc/design_notes/sequence-bench-cpu.md).
 set xtrtol=7
 tran 10n 11.4u uic

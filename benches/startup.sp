@@ -19,7 +19,7 @@ save v(vdd) v(ioutp) v(ioutn) v(hold) v(ready) v(xdut.xr) v(xdut.vreg) v(xdut.vb
 + v(xdut.xarray.x0) v(xdut.xarray.x1) v(xdut.xarray.x2) v(xdut.xarray.x3) v(xdut.xarray.x4) v(xdut.xarray.x5) v(xdut.xarray.x6)
 + v(xdut.xa) v(xdut.xarray.x8) v(xdut.xarray.x9) v(xdut.xarray.x10) v(xdut.xarray.x11) v(xdut.xarray.x12) v(xdut.xarray.x13) v(xdut.xarray.x14) v(xdut.xarray.x15) v(xdut.xarray.x16) v(xdut.xarray.x17) v(xdut.xarray.x18)
 * XSPICE sets trtol to 1 in any deck with A devices; xtrtol gives back the analog default of 7,
-* which left the figures of the startup and poweron runs unchanged and halved their time
+* which left the startup, poweron and function figures as they were and halved the run time
 * (doc/design_notes/sequence-bench-cpu.md).
 set xtrtol=7
 tran 10n 11.5u uic

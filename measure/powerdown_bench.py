@@ -27,7 +27,7 @@ def reference_deck(header):
 
 def inlined(root, name):
     """A bench file with its own benches/ includes written in place, as signoff does for decks, and
-    the logic's image under the name linked into the run folder."""
+    the logic's image under the name it is copied to in the run folder."""
     with open(os.path.join(root, name)) as handle:
         text = handle.read()
     text = re.sub(r"^\.include (benches/\S+)$", lambda match: inlined(root, match.group(1)), text, flags=re.M)
