@@ -15,7 +15,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f2d768c with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 05:35 to 07:06 UTC (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`). Both configurations ended SIGNOFF PASS, and all five planted faults were caught. The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates, the model rows on parameters from block runs on the extracted array, and the logic rows in Icarus and the OpenROAD flow. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim). The commits after f2d768c change documents, comments, the plot script and the run-folder preparation of the model and powerdown command benches, and doc/datasheet.md names the eight-core run of c9be54e that checked them with the same tables.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f2d768c with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 05:35 to 07:06 UTC (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`). Both configurations ended SIGNOFF PASS, and all five planted faults were caught. The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates, the model rows on parameters from block runs on the extracted array, and the logic rows in Icarus and the OpenROAD flow. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim). The commits after f2d768c change documents, comments, the plot script, the run-folder preparation of the model and powerdown command benches and the trim bench's read time of the untrimmed level, and doc/datasheet.md names the eight-core run of 0f20d47 that checked them.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

@@ -81,7 +81,7 @@ The results are taken at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -
 
 ## Results
 
-The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit f2d768c, on two cores, on 2026-12-26 from 05:35 to 07:06 UTC, where both configurations ended SIGNOFF PASS and all five planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them. A second run of `bash .ci/run` in a clean clone of commit c9be54e with an empty HOME, on eight cores, on 2026-12-26 from 07:12 to 07:47 UTC (34.8 minutes), ended the same way with the same tables figure for figure. The commits between f2d768c and c9be54e change documents, comments, the plot script and the run-folder preparation of the model and powerdown command benches, and the commits after c9be54e change only documents and comments.
+The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit f2d768c, on two cores, on 2026-12-26 from 05:35 to 07:06 UTC, where both configurations ended SIGNOFF PASS and all five planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them. A later run of `bash .ci/run` in a clean clone of commit 0f20d47 with an empty HOME, on eight cores, on 2026-12-26 from 07:51 to 08:23 UTC (31.5 minutes), ended the same way, with the same tables except the untrimmed error, which that commit reads 5.5 ns earlier (-0.5581 % against -0.5582 % at tt sample 1). The commits between f2d768c and 0f20d47 change documents, comments, the plot script, the run-folder preparation of the model and powerdown command benches and that read time, and the commits after 0f20d47 change only documents.
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
