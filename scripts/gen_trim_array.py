@@ -153,7 +153,8 @@ def build():
                 "VDD", "VDD", reason="copy of the VBC diode" if index == 0 else None)
     y = rows.next()
     gate_switch(sch, "S", 0, y, "GS", "HOLD", "HOLD_B")
-    sch.mos("nfet_01v8_lvt", "MTN", 2 * PITCH, y, 2, SWITCH_L, "IBC", "HOLD", "VBCS", "VSS")
+    sch.mos("nfet_01v8_lvt", "MTN", 2 * PITCH, y, 2, SWITCH_L, "IBC", "HOLD", "VBCS", "VSS",
+            reason="NMOS half of the gate that joins the start path to VBC while HOLD is high")
     sch.mos("pfet_01v8", "MTP", 3 * PITCH, y, 2, 0.35, "IBC", "HOLD_B", "VBCS", "VDD",
             reason="standard pfet, so it leaks little from VBCS into VBC at ff_hot")
     sink(sch, "MS", 0, rows.next(), START_COPIES * half_steps(4.0), "VBCS", "GS", reason="copies of the IBC sink")
