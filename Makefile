@@ -63,7 +63,8 @@ build/rtl/nunitsteer_ctrl_short_waits.vvp: rtl/nunitsteer_ctrl.sv
 	iverilog -g2012 -Wall -P nunitsteer_ctrl.BIAS_WAIT_CYCLES=2 -P nunitsteer_ctrl.READY_WAIT_CYCLES=2 -o $@ $<
 
 stimuli: build/function.stim build/power.stim build/power_pwl.sp build/trim.stim build/sweep.sp \
-	build/startup.stim build/poweron.stim build/powerdown.stim
+	build/startup.stim build/poweron.stim build/powerdown.stim build/decision.stim \
+	build/poweron_steps.sp build/trim_steps.sp build/decision_steps.sp
 
 build/%.stim: measure/stimulus.py | requirements
 	@mkdir -p build
@@ -72,6 +73,11 @@ build/%.stim: measure/stimulus.py | requirements
 build/sweep.sp: measure/stimulus.py | requirements
 	@mkdir -p build
 	$(PYTHON) measure/stimulus.py sweep $@
+
+# breakpoints that hold the time step after each comparator strobe
+build/%_steps.sp: measure/stimulus.py | requirements
+	@mkdir -p build
+	$(PYTHON) measure/stimulus.py $*_steps $@
 
 build/power_pwl.sp: measure/stimulus.py | requirements
 	@mkdir -p build

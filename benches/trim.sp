@@ -2,6 +2,7 @@
 .include spice/nunitsteer.spice
 .include benches/fixtures.sp
 .include benches/clocked_top.sp
+.include build/trim_steps.sp
 
 astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="$ROOT/build/trim.stim")
@@ -20,11 +21,15 @@ xmacroclk vss macro_clk vdd vss drive
 
 * The search starts at about 2.2 us and takes 74 cycles, or 88 when it ends at code 0 or 31.
 * The read waits 0.8 us for the half step that turns on at the end.
-.save v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
+.save v(vdd) v(bcmpclk) v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 
+* The step settings are those of the poweron bench: xtrtol gives back the analog default of 7, and
+* the breakpoints of trim_steps.sp hold the time step through each comparator decision, which the
+* decision bench shows deciding 2 mV right (doc/design_notes/search-decision-step-control.md).
 .control
+set xtrtol=7
 tran 10n 7.37u
-write trim.raw v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
+write trim.raw v(vdd) v(bcmpclk) v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 * the untrimmed level is read at a fixed time just before the search starts on the 2170 ns edge,
 * so no figure rests on a measure that can fail
 meas tran full_scale_untrimmed_v find v(ioutp) at = 2.155u

@@ -1,4 +1,4 @@
-from measure import figure, read_traces, run_post
+from measure import figure, read_traces, run_post, stimulus
 from measure.startup_post import first_crossing, supply_reached
 
 TARGET_V = 0.5
@@ -12,6 +12,13 @@ def rising_edges(times, values, threshold):
             share = (threshold - values[index - 1]) / (values[index] - values[index - 1])
             edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return edges
+
+
+def unguarded_strobes(strobes, edges, span=stimulus.STROBE_SPAN_NS * 1e-9, lead=2e-9):
+    """Strobes that rise outside the first `lead` seconds of a window of held time steps, so their
+    regeneration is not inside the window that follows the CLK edge."""
+    return sum(1 for strobe in strobes
+               if not any(edge <= strobe <= edge + min(lead, span) for edge in edges))
 
 
 def code_at_end(traces, threshold):
@@ -35,6 +42,8 @@ def main():
     figure("ready_us", ((ready or times[-1]) - start) * 1e6, 3)
     figure("strobes", len(strobes), 0)
     figure("early_strobes", len(early), 0)
+    edges = [edge * 1e-9 for edge in stimulus.search_strobe_edges_ns(stimulus.poweron_search_start_ns())]
+    figure("unguarded_strobes", unguarded_strobes(strobes, edges), 0)
 
     # STORED CODE AND TRIMMED FULL SCALE at the end of the run
     figure("trim_code", code_at_end(traces, high), 0)

@@ -21,6 +21,19 @@ SWEEP_STEP_NS = 16.0      # a one-LSB step settles to 0.01 LSB in about 14 ns at
 SWEEP_CARRY_NS = 24.0     # codes that turn on a unary segment and off the binary ones
 SWEEP_EDGE_NS = 1.0       # bit source edge into the kit input buffers
 
+# SEARCH STROBES: the clock edges on which the control logic raises cmp_clk, counted as the RTL does
+SEARCH_WAIT_CYCLES = 112  # bias wait 48 and ready wait 64: the search starts on the edge that raises ready
+FIRST_STROBE_CYCLES = 16  # the first trial settles 16 cycles
+TRIAL_STROBE_CYCLES = 14  # 12 cycles of settling and the two cycles to the decision
+SEARCH_STROBES = 6        # five trials and the confirming strobe at an end code
+# A StrongARM decision on 2 mV takes up to about 8 ns at sf, -40 C, 1.62 V, and with trtol at 7 its
+# regeneration can turn the wrong way. A breakpoint every 0.25 ns for 15 ns after each strobe edge
+# holds the time step there, so the decision does not depend on the step control.
+STROBE_SPAN_NS = 15.0
+STROBE_GAP_NS = 0.25
+DECISION_EDGES = [270.0, 470.0, 670.0, 870.0]   # strobes of the decision case, at CLK edges
+DECISION_DELAY_NS = 0.3   # the logic's clock-to-output time
+
 
 def power_codes():
     generator = random.Random(POWER_SEED)
@@ -151,6 +164,53 @@ def trim_rows():
     return rows
 
 
+def edge_after_ns(time_ns):
+    """First rising CLK edge at or after time_ns."""
+    count = max(0, -(-(time_ns - CLOCK_DELAY_NS) // PERIOD_NS))
+    return CLOCK_DELAY_NS + count * PERIOD_NS
+
+
+def search_strobe_edges_ns(start_ns):
+    """CLK edges of every strobe that a search started on the edge at start_ns can make."""
+    return [start_ns + (FIRST_STROBE_CYCLES + TRIAL_STROBE_CYCLES * index) * PERIOD_NS
+            for index in range(SEARCH_STROBES)]
+
+
+def poweron_search_start_ns():
+    """The search request set at reset is served on the edge that raises ready."""
+    return edge_after_ns(RELEASE_NS) + (SEARCH_WAIT_CYCLES - 1) * PERIOD_NS
+
+
+def trim_search_start_ns():
+    """The trim bench's logic has both waits at 2 cycles, so the trim_start edge starts the search."""
+    return edge_after_ns(TRIM_START_NS)
+
+
+def strobe_steps(edges_ns):
+    """A breakpoint source, not joined to the DAC, that holds the time step after each strobe edge."""
+    count = int(round(STROBE_SPAN_NS / STROBE_GAP_NS))
+    times = [edge + index * STROBE_GAP_NS for edge in edges_ns for index in range(count + 1)]
+    pairs = " ".join(f"{time * 1e-9:.6e} 0" for time in times)
+    return ("* breakpoints after the comparator strobes, written by measure/stimulus.py\n"
+            f"vstrobe_steps strobe_steps 0 pwl({pairs})\n")
+
+
+def decision_stimulus():
+    """d_source lines of the decision case's strobe, one CLK period high after each edge."""
+    lines = ["* time strobe", "0 0s"]
+    for edge in DECISION_EDGES:
+        lines.append(f"{(edge + DECISION_DELAY_NS) * 1e-9:.4e} 1s")
+        lines.append(f"{(edge + DECISION_DELAY_NS + PERIOD_NS / 2) * 1e-9:.4e} 0s")
+    return "\n".join(lines) + "\n"
+
+
+STEPS = {
+    "poweron_steps": lambda: strobe_steps(search_strobe_edges_ns(poweron_search_start_ns())),
+    "trim_steps": lambda: strobe_steps(search_strobe_edges_ns(trim_search_start_ns())),
+    "decision_steps": lambda: strobe_steps(DECISION_EDGES),
+}
+
+
 SEQUENCES = {
     # rst_n is low from the start: an edge during the first nanoseconds of the run, while the
     # supply or the operating point still moves, can meet a rejected time step, which d_cosim
@@ -162,11 +222,15 @@ SEQUENCES = {
 
 
 def main(argv):
-    modes = ("function", "power", "power_pwl", "trim", "sweep", *SEQUENCES)
+    modes = ("function", "power", "power_pwl", "trim", "sweep", "decision", *SEQUENCES, *STEPS)
     if len(argv) != 3 or argv[1] not in modes:
         raise SystemExit(f"usage: stimulus.py {'|'.join(modes)} FILE")
     if argv[1] in SEQUENCES:
         text = stimulus_text(SEQUENCES[argv[1]]())
+    elif argv[1] in STEPS:
+        text = STEPS[argv[1]]()
+    elif argv[1] == "decision":
+        text = decision_stimulus()
     elif argv[1] == "sweep":
         text = sweep_stimulus()
     elif argv[1] == "power_pwl":

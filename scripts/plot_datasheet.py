@@ -104,18 +104,26 @@ def plot_poweron(spec, out, label):
     names = ["v(vdd)", "v(ioutp)", "v(hold)", "v(ready)", "v(trim_done)", "v(xdut.vbc)", "v(xdut.vbp)", "v(xdut.vreg)"]
     wave = traces(os.path.join(spec, "poweron", "ss_cold", "wave.raw"), names)
     time_us = wave["time"] * 1e6
-    figure, axes = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    figure, axes = plt.subplots(3, 1, figsize=(SIZE[0], 5.4), sharex=True,
+                                gridspec_kw={"height_ratios": [3, 3, 2]})
     for name, text in (("v(vdd)", "VDD"), ("v(xdut.vbc)", "VBC"), ("v(xdut.vbp)", "VBP"), ("v(xdut.vreg)", "VREG")):
         axes[0].plot(time_us, wave[name], lw=1, label=text)
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=7, loc="right", ncol=2)
     axes[1].plot(time_us, wave["v(ioutp)"], lw=1, label="IOUTP")
-    high = max(wave["v(vdd)"])
-    for offset, (name, text) in enumerate((("v(hold)", "HOLD"), ("v(ready)", "ready"), ("v(trim_done)", "trim_done"))):
-        axes[1].plot(time_us, 0.08 * wave[name] / high - 0.12 - 0.1 * offset, lw=0.8, label=text)
     axes[1].set_ylabel("IOUTP (V)")
-    axes[1].set_xlabel("time (us)")
     axes[1].legend(fontsize=7, loc="right")
+
+    # logic outputs as 0/1 levels, stacked on their own axis
+    high = max(wave["v(vdd)"])
+    signals = (("v(hold)", "HOLD"), ("v(ready)", "ready"), ("v(trim_done)", "trim_done"))
+    for row, (name, text) in enumerate(signals):
+        base = 1.5 * (len(signals) - 1 - row)
+        axes[2].plot(time_us, base + wave[name] / high, lw=1)
+    axes[2].set_yticks([1.5 * (len(signals) - 1 - row) + 0.5 for row in range(len(signals))])
+    axes[2].set_yticklabels([text for _, text in signals], fontsize=7)
+    axes[2].set_ylim(-0.3, 1.5 * len(signals) - 0.2)
+    axes[2].set_xlabel("time (us)")
     axes[0].set_title(f"power-on with trim_start high, ss_cold, {label}", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)

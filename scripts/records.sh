@@ -38,6 +38,10 @@ crossings)
     sim build/study/crossings.toml dc ff_hot_low_supply 0
     sim build/study/crossings.toml dc ff_cold_res_high 0
     sim build/study/crossings.toml trim ff_cold_res_high 0
+    # slow NMOS and fast PMOS cold at the low supply, where the comparator decides slowest
+    sim build/study/crossings.toml decision sf_cold_low_supply 0
+    sim build/study/crossings.toml poweron sf_cold_low_supply 0
+    sim build/study/crossings.toml trim sf_cold_low_supply 5
     # the hot end of the trim range, where the untrimmed full scale is highest
     for corner in fs_hot_res_high ss_hot_res_high_low_supply; do
         sim build/study/crossings.toml dc "$corner" 5

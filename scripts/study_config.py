@@ -14,6 +14,8 @@ CROSSINGS = [
     # the trim range's hot end: the largest untrimmed full scale, at both supplies
     {"name": "fs_hot_res_high", "process": "fs", "vdd": 1.98, "temp": 105, "res": "high", "cap": "high"},
     {"name": "ss_hot_res_high_low_supply", "process": "ss", "vdd": 1.62, "temp": 105, "res": "high", "cap": "high"},
+    # slow NMOS and fast PMOS, cold at the low supply, where a power-on search decision once turned
+    {"name": "sf_cold_low_supply", "process": "sf", "vdd": 1.62, "temp": -40},
 ]
 TYPICAL = [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}]
 

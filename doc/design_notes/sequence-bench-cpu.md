@@ -24,3 +24,15 @@ Each run is `signoff sim signoff/nunitsteer.toml BENCH --corner C --samples 0` o
 ## Fix
 
 The startup, poweron, powerdown, function and power decks set `xtrtol=7`. The trim bench keeps XSPICE's 1, because a looser step control there turns decisions near the threshold (attempt 6 here, and doc/design_notes/trim-run-time.md, attempt 4, where the comparator's kickback moved by 0.5 mV). The poweron bench also searches, with xtrtol at 7: a turned decision there moves the stored code by one step, which its row (3 %) absorbs, while the locked full-scale row is judged by the trim bench. The trim bench runs the logic with both waits at 2 cycles, because PD and HOLD are held low at the DAC there and its reference settles from the operating point before the trim_start edge, so its run is as long as before the sequencer. The ota_polarity fault is caught by the loop bench (15 s a corner) instead of the startup bench.
+
+## One run for the start-up and power-on figures
+
+The power-on run passes through the whole start-up before its search, so we looked at printing the
+startup figures from it. The search starts on the edge that raises ready, 5.68 us after the supply
+reaches 99 % at every corner, because the waits are counted in clock cycles. The startup runs of the
+README's two-core CI run settled at 4.43, 4.51 and 5.28 us (tt, ss_cold, ff_hot), so at ff_hot the
+reset code's level would be seen for only 0.40 us before the search moves the output. In such a run
+a loop that settles later than the ready wait, or never, would print a settled time before ready and
+pass the 10 us row, while the startup bench prints it as the time to the end of its run, 10.5 us
+after the supply. The rows would keep their bench and figure names but not their meaning, so the two
+benches stay apart and the run time is taken from the dc bench instead.
