@@ -31,12 +31,13 @@ xt3 t3s trim3 vdd vss drive
 xt4 t4s trim4 vdd vss drive
 xclk vss clk vdd vss drive
 xsearch vss search vdd vss drive
+xtrial vss trial vdd vss drive
 xpd vss pd vdd vss drive
 xhold vss hold vdd vss drive
 xcmpclk vss cmp_clk vdd vss drive
 xcmpout cmp_out cmp_load vdd vss drive
 
-xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out
+xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search trial pd hold cmp_clk cmp_out
 + iref vref ioutp ioutn nunitsteer
 xloadp ioutp vss output_load
 xloadn ioutn vss output_load
@@ -50,9 +51,9 @@ set high = "$&supply"
 * Results are kept in shell variables, because every analysis starts a new plot.
 set decided = 0
 foreach bit 4 3 2 1 0
-  let trial = $decided + 2^$bit
-  set trial = "$&trial"
-  let remaining = $trial
+  let candidate = $decided + 2^$bit
+  set candidate = "$&candidate"
+  let remaining = $candidate
   foreach position 4 3 2 1 0
     if remaining >= 2^$position
       alter vt$position = $high
@@ -63,7 +64,7 @@ foreach bit 4 3 2 1 0
   end
   op
   if v(ioutp) <= 0.5
-    set decided = $trial
+    set decided = $candidate
     let level = v(ioutp)
     set below_level = "$&level"
   end

@@ -18,14 +18,15 @@ xr source vref vss sky130_fd_pr__res_high_po_5p73 l=16.5
 xc vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends reference_source
 
-* UNTRIMMED CONTROLS: reset trim code 13, no search, bias running, comparator idle, its output loaded
-.subckt untrimmed_controls trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out cmp_load vdd vss
+* UNTRIMMED CONTROLS: trim code 13, SEARCH and TRIAL low, bias running, comparator idle, its output loaded
+.subckt untrimmed_controls trim0 trim1 trim2 trim3 trim4 search trial pd hold cmp_clk cmp_out cmp_load vdd vss
 xt0 vdd trim0 vdd vss drive
 xt1 vss trim1 vdd vss drive
 xt2 vdd trim2 vdd vss drive
 xt3 vdd trim3 vdd vss drive
 xt4 vss trim4 vdd vss drive
 xsearch vss search vdd vss drive
+xtrial vss trial vdd vss drive
 xpd vss pd vdd vss drive
 xhold vss hold vdd vss drive
 xcmpclk vss cmp_clk vdd vss drive

@@ -11,13 +11,13 @@ vt1 trim1 0 0
 vt2 trim2 0 {vdd}
 vt3 trim3 0 {vdd}
 vt4 trim4 0 0
-vsearch search 0 0
+vtrial trial 0 0
 
 * BIAS RUNNING
 xpd vss pd vdd vss drive
 xhold vss hold vdd vss drive
 
-xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 search pd hold vbp ibo vbc trim_array
+xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 trial pd hold vbp ibo vbc trim_array
 xota vdd vss xa xr vreg_ota ibo pd hold regulating_ota
 xarray vdd vbp vreg vbc xr xa cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cd8 cd9 cd10 cd11 cd12 cd13 cd14
 + cd15 cd16 cd17 cd18 unit_array

@@ -6,7 +6,7 @@ vss vss 0 0
 iref vdd iref 10u
 
 * REFERENCE AND ARRAY, joined as in the top
-xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 search pd hold vbp ibo vbc trim_array
+xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 trial pd hold vbp ibo vbc trim_array
 xota vdd vss xa xr vreg ibo pd hold regulating_ota
 xarray vdd vbp vreg vbc xr xa ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 ca11 ca12 ca13 ca14
 + ca15 ca16 ca17 ca18 unit_array
@@ -71,7 +71,7 @@ iacp 0 ioutp dc 0 ac 0
 iacn 0 ioutn dc 0 ac 0
 
 * UNTRIMMED CODE
-xcontrols trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out cmp_load vdd vss untrimmed_controls
+xcontrols trim0 trim1 trim2 trim3 trim4 search trial pd hold cmp_clk cmp_out cmp_load vdd vss untrimmed_controls
 vcmpout cmp_out 0 0
 
 .save v(ioutp) v(ioutn) v(loadp) i(vcd0) i(vcd1) i(vcd2) i(vcd3) i(vcd4) i(vcd5) i(vcd6) i(vcd7) i(vcd8)

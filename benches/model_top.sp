@@ -25,13 +25,14 @@ xt2 t2s trim2 vdd vss drive
 xt3 t3s trim3 vdd vss drive
 xt4 t4s trim4 vdd vss drive
 xsearch vss search vdd vss drive
+xtrial vss trial vdd vss drive
 xpd vss pd vdd vss drive
 xhold vss hold vdd vss drive
 xcmpclk vss cmp_clk vdd vss drive
 xcmpout cmp_out cmp_load vdd vss drive
 xclk vss clk vdd vss drive
 
-xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out
+xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search trial pd hold cmp_clk cmp_out
 + iref vref ioutp ioutn nunitsteer
 xloadp ioutp vss output_load
 xloadn ioutn vss output_load

@@ -9,7 +9,7 @@ vss vss 0 0
 iref vdd iref 10u
 
 * REFERENCE AND ARRAY, joined as in the top
-xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 search pd hold vbp ibo vbc trim_array
+xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 trial pd hold vbp ibo vbc trim_array
 xota vdd vss xa xr vreg ibo pd hold regulating_ota
 xarray vdd vbp vreg vbc xr xa ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 ca11 ca12 ca13 ca14
 + ca15 ca16 ca17 ca18 unit_array
@@ -35,14 +35,14 @@ vcd16 ca16 0 {cd16}
 vcd17 ca17 0 {cd17}
 vcd18 ca18 0 {cd18}
 
-* TRIM CODE AND SEARCH from one swept level: bits 0 to 4 are TRIM, bit 5 is SEARCH
+* TRIM CODE AND TRIAL from one swept level: bits 0 to 4 are TRIM, bit 5 is TRIAL
 vcode code 0 10
 btrim0 trim0 0 v = {vdd} * (floor(v(code) / 1 + 0.01) - 2 * floor(v(code) / 2 + 0.01))
 btrim1 trim1 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01))
 btrim2 trim2 0 v = {vdd} * (floor(v(code) / 4 + 0.01) - 2 * floor(v(code) / 8 + 0.01))
 btrim3 trim3 0 v = {vdd} * (floor(v(code) / 8 + 0.01) - 2 * floor(v(code) / 16 + 0.01))
 btrim4 trim4 0 v = {vdd} * (floor(v(code) / 16 + 0.01) - 2 * floor(v(code) / 32 + 0.01))
-bsearch search 0 v = {vdd} * floor(v(code) / 32 + 0.01)
+btrial trial 0 v = {vdd} * floor(v(code) / 32 + 0.01)
 vpd pd 0 0
 vhold hold 0 0
 
@@ -53,8 +53,8 @@ vhold hold 0 0
 dc vcode 0 31 1
 write trim_codes.raw
 
-* the half step: SEARCH high at the untrimmed code 13
+* the half step: TRIAL high at the untrimmed code 13
 alter vcode dc = 45
 op
-write search.raw
+write trial.raw
 .endc

@@ -31,8 +31,8 @@ xc1 c1s c1 vddb vss drive
 xc0 c0s c0 vddb vss drive
 
 * CONTROL LOGIC
-xctrl vddl vss clk cmp_clk cmp_out logic_hold latch_enable logic_pd power_down ready rst_n search trim_done
-+ trim_saturated trim_start c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
+xctrl vddl vss clk cmp_clk cmp_out logic_hold latch_enable logic_pd power_down ready rst_n search trial
++ trim_done trim_saturated trim_start c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
 + nunitsteer_ctrl_cells
 
 * PD and HOLD held low at the DAC, as in benches/clocked_top.sp
@@ -54,12 +54,13 @@ cwt2 trim2 vss 20f
 cwt3 trim3 vss 20f
 cwt4 trim4 vss 20f
 cwsearch search vss 20f
+cwtrial trial vss 20f
 cwcmpclk cmp_clk vss 20f
 cwlatch latch_enable vss 20f
 cwdone trim_done vss 20f
 
 * DAC AND LOADS
-xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out
+xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search trial pd hold cmp_clk cmp_out
 + iref vref ioutp ioutn nunitsteer
 xloadp ioutp vss output_load
 xloadn ioutn vss output_load

@@ -13,8 +13,8 @@ xhold bhold hold vdd vss drive
 astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source(input_file="$ROOT/build/poweron.stim")
 
-* The search starts at ready and takes 74 cycles, or 88 when it ends at code 0 or 31. The read
-* waits 0.8 us for the half step that turns on at the end.
+* The search starts at ready and takes 74 cycles, 88 when it ends at code 0 and 92 at code 31. The
+* read waits 0.8 us for the half step that turns on at the end.
 .control
 save v(vdd) v(ioutp) v(ioutn) v(ready) v(hold) v(trim_done) v(trim_saturated) v(bcmpclk)
 + v(bt4) v(bt3) v(bt2) v(bt1) v(bt0) v(xdut.vbc) v(xdut.vbp) v(xdut.vreg)

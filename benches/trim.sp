@@ -18,13 +18,14 @@ xmacroclk vss macro_clk vdd vss drive
 * clock-to-output time of the register's kit flip-flops.
 .model nunitsteer_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nunitsteer_ctrl_short_waits.vvp"] delay=300p
 
-* The search starts at about 2.2 us and takes 74 cycles, or 88 when it ends at code 0 or 31.
-* The read waits 0.8 us for the half step that turns on at the end.
-.save v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
+* The search starts at about 2.2 us and takes 74 cycles, 88 when it ends at code 0 and 92 at
+* code 31. The read waits 0.8 us for the half step that turns on at the end, or 1.5 us at code 31,
+* where it turns on before the confirming strobe.
+.save v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(btrial) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 
 .control
 tran 10n 7.37u
-write trim.raw v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
+write trim.raw v(ioutp) v(trim_done) v(trim_saturated) v(ready) v(bsearch) v(btrial) v(bt4) v(bt3) v(bt2) v(bt1) v(bt0)
 * the untrimmed level is read at a fixed time just before the search starts on the 2170 ns edge,
 * so no figure rests on a measure that can fail
 meas tran full_scale_untrimmed_v find v(ioutp) at = 2.155u

@@ -25,16 +25,16 @@ bc1 c1 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01))
 bc2 c2 0 v = {vdd} * (floor(v(code) / 4 + 0.01) - 2 * floor(v(code) / 8 + 0.01)) + v(p2)
 bc3 c3 0 v = {vdd} * (floor(v(code) / 8 + 0.01) - 2 * floor(v(code) / 16 + 0.01)) + v(p3)
 bc4 c4 0 v = {vdd} * floor(v(code) / 16 + 0.01) + v(p4)
-vsearch search_in 0 dc 0
+vtrial trial_in 0 dc 0
 xd0 c0 trim0 vdd vss drive
 xd1 c1 trim1 vdd vss drive
 xd2 c2 trim2 vdd vss drive
 xd3 c3 trim3 vdd vss drive
 xd4 c4 trim4 vdd vss drive
-xdsearch search_in search vdd vss drive
+xdtrial trial_in trial vdd vss drive
 xdlow vss low vdd vss drive
 xdhigh vdd high vdd vss drive
-xdc vdd vss iref_dc trim0 trim1 trim2 trim3 trim4 search low low itrim_dc ibo_dc ibc_dc trim_array
+xdc vdd vss iref_dc trim0 trim1 trim2 trim3 trim4 trial low low itrim_dc ibo_dc ibc_dc trim_array
 vitrim itrim_dc vbp_level 0
 vibo ibo_dc ibo_diode 0
 xbo ibo_diode ibo_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
@@ -135,7 +135,7 @@ let trim_settle_ns = max(settle_first_ns, settle_second_ns)
 echo "trim_settle_first_ns = $&settle_first_ns"
 echo "trim_settle_ns = $&trim_settle_ns"
 
-* CODE SWEEP, SEARCH low
+* CODE SWEEP, TRIAL low
 let supply_level = v(vdd)[0]
 set supply_text = "$&supply_level"
 dc vcode 0 31 1
@@ -147,11 +147,11 @@ echo "ibo_ua = $&ibo_ua"
 echo "ibc_ua = $&ibc_ua"
 echo "vbp_v = $&vbp_v"
 
-* half step: SEARCH high at code 13
+* half step: TRIAL high at code 13
 alter vcode dc = 13
-alter vsearch dc = $supply_text
+alter vtrial dc = $supply_text
 op
-let current_search = -1e6 * i(vitrim)
+let current_trial = -1e6 * i(vitrim)
 setplot dc1
 
 * endpoint fit, DNL in steps of the fitted line
@@ -164,7 +164,7 @@ while index < 31
   let index = index + 1
 end
 let dnl_steps = vecmax(abs(dnl))
-let half_step_steps = (itrim_ua - op1.current_search) / step_ua
+let half_step_steps = (itrim_ua - op1.current_trial) / step_ua
 let itrim_code0_ua = itrim[0]
 let itrim_code31_ua = itrim[31]
 let full_scale_error_pct = 100 * (itrim_ua / 31.376 - 1)

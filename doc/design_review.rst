@@ -136,8 +136,8 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - A model without the half-step cell truncates where the transistors round, so the logic bench
        fails on correct logic at targets near half a step.
      - medium
-     - The model has a SEARCH input that removes the half-step current. The model bench takes that
-       current from an operating point of the block run with SEARCH high (half_step_ua, 3.62 uA at
+     - The model has a TRIAL input that removes the half-step current. The model bench takes that
+       current from an operating point of the block run with TRIAL high (half_step_ua, 3.62 uA at
        tt).
      - logic bench around the model (``tests/logic/nunitsteer_ctrl_tb.sv``, the logic command
        bench): targets at 0.4, 0.5 and 0.6 of a step above every code, at seven comparator offsets,
@@ -210,6 +210,26 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - low
      - One more strobe at an end code decides trim_saturated; the logic bench counts cycles from
        bias enable itself.
-     - logic bench at targets 0.4 and 0.6 of a step beyond both ends; poweron_wait fault caught by
-       logic_bench. At code 31 the extra strobe sees code 30.5, because SEARCH keeps the half step
-       off, so every search that stores 31 is flagged; this stays in ``signoff/pending``.
+     - logic bench at targets just inside and just outside both ends; poweron_wait fault caught by
+       logic_bench. As first built, the extra strobe at code 31 saw code 30.5, because SEARCH kept
+       the half step off, so every search that stored 31 was flagged; R23 and R26 cover the change.
+   * - R23
+     - The model still removes the half step on SEARCH, so with TRIAL in the transistors its
+       confirming strobe at code 31 reads 30.5, and the logic bench either passes flags that the
+       transistors no longer give or fails correct logic for loads between 30.5 and 31.
+     - medium
+     - The model takes TRIAL for the half step and keeps SEARCH for the latch clock. The block run
+       probes the half step with TRIAL high.
+     - logic bench at targets 0.1 step either side of code -0.5 and of code 31.0 (targets -0.4,
+       -0.6, 30.9 and 31.1), against the boundaries the Trim section of the datasheet states;
+       ``tests/test_model_known.py`` with TRIAL high, and with SEARCH high alone.
+   * - R26
+     - With TRIAL low for both confirming strobes, a load 0.3 step below code 0 stores 0, the
+       nearest code, with 0.5 % error, and is flagged.
+     - low
+     - trial = search and not (confirm and trim[0]): code 0 confirms at s x 50.5, the exact
+       boundary, and code 31 at s x 82, so the top end flags from code 31.0, half a step early, as
+       the datasheet states. The code-31 strobe settles 16 cycles after the half step turns on
+       (doc/design_notes/trim-top-end-confirm.md).
+     - logic bench at the targets of R23, with trial checked on every edge; trim bench at tt with
+       IREF lowered (``make trim_top_end``, doc/records.md).

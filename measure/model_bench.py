@@ -111,7 +111,7 @@ def model_parameters(directory):
     admittance_p = read_block_raw(directory, "admittance_p.raw", ["v(ioutp)"])
     admittance_n = read_block_raw(directory, "admittance_n.raw", ["v(ioutn)"])
     trim = read_block_raw(directory, "trim_codes.raw", currents)
-    search = read_block_raw(directory, "search.raw", currents)
+    trial = read_block_raw(directory, "trial.raw", currents)
 
     if len(trim["i(vcd0)"]) != TRIM_CODES:
         raise ValueError(f"trim_codes.raw has {len(trim['i(vcd0)'])} points for {TRIM_CODES} codes")
@@ -146,7 +146,7 @@ def model_parameters(directory):
         "ref_code": UNTRIMMED,
         "seg": list(zip(short_circuit, conductance)),
         "fs": full_scale,
-        "half_step": full_scale[UNTRIMMED] - sum(segment_current(search, k) for k in range(SEGMENTS)),
+        "half_step": full_scale[UNTRIMMED] - sum(segment_current(trial, k) for k in range(SEGMENTS)),
         "full_scale_v": level_high,
         "centre_n_conductance": centre_conductance,
     }

@@ -18,8 +18,8 @@ def reference_deck(header):
     return (header + "vdd vdd 0 {vdd}\nvss vss 0 0\nvirefsupply irefsupply 0 {vdd}\niref irefsupply iref 10u\n"
             "xvref vref vss reference_source\n"
             "xcode clk d0 d1 d2 d3 d4 d5 d6 d7 vdd vss full_scale_code\n"
-            "xcontrols trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out cmp_load vdd vss untrimmed_controls\n"
-            "xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out\n"
+            "xcontrols trim0 trim1 trim2 trim3 trim4 search trial pd hold cmp_clk cmp_out cmp_load vdd vss untrimmed_controls\n"
+            "xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search trial pd hold cmp_clk cmp_out\n"
             "+ iref vref ioutp ioutn nunitsteer\n"
             "xloadp ioutp vss output_load\nxloadn ioutn vss output_load\n"
             ".control\nop\nprint v(ioutp) v(ioutn) > before.txt\n.endc\n.end\n")

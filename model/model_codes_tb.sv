@@ -10,6 +10,7 @@ module model_codes_tb;
     logic [7:0] d = 8'd0;
     logic [4:0] trim;
     logic       search = 1'b0;
+    logic       trial = 1'b0;
     logic       pd = 1'b0;
     logic       hold = 1'b0;
     real        v_p;
@@ -20,6 +21,7 @@ module model_codes_tb;
         .d(d),
         .trim(trim),
         .search(search),
+        .trial(trial),
         .pd(pd),
         .hold(hold),
         .v_p(v_p),
@@ -31,6 +33,7 @@ module model_codes_tb;
     string out_file;
     int    trim_code;
     int    search_flag = 0;
+    int    trial_flag = 0;
     int    pd_flag = 0;
     int    hold_flag = 0;
     int    static_mode = 0;
@@ -68,6 +71,7 @@ module model_codes_tb;
         if (!$value$plusargs("trim=%d", trim_code) || trim_code < 0 || trim_code > 31)
             $fatal(1, "no +trim=N with N from 0 to 31");
         void'($value$plusargs("search=%d", search_flag));
+        void'($value$plusargs("trial=%d", trial_flag));
         void'($value$plusargs("pd=%d", pd_flag));
         void'($value$plusargs("hold=%d", hold_flag));
         void'($value$plusargs("static=%d", static_mode));
@@ -75,6 +79,7 @@ module model_codes_tb;
 
         trim = trim_code[4:0];
         search = (search_flag != 0);
+        trial = (trial_flag != 0);
         pd = (pd_flag != 0);
         hold = (hold_flag != 0);
         fd_out = $fopen(out_file, "w");

@@ -8,6 +8,7 @@ module nunitsteer_model #(
     input  logic [7:0] d,
     input  logic [4:0] trim,
     input  logic       search,
+    input  logic       trial,
     input  logic       pd,
     input  logic       hold,
     output real        v_p,
@@ -159,7 +160,7 @@ module nunitsteer_model #(
 
     // STEADY STATE
     // I_k(trim) = I_k x I_FS(trim) / I_FS(ref_code), times (I_FS(trim) - i_half) / I_FS(trim)
-    // while SEARCH is high, and 0 with g_k = 0 for every segment while PD or HOLD is high
+    // while TRIAL is high, and 0 with g_k = 0 for every segment while PD or HOLD is high
     // V = R_L x sum(I_k) / (1 + R_L x sum(g_k)) and tau = C_L x R_L / (1 + R_L x sum(g_k)),
     // each sum over the segments steered to that output
     real final_p;
@@ -175,7 +176,7 @@ module nunitsteer_model #(
         real conductance_n = 0.0;
         bit  on;
 
-        if (^{latched, trim, search, pd, hold} === 1'bx) begin
+        if (^{latched, trim, trial, pd, hold} === 1'bx) begin
             level_p = 0.0 / 0.0;
             level_n = level_p;
             time_p = 0.0;
@@ -184,7 +185,7 @@ module nunitsteer_model #(
         end
 
         scale = fs_current[trim] / fs_current[ref_code];
-        if (search) scale = scale * (fs_current[trim] - half_step) / fs_current[trim];
+        if (trial) scale = scale * (fs_current[trim] - half_step) / fs_current[trim];
 
         if (!pd && !hold) begin
             for (int k = 0; k < SEGMENTS; k++) begin
@@ -232,7 +233,7 @@ module nunitsteer_model #(
         end
     endtask
 
-    always @(latched, trim, search, pd, hold, loaded) begin
+    always @(latched, trim, trial, pd, hold, loaded) begin
         if (loaded) begin
             update_outputs();
             steady_state(final_p, final_n, tau_p, tau_n);

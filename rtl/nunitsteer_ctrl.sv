@@ -11,6 +11,7 @@ module nunitsteer_ctrl (
     output logic [7:0] d,
     output logic [4:0] trim,
     output logic       search,
+    output logic       trial,            // search && !(confirm && trim[0]), from a flop so it has no runts
     output logic       pd,
     output logic       hold,
     output logic       latch_enable,
@@ -117,6 +118,7 @@ module nunitsteer_ctrl (
         if (!rst_n) begin
             trim <= RESET_CODE;
             search <= 1'b0;
+            trial <= 1'b0;
             cmp_clk <= 1'b0;
             trim_done <= 1'b0;
             trim_saturated <= 1'b0;
@@ -131,11 +133,13 @@ module nunitsteer_ctrl (
 
             if (abort) begin
                 search <= 1'b0;
+                trial <= 1'b0;
                 trim <= trim_kept;
                 trim_done <= done_kept;
                 trim_saturated <= saturated_kept;
             end else if (start) begin
                 search <= 1'b1;
+                trial <= 1'b1;
                 trim <= FIRST_TRIAL;
                 trim_done <= 1'b0;
                 trim_saturated <= 1'b0;
@@ -154,13 +158,21 @@ module nunitsteer_ctrl (
                         // at code 31 the output still below VREF, or at code 0 still above it
                         trim_saturated <= trim[0] ? !cmp_out : cmp_out;
                         search <= 1'b0;
+                        trial <= 1'b0;
                         trim_done <= 1'b1;
                     end else if (trial_bit == 3'd0) begin
                         if (cmp_out) trim[0] <= 1'b0;
                         if (at_end) begin
+                            // The confirming strobe at code 31 runs with the half step on, so it
+                            // sees the level the user gets. Code 0 keeps it off and reads code -0.5.
                             confirm <= 1'b1;
+                            trial <= cmp_out;
+                            // The half-step cell that turns on at code 31 takes its gate charge
+                            // from the sink gate line, so that strobe settles 16 cycles like the first trial.
+                            if (!cmp_out) cycle <= 5'd0;
                         end else begin
                             search <= 1'b0;
+                            trial <= 1'b0;
                             trim_done <= 1'b1;
                         end
                     end else begin

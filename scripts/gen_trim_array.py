@@ -91,7 +91,7 @@ def build():
     sch = Schematic("scripts/gen_trim_array.py")
     ports = [("VDD", "inout"), ("VSS", "inout"), ("IREF", "inout")]
     ports += [(f"TRIM{bit}", "in") for bit in range(BITS)]
-    ports += [("SEARCH", "in"), ("PD", "in"), ("HOLD", "in"), ("ITRIM", "inout"), ("IBO", "inout"), ("IBC", "inout")]
+    ports += [("TRIAL", "in"), ("PD", "in"), ("HOLD", "in"), ("ITRIM", "inout"), ("IBO", "inout"), ("IBC", "inout")]
     for name, direction in ports:
         sch.port(name, direction)
 
@@ -119,10 +119,10 @@ def build():
     # FIXED PART
     sink(sch, "MF", 0, rows.next(), FIXED_STEPS, "ITRIM", "NG", reason="50.5 steps, the part that no code removes")
 
-    # HALF STEP, OFF DURING THE SEARCH
+    # HALF STEP, OFF IN A TRIAL
     y = rows.next()
-    inverter(sch, "H", 0, y, "SEARCH", "SEARCH_B")
-    gate_switch(sch, "H", 2 * PITCH, y, "GH", "SEARCH_B", "SEARCH")
+    inverter(sch, "H", 0, y, "TRIAL", "TRIAL_B")
+    gate_switch(sch, "H", 2 * PITCH, y, "GH", "TRIAL_B", "TRIAL")
     stack(sch, "MH", 4 * PITCH, y, 4, "ITRIM", "GH", reason="half step so the search rounds to the nearest code")
 
     # BINARY CELLS

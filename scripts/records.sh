@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Runs outside CI whose figures are recorded in doc/records.md: the crossings of the
 # specification's ranges, the drain difference over 200 mismatch samples, the model's INL, DNL
-# and spectrum over 100 mismatch samples, and the power with the control logic in kit cells.
+# and spectrum over 100 mismatch samples, the power with the control logic in kit cells, and the
+# trim search at the top end of its range.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -63,8 +64,22 @@ power_cells)
         --bench power_cells=benches/power_cells.sp
     sim build/study/power_cells.toml power_cells tt 0
     ;;
+trim_top_end)
+    # IREF lowered at tt, so that code 31 matches the load within half a step (7.86 uA) and so
+    # that the load lies a step above code 31, beyond the range (7.74 uA)
+    benches=()
+    for iref in 7.86 7.74; do
+        name="trim_iref_${iref/./u}"
+        python3 scripts/trim_iref_deck.py "$iref" "build/study/$name.sp"
+        benches+=(--bench "$name=build/study/$name.sp")
+    done
+    python3 scripts/study_config.py signoff/nunitsteer.toml build/study/trim_top_end.toml --corners typical \
+        "${benches[@]}"
+    sim build/study/trim_top_end.toml trim_iref_7u86 tt 0
+    sim build/study/trim_top_end.toml trim_iref_7u74 tt 0
+    ;;
 *)
-    echo "usage: records.sh crossings|mismatch_200|model_mismatch|power_cells" >&2
+    echo "usage: records.sh crossings|mismatch_200|model_mismatch|power_cells|trim_top_end" >&2
     exit 2
     ;;
 esac

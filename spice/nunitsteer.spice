@@ -1,10 +1,10 @@
 * nunitsteer top level
 
-.subckt nunitsteer VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH PD HOLD
-+ CMP_CLK CMP_OUT IREF VREF IOUTP IOUTN
+.subckt nunitsteer VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH TRIAL PD
++ HOLD CMP_CLK CMP_OUT IREF VREF IOUTP IOUTN
 
 * REGULATED REFERENCE
-xtrim VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SEARCH PD HOLD VBP IBO VBC trim_array
+xtrim VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIAL PD HOLD VBP IBO VBC trim_array
 xota VDD VSS XA XR VREG IBO PD HOLD regulating_ota
 xarray VDD VBP VREG VBC XR XA CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11 CD12 CD13 CD14
 + CD15 CD16 CD17 CD18 unit_array

@@ -28,12 +28,16 @@ TAU_N_FF = 2.0
 
 STATIC_CASES = {
     # trim code 13 is the reference code, so the currents are as listed
-    "reference": (13, 0, {0x00: (0.0, N_00), 0x35: (P_35, N_35), 0xE8: (P_E8, N_E8), 0xFF: (P_FF, 0.0)}),
+    "reference": (13, (), {0x00: (0.0, N_00), 0x35: (P_35, N_35), 0xE8: (P_E8, N_E8), 0xFF: (P_FF, 0.0)}),
     # code 20 scales by 559.6875 / 500
-    "trim_20": (20, 0, {0x35: (1.119375 * P_35, 1.119375 * N_35), 0xFF: (1.119375 * P_FF, 0.0)}),
-    # SEARCH high takes the half step off: (559.6875 - 5) / 500 and (421.875 - 5) / 500
-    "trim_20_search": (20, 1, {0x35: (1.109375 * P_35, 1.109375 * N_35), 0xFF: (1.109375 * P_FF, 0.0)}),
-    "trim_3_search": (3, 1, {0xE8: (0.83375 * P_E8, 0.83375 * N_E8), 0x00: (0.0, 0.83375 * N_00)}),
+    "trim_20": (20, (), {0x35: (1.119375 * P_35, 1.119375 * N_35), 0xFF: (1.119375 * P_FF, 0.0)}),
+    # TRIAL high takes the half step off: (559.6875 - 5) / 500 and (421.875 - 5) / 500
+    "trim_20_trial": (20, ("+trial=1",), {0x35: (1.109375 * P_35, 1.109375 * N_35), 0xFF: (1.109375 * P_FF, 0.0)}),
+    "trim_3_trial": (3, ("+trial=1",), {0xE8: (0.83375 * P_E8, 0.83375 * N_E8), 0x00: (0.0, 0.83375 * N_00)}),
+    # SEARCH alone only gates the latch clock, so the half step stays on
+    "trim_20_search": (20, ("+search=1",), {0x35: (1.119375 * P_35, 1.119375 * N_35), 0xFF: (1.119375 * P_FF, 0.0)}),
+    "trim_20_search_trial": (20, ("+search=1", "+trial=1"),
+                             {0x35: (1.109375 * P_35, 1.109375 * N_35), 0xFF: (1.109375 * P_FF, 0.0)}),
 }
 
 # PD or HOLD turns every segment off, so both outputs are at 0 V whatever the code
@@ -51,12 +55,12 @@ def image(tmp_path_factory):
     return path
 
 
-def run_bench(image, folder, codes, trim, search=0, static=0, params=PARAMS, extra=()):
+def run_bench(image, folder, codes, trim, static=0, params=PARAMS, extra=()):
     codes_file = folder / "codes.txt"
     out_file = folder / "out.txt"
     codes_file.write_text("".join(f"{code}\n" for code in codes))
     done = subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+codes={codes_file}",
-                           f"+trim={trim}", f"+search={search}", f"+static={static}", f"+out={out_file}",
+                           f"+trim={trim}", f"+static={static}", f"+out={out_file}",
                            *extra],
                           capture_output=True, text=True, timeout=60)
     return done, out_file
@@ -72,8 +76,8 @@ def read_samples(out_file):
 
 @pytest.mark.parametrize("case", sorted(STATIC_CASES))
 def test_static_levels(image, tmp_path, case):
-    trim, search, levels = STATIC_CASES[case]
-    done, out_file = run_bench(image, tmp_path, list(levels), trim, search, static=1)
+    trim, controls, levels = STATIC_CASES[case]
+    done, out_file = run_bench(image, tmp_path, list(levels), trim, static=1, extra=controls)
     assert done.returncode == 0, done.stdout + done.stderr
     samples = read_samples(out_file)
     assert [code for code, _, _ in samples] == list(levels)

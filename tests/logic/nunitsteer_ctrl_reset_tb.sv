@@ -14,6 +14,7 @@ module nunitsteer_ctrl_reset_tb;
     logic [7:0] d;
     logic [4:0] trim;
     logic       search;
+    logic       trial;
     logic       pd;
     logic       hold;
     logic       latch_enable;
@@ -37,6 +38,7 @@ module nunitsteer_ctrl_reset_tb;
         .d(d),
         .trim(trim),
         .search(search),
+        .trial(trial),
         .pd(pd),
         .hold(hold),
         .latch_enable(latch_enable),
@@ -50,13 +52,13 @@ module nunitsteer_ctrl_reset_tb;
     always @(posedge cmp_clk) if (comparator_on) cmp_out <= #DECISION_DELAY (cmp_out !== 1'b1);
 
     task automatic sample(input string point);
-        logic [20:0] outputs = {d, trim, search, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready};
+        logic [21:0] outputs = {d, trim, search, trial, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready};
         int count = 0;
         for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
         if (count > 0)
-            $display("FAIL at %0.1f ns, %s: %0d unknown bits, d = %b, trim = %b, search = %b, pd = %b, hold = %b, latch_enable = %b, cmp_clk = %b, trim_done = %b, trim_saturated = %b, ready = %b",
-                     $realtime, point, count, d, trim, search, pd, hold, latch_enable, cmp_clk, trim_done,
+            $display("FAIL at %0.1f ns, %s: %0d unknown bits, d = %b, trim = %b, search = %b, trial = %b, pd = %b, hold = %b, latch_enable = %b, cmp_clk = %b, trim_done = %b, trim_saturated = %b, ready = %b",
+                     $realtime, point, count, d, trim, search, trial, pd, hold, latch_enable, cmp_clk, trim_done,
                      trim_saturated, ready);
         unknown_outputs += count;
     endtask

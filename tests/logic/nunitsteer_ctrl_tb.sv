@@ -23,7 +23,8 @@ module nunitsteer_ctrl_tb;
     localparam int FIRST_CYCLES = FIRST_SETTLE + DECISION_DELAY;
     localparam int LATER_CYCLES = LATER_SETTLE + DECISION_DELAY;
     localparam int SEARCH_CYCLES = FIRST_CYCLES + 4 * LATER_CYCLES;
-    localparam int CONFIRM_CYCLES = SEARCH_CYCLES + LATER_CYCLES;
+    localparam int BOTTOM_CONFIRM_CYCLES = SEARCH_CYCLES + LATER_CYCLES;  // ending at code 0
+    localparam int TOP_CONFIRM_CYCLES = SEARCH_CYCLES + FIRST_CYCLES;     // at code 31, after the half step turns on
 
     localparam logic [4:0] RESET_CODE = 5'd13;
     localparam logic [4:0] FIRST_TRIAL = 5'b10000;
@@ -31,7 +32,7 @@ module nunitsteer_ctrl_tb;
     localparam int SEGMENTS = 19;
     localparam real TIE = 1.0e-6;          // of a step
     localparam real OFF_LEVEL = 1.0e-6;    // V, outputs with every segment off
-    localparam int OTHER_SEARCHES = 57;    // checked searches outside the two sweeps
+    localparam int OTHER_SEARCHES = 64;    // checked searches outside the two sweeps
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -42,6 +43,7 @@ module nunitsteer_ctrl_tb;
     logic [7:0] d;
     logic [4:0] trim;
     logic       search;
+    logic       trial;
     logic       pd;
     logic       hold;
     logic       latch_enable;
@@ -72,6 +74,7 @@ module nunitsteer_ctrl_tb;
         .d(d),
         .trim(trim),
         .search(search),
+        .trial(trial),
         .pd(pd),
         .hold(hold),
         .latch_enable(latch_enable),
@@ -86,6 +89,7 @@ module nunitsteer_ctrl_tb;
         .d(d),
         .trim(trim),
         .search(search),
+        .trial(trial),
         .pd(pd),
         .hold(hold),
         .v_p(v_p),
@@ -106,11 +110,11 @@ module nunitsteer_ctrl_tb;
     endfunction
 
     // REFERENCE SEARCH
-    // The trimmed full scale of each code (IOUTP at code 255, SEARCH low) and the level the
-    // comparator sees at each code during a search (half-step cell off), from the model's
-    // parameters but not through the model.
+    // The trimmed full scale of each code (IOUTP at code 255, TRIAL low) and the level the
+    // comparator sees at each code in a trial (half-step cell off), from the model's parameters
+    // but not through the model.
     real levels[CODES];
-    real search_levels[CODES];
+    real trial_levels[CODES];
     real step;
 
     task automatic load_levels;
@@ -124,7 +128,7 @@ module nunitsteer_ctrl_tb;
         for (int c = 0; c < CODES; c++) begin
             scale = model.fs_current[c] / model.fs_current[model.ref_code];
             levels[c] = model.r_load_p * current * scale / (1.0 + model.r_load_p * conductance);
-            search_levels[c] = levels[c] * (model.fs_current[c] - model.half_step) / model.fs_current[c];
+            trial_levels[c] = levels[c] * (model.fs_current[c] - model.half_step) / model.fs_current[c];
         end
         step = (levels[CODES - 1] - levels[0]) / (CODES - 1);
     endtask
@@ -187,15 +191,16 @@ module nunitsteer_ctrl_tb;
     logic [4:0]  trim_kept;                // what an abort restores
     logic        done_kept;
     logic        saturated_kept;
-    logic [20:0] after_edge;
+    logic        trial_expected;
+    logic [21:0] after_edge;
     bit          after_edge_valid = 1'b0;
     bit          reset_seen = 1'b0;
     bit          start_edge;
     int          enabled;                  // edges since bias enable
     int          since_start;              // edges since search rose, -1 when idle
-    int          search_end;               // SEARCH_CYCLES, or CONFIRM_CYCLES with the confirming strobe
+    int          search_end;               // SEARCH_CYCLES, or one of the two CONFIRM_CYCLES
     int          strobes;
-    int          trial;
+    int          decided;
     int          trial_bit;
     int          searches = 0;
     int          finishes = 0;
@@ -205,7 +210,7 @@ module nunitsteer_ctrl_tb;
     function automatic int decided_trial(input int edges);
         for (int k = 0; k < 5; k++)
             if (edges == FIRST_CYCLES + k * LATER_CYCLES) return k;
-        if (search_end == CONFIRM_CYCLES && edges == CONFIRM_CYCLES) return 5;
+        if (search_end > SEARCH_CYCLES && edges == search_end) return 5;
         return -1;
     endfunction
 
@@ -255,9 +260,9 @@ module nunitsteer_ctrl_tb;
         end
 
         if (rst_n_before && rst_n) begin
-            `CHECK(^{d, trim, search, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready} !== 1'bx,
-                   $sformatf("outputs known: d = %b, trim = %b, search = %b, pd = %b, hold = %b, latch_enable = %b, cmp_clk = %b, trim_done = %b, trim_saturated = %b, ready = %b",
-                             d, trim, search, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready));
+            `CHECK(^{d, trim, search, trial, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready} !== 1'bx,
+                   $sformatf("outputs known: d = %b, trim = %b, search = %b, trial = %b, pd = %b, hold = %b, latch_enable = %b, cmp_clk = %b, trim_done = %b, trim_saturated = %b, ready = %b",
+                             d, trim, search, trial, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready));
 
             // SYNCHRONISER
             pd_was = pd_expected;
@@ -339,11 +344,11 @@ module nunitsteer_ctrl_tb;
                            $sformatf("cmp_clk = %b at cycle %0d of the search", cmp_clk, since_start));
                     if (cmp_clk && !cmp_clk_before) strobes++;
 
-                    trial = decided_trial(since_start);
-                    if (trial == 5) begin
+                    decided = decided_trial(since_start);
+                    if (decided == 5) begin
                         saturated_expected = (trim_expected == 5'd0) ? cmp_out_before : !cmp_out_before;
-                    end else if (trial >= 0) begin
-                        trial_bit = 4 - trial;
+                    end else if (decided >= 0) begin
+                        trial_bit = 4 - decided;
                         if (cmp_out_before) trim_expected[trial_bit] = 1'b0;
                         if (trial_bit > 0) begin
                             trim_expected[trial_bit - 1] = 1'b1;
@@ -351,7 +356,7 @@ module nunitsteer_ctrl_tb;
                                    $sformatf("trial %0d sets its bit and clears the bits below: trim = %b",
                                              trial_bit - 1, trim));
                         end else if (trim_expected == 5'd0 || trim_expected == 5'd31) begin
-                            search_end = CONFIRM_CYCLES;
+                            search_end = (trim_expected == 5'd31) ? TOP_CONFIRM_CYCLES : BOTTOM_CONFIRM_CYCLES;
                         end
                     end
                     `CHECK(trim === trim_expected,
@@ -360,7 +365,7 @@ module nunitsteer_ctrl_tb;
 
                     if (since_start == search_end) begin
                         `CHECK(search === 1'b0, $sformatf("search high for exactly %0d cycles", search_end));
-                        `CHECK(strobes == (search_end == CONFIRM_CYCLES ? 6 : 5),
+                        `CHECK(strobes == (search_end > SEARCH_CYCLES ? 6 : 5),
                                $sformatf("comparator clocks in a search of %0d cycles, counted %0d", search_end, strobes));
                         `CHECK(trim_done === 1'b1, "trim_done rises when search falls");
                         `CHECK(trim_saturated === saturated_expected,
@@ -377,7 +382,15 @@ module nunitsteer_ctrl_tb;
                 end
             end
 
-            after_edge = {d, trim, search, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready};
+            // TRIAL
+            // The half step is off in every trial and comes back for the confirming strobe at
+            // code 31 alone.
+            trial_expected = since_start >= 0 &&
+                             !(search_end == TOP_CONFIRM_CYCLES && since_start >= SEARCH_CYCLES);
+            `CHECK(trial === trial_expected,
+                   $sformatf("trial = %b at cycle %0d of the search, expected %b", trial, since_start, trial_expected));
+
+            after_edge = {d, trim, search, trial, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready};
             after_edge_valid = 1'b1;
         end
     end
@@ -385,8 +398,24 @@ module nunitsteer_ctrl_tb;
     // Outputs must only move on a clock edge or on reset.
     always @(negedge clk) begin
         if (after_edge_valid && rst_n && !reset_seen)
-            `CHECK({d, trim, search, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready} === after_edge,
+            `CHECK({d, trim, search, trial, pd, hold, latch_enable, cmp_clk, trim_done, trim_saturated, ready} === after_edge,
                    "outputs steady between clock edges");
+    end
+
+    // TRIAL EDGES
+    // trial switches the half-step cell's gate, so it may change only on a rising edge or on
+    // reset, and at most once in a time step.
+    realtime last_rise = -1.0;
+    realtime trial_changed = -1.0;
+
+    always @(posedge clk) last_rise = $realtime;
+
+    always @(trial) begin
+        if ($realtime > 0.0) begin
+            `CHECK($realtime != trial_changed, $sformatf("trial changes twice at one time, now %b", trial));
+            `CHECK($realtime == last_rise || !rst_n, $sformatf("trial changes to %b away from a rising edge", trial));
+        end
+        trial_changed = $realtime;
     end
 
     // SEQUENCES
@@ -397,8 +426,8 @@ module nunitsteer_ctrl_tb;
             @(posedge clk) #2;
             `CHECK(hold === (count < BIAS_WAIT), $sformatf("%s: hold = %b at edge %0d", label, hold, count));
             `CHECK(ready === (count >= WAIT_CYCLES), $sformatf("%s: ready = %b at edge %0d", label, ready, count));
-            `CHECK(search === (expect_search && count >= WAIT_CYCLES),
-                   $sformatf("%s: search = %b at edge %0d", label, search, count));
+            `CHECK(search === (expect_search && count >= WAIT_CYCLES) && trial === search,
+                   $sformatf("%s: search = %b, trial = %b at edge %0d", label, search, trial, count));
             `CHECK(cmp_clk === (expect_search && count == FIRST_STROBE),
                    $sformatf("%s: cmp_clk = %b at edge %0d", label, cmp_clk, count));
         end
@@ -410,9 +439,9 @@ module nunitsteer_ctrl_tb;
         @(negedge clk) power_down = 1'b1;
         @(posedge clk) #2 `CHECK(pd === 1'b0, $sformatf("%s: pd low one edge after power_down", label));
         @(posedge clk) #2 `CHECK(pd === 1'b1, $sformatf("%s: pd high two edges after power_down", label));
-        @(posedge clk) #2 `CHECK(hold === 1'b1 && ready === 1'b0 && search === 1'b0 && cmp_clk === 1'b0,
-                                 $sformatf("%s: hold = %b, ready = %b, search = %b, cmp_clk = %b in power-down",
-                                           label, hold, ready, search, cmp_clk));
+        @(posedge clk) #2 `CHECK(hold === 1'b1 && ready === 1'b0 && search === 1'b0 && trial === 1'b0 && cmp_clk === 1'b0,
+                                 $sformatf("%s: hold = %b, ready = %b, search = %b, trial = %b, cmp_clk = %b in power-down",
+                                           label, hold, ready, search, trial, cmp_clk));
     endtask
 
     // Some cycles in power-down with the code moving, then the wake and its waits.
@@ -432,7 +461,7 @@ module nunitsteer_ctrl_tb;
 
     task automatic wait_finish(input int started_finishes, output logic [4:0] found, output logic saturated);
         int waited = 0;
-        while (!(finishes > started_finishes && search === 1'b0) && waited < WAIT_CYCLES + CONFIRM_CYCLES + 20) begin
+        while (!(finishes > started_finishes && search === 1'b0) && waited < WAIT_CYCLES + TOP_CONFIRM_CYCLES + 20) begin
             @(negedge clk);
             waited++;
         end
@@ -472,25 +501,26 @@ module nunitsteer_ctrl_tb;
                $sformatf("%s: threshold %0.6f V (%0.3f steps above code 0), found %0d, expected %s",
                          label, threshold, position, found, wanted));
 
-        // Saturated when the search-time level of the end code still lies beyond the threshold.
+        // Saturated when the level that the confirming strobe sees still lies beyond the threshold:
+        // the trial level at code 0 (code -0.5) and the full level at code 31.
         beyond = 1'b0;
         if (found === 5'd0) begin
-            beyond = search_levels[0] > threshold;
-            edge_tie = distance(search_levels[0], threshold) < TIE * step;
+            beyond = trial_levels[0] > threshold;
+            edge_tie = distance(trial_levels[0], threshold) < TIE * step;
         end else if (found === 5'd31) begin
-            beyond = search_levels[CODES - 1] <= threshold;
-            edge_tie = distance(search_levels[CODES - 1], threshold) < TIE * step;
+            beyond = levels[CODES - 1] <= threshold;
+            edge_tie = distance(levels[CODES - 1], threshold) < TIE * step;
         end
         `CHECK(saturated === beyond || edge_tie,
                $sformatf("%s: trim_saturated = %b at code %0d, expected %b", label, saturated, found, beyond));
     endtask
 
     task automatic check_reset_values(input string label);
-        `CHECK(trim === RESET_CODE && search === 1'b0 && cmp_clk === 1'b0 && trim_done === 1'b0 &&
+        `CHECK(trim === RESET_CODE && search === 1'b0 && trial === 1'b0 && cmp_clk === 1'b0 && trim_done === 1'b0 &&
                trim_saturated === 1'b0 && ready === 1'b0 && hold === 1'b1 && pd === 1'b0 &&
                d === 8'd0 && latch_enable === 1'b1,
-               $sformatf("%s: trim = %b, search = %b, cmp_clk = %b, trim_done = %b, trim_saturated = %b, ready = %b, hold = %b, pd = %b, d = %0d",
-                         label, trim, search, cmp_clk, trim_done, trim_saturated, ready, hold, pd, d));
+               $sformatf("%s: trim = %b, search = %b, trial = %b, cmp_clk = %b, trim_done = %b, trim_saturated = %b, ready = %b, hold = %b, pd = %b, d = %0d",
+                         label, trim, search, trial, cmp_clk, trim_done, trim_saturated, ready, hold, pd, d));
     endtask
 
     // Reset with trim_start at a chosen level, released after a falling edge.
@@ -517,11 +547,11 @@ module nunitsteer_ctrl_tb;
     int         abort_edge;
 
     bit         finishing;
-    real        saturation_targets[] = '{-0.4, -0.6, 0.4, 30.4, 30.6, 31.4, 31.6};
-    logic [4:0] saturation_codes[] = '{5'd0, 5'd0, 5'd0, 5'd30, 5'd31, 5'd31, 5'd31};
-    logic       saturation_flags[] = '{1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1};
+    real        saturation_targets[] = '{-0.4, -0.6, 0.4, 30.4, 30.6, 30.9, 31.1, 31.6};
+    logic [4:0] saturation_codes[] = '{5'd0, 5'd0, 5'd0, 5'd30, 5'd31, 5'd31, 5'd31, 5'd31};
+    logic       saturation_flags[] = '{1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1};
     real        previous_targets[] = '{-1.5, 6.3, 33.0, 17.6, -0.8, 24.2};
-    real        abort_targets[] = '{2.6, 9.4, 14.2, 21.7, 27.4, -1.2};
+    real        abort_targets[] = '{2.6, 9.4, 14.2, 21.7, 27.4, -1.2, 30.7};
 
     initial begin
         // TARGETS
@@ -579,10 +609,10 @@ module nunitsteer_ctrl_tb;
         end
 
         // TRIM_SATURATED AT BOTH ENDS
-        // At code 0 the confirming strobe sees the search level of code 0, half a step below it,
-        // so 0.4 and 0.6 of a step below code 0 fall either side. At code 31 the half-step cell
-        // is still off, so the strobe sees half a step below code 31, the level of the bit-0
-        // trial, and every search that stores 31 is flagged.
+        // At code 0 the confirming strobe runs with TRIAL high and sees code -0.5, so 0.4 and 0.6
+        // of a step below code 0 fall either side of the flag. At code 31 it runs with TRIAL low
+        // and sees code 31 itself, so 30.6 and 30.9 store 31 unflagged and 31.1 is flagged, half
+        // a step before the load leaves the range.
         foreach (saturation_targets[i]) begin
             set_target(saturation_targets[i], 0.0);
             run_search(1, found, saturated);
@@ -671,7 +701,7 @@ module nunitsteer_ctrl_tb;
         check_waits("power-on, trim_start high", 1'b1);
         wait_finish(started_finishes, found, saturated);
         check_result(found, saturated, "trim_start tied high through reset");
-        repeat (2 * CONFIRM_CYCLES) @(negedge clk);
+        repeat (2 * TOP_CONFIRM_CYCLES) @(negedge clk);
         `CHECK(searches == started + 1, $sformatf("one search with trim_start tied high, counted %0d",
                                                   searches - started));
         trim_start = 1'b0;
@@ -703,7 +733,7 @@ module nunitsteer_ctrl_tb;
         join
         wait_finish(started_finishes, found, saturated);
         check_result(found, saturated, "trim_start edges in the waits");
-        repeat (2 * CONFIRM_CYCLES) @(negedge clk);
+        repeat (2 * TOP_CONFIRM_CYCLES) @(negedge clk);
         `CHECK(searches == started + 1, $sformatf("edges in the waits give one search, counted %0d",
                                                   searches - started));
 
@@ -729,7 +759,7 @@ module nunitsteer_ctrl_tb;
         check_result(found, saturated, "search that starts with ready");
         wait_finish(started_finishes + 1, found, saturated);
         check_result(found, saturated, "search asked for on the starting edge");
-        repeat (2 * CONFIRM_CYCLES) @(negedge clk);
+        repeat (2 * TOP_CONFIRM_CYCLES) @(negedge clk);
         `CHECK(searches == started + 2, $sformatf("an edge on the starting edge asks for one more search, counted %0d",
                                                   searches - started));
 
@@ -784,9 +814,9 @@ module nunitsteer_ctrl_tb;
 
         // POWER-DOWN AT EVERY TRIAL
         // pd rises on the strobe edge, the edge after it or the decision edge of each trial,
-        // the confirming strobe (trial 5) included. The search before each aborted one ends
-        // saturated every other time.
-        for (int k = 0; k <= 5; k++) begin
+        // the confirming strobes at code 0 (trial 5) and at code 31 (trial 6) included. The
+        // search before each aborted one ends saturated every other time.
+        for (int k = 0; k <= 6; k++) begin
             for (int variant = 0; variant < 3; variant++) begin
                 set_target(previous_targets[(k + variant) % 6], 0.0);
                 run_search(1, previous_code, previous_saturated);
@@ -795,7 +825,8 @@ module nunitsteer_ctrl_tb;
                 set_target(abort_targets[k] + 0.1 * variant, 1.0 - variant);
                 started = searches;
                 started_finishes = finishes;
-                abort_edge = FIRST_SETTLE + k * LATER_CYCLES + (variant == 2 ? DECISION_DELAY : variant);
+                abort_edge = (k == 6 ? SEARCH_CYCLES + FIRST_SETTLE : FIRST_SETTLE + k * LATER_CYCLES) +
+                             (variant == 2 ? DECISION_DELAY : variant);
                 // the decision edge of the last trial is also the edge on which the search ends
                 finishing = variant == 2 && k >= 4;
                 @(negedge clk) trim_start = 1'b1;

@@ -10,7 +10,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ```
  IREF 10uA -> trim_array --ITRIM--> VBP (diode node) <-- reference cascode <-- XR <-- 16 reference units
-               |  TRIM[4:0], SEARCH, PD, HOLD |               ^ VREG                |
+               |  TRIM[4:0], TRIAL, PD, HOLD  |               ^ VREG                |
                +--IBO--> regulating_ota ------+---------------+   (+) XA   (-) XR --+
                +--IBC--> VBC diode (in unit_array), start path while HOLD is high
  D[7:0] -> thermometer_decoder -> 19 x latch_driver (gated CLK) -> switch pairs -> IOUTP / IOUTN -> 1k || 2pF
@@ -21,7 +21,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 |---|---|
 | unit_array | 255 unit sources, 16 reference units, one spare, 19 segment cascodes and the reference cascode in a common-centroid matrix with a dummy ring, the VBC diode (drawn and extracted) |
 | regulating_ota | NMOS-input folded cascode biased from IBO, 3.2 pF MIM compensation; PD pulls its bias lines to their off rails, HOLD parks VREG at VSS |
-| trim_array | IREF diode, ITRIM of 50.5 fixed steps, a half step and five gate-switched binary cells, fixed IBO and IBC sinks; PD turns every sink off and pulls VBP to VDD; HOLD pulls VBP to VDD and joins a start path (eight copies of the VBC diode with their own 32 uA sink) to VBC |
+| trim_array | IREF diode, ITRIM of 50.5 fixed steps, a half step (off while TRIAL is high) and five gate-switched binary cells, fixed IBO and IBC sinks; PD turns every sink off and pulls VBP to VDD; HOLD pulls VBP to VDD and joins a start path (eight copies of the VBC diode with their own 32 uA sink) to VBC |
 | latch_driver | transmission-gate latch, cross-coupled NOR driver, switch pair sized by the segment's weight |
 | thermometer_decoder | kit static CMOS cells, a delay gate on every input, matched buffers on the binary bits |
 | strongarm_comparator | PMOS-input StrongARM latch with a NOR set-reset latch that holds the decision |
@@ -29,7 +29,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Pins
 
-The analog macro, nunitsteer, and its control logic, nunitsteer_ctrl, are delivered together. The logic registers the code, sequences the bias and runs the trim search, and it drives the macro's D, TRIM, SEARCH, PD, HOLD and CMP_CLK inputs.
+The analog macro, nunitsteer, and its control logic, nunitsteer_ctrl, are delivered together. The logic registers the code, sequences the bias and runs the trim search, and it drives the macro's D, TRIM, SEARCH, TRIAL, PD, HOLD and CMP_CLK inputs.
 
 | Pin | Direction | Function and limits |
 |---|---|---|
@@ -37,7 +37,8 @@ The analog macro, nunitsteer, and its control logic, nunitsteer_ctrl, are delive
 | CLK | in | sample clock, 20 MHz; the latches are transparent while it is low; PD stops it at the pin |
 | D0..D7 | in | registered code from the logic, D7 the MSB |
 | TRIM0..TRIM4 | in | full-scale trim code from the logic |
-| SEARCH | in | high during the trim search: the half-step cell is off and the latch clock is gated low |
+| SEARCH | in | high during the trim search: the latch clock is gated low, so the latches stay transparent and code 255 stays on the outputs |
+| TRIAL | in | high while a trial code is strobed: the half-step cell is off, so the search rounds to the nearest code; it goes to the trim array alone |
 | PD | in | high: every bias branch off, VBP at VDD, CLK stopped at the pin, both outputs without current |
 | HOLD | in | high: VBP held at VDD and VREG parked at VSS while the bias and the VBC start path run, so no segment conducts |
 | CMP_CLK | in | comparator clock; the decision is taken on its rising edge |
@@ -56,15 +57,15 @@ All logic levels are CMOS at VDD: the macro's inputs drive the kit's sky130_fd_s
 | trim_start | in | a rising edge, or a high level at reset release, asks for a search; sampled on clk, so a pulse must be high for one clock period after one period low |
 | power_down | in | asynchronous request to power down, synchronised by two flip-flops |
 | cmp_out | in | from CMP_OUT |
-| d[7:0], trim[4:0], search, pd, hold, cmp_clk | out | to D0..D7, TRIM0..TRIM4, SEARCH, PD, HOLD and CMP_CLK |
+| d[7:0], trim[4:0], search, trial, pd, hold, cmp_clk | out | to D0..D7, TRIM0..TRIM4, SEARCH, TRIAL, PD, HOLD and CMP_CLK; trial is search and not (confirm and trim[0]), taken from a flip-flop of its own so that it switches without runts |
 | latch_enable | out | ~search & ~pd, the enable of a latch clock gate for a digital top that gates the latch clock itself; the macro derives its own enable from SEARCH and HOLD and stops CLK with PD, so the macro has no pin for it and the benches leave it open |
 | ready | out | high once the bias and ready waits have run after reset or after a wake |
 | trim_done | out | high once a search has stored its code; it falls on the edge where a search starts and returns to its earlier value when power_down aborts a search |
-| trim_saturated | out | high with trim_done when the stored code is an end of the range and the target lies beyond it (see Trim) |
+| trim_saturated | out | high with trim_done when the stored code is an end of the range and the target lies beyond it: below code -0.5 at the bottom, and from code 31.0, half a step early, at the top (see Trim) |
 
 ### Reset state
 
-In reset d = 0, trim = 13 (the nominal full scale), search, pd, cmp_clk, ready, trim_done and trim_saturated are low, and hold is high. The macro therefore carries no segment current until the bias wait and the ready wait after the reset release have passed; from then on code 0 puts the whole current on IOUTN.
+In reset d = 0, trim = 13 (the nominal full scale), search, trial, pd, cmp_clk, ready, trim_done and trim_saturated are low, and hold is high. The macro therefore carries no segment current until the bias wait and the ready wait after the reset release have passed; from then on code 0 puts the whole current on IOUTN.
 
 ## Operating conditions
 
@@ -123,15 +124,20 @@ The SFDR row is that of the static model with its first-order output, sampled at
 
 ![Model spectrum at 1.00098 MHz](plots/model_spectrum.png)
 
-Records too long for CI are in doc/records.md, each with its run: the crossings of the specification's ranges, the drain difference over 200 mismatch samples, the model over 100 mismatch samples and the power with the logic in kit cells.
+Records too long for CI are in doc/records.md, each with its run: the crossings of the specification's ranges, the drain difference over 200 mismatch samples, the model over 100 mismatch samples, the power with the logic in kit cells and the trim search at the top end of its range.
 
 ## Trim
 
-A search is asked for by a rising edge on trim_start, or by trim_start high at reset release, and it starts when ready is high. The logic forces code 255, raises SEARCH, which turns the half-step cell off and gates the latch clock low, and loads the trim register with 10000. Each of the five trials keeps the bits already decided, sets the next one and clears the bits below it, waits for VBP to settle, clocks the comparator once and reads its held decision two cycles later. A decision of 1 (IOUTP above VREF) clears the bit. The first trial settles for 16 clock cycles and the four others for 12, so the search takes 74 cycles (3.7 us at 20 MHz). After bit 0 the code is stored, SEARCH falls, trim_done rises and the half-step cell turns back on, so the stored code is the one nearest to 0.5 V.
+A search is asked for by a rising edge on trim_start, or by trim_start high at reset release, and it starts when ready is high. The logic forces code 255, raises SEARCH, which gates the latch clock low, and TRIAL, which turns the half-step cell off, and loads the trim register with 10000. Each of the five trials keeps the bits already decided, sets the next one and clears the bits below it, waits for VBP to settle, clocks the comparator once and reads its held decision two cycles later. A decision of 1 (IOUTP above VREF) clears the bit. The first trial settles for 16 clock cycles and the four others for 12, so the search takes 74 cycles (3.7 us at 20 MHz). After bit 0 the code is stored, SEARCH and TRIAL fall, trim_done rises and the half-step cell turns back on, so the stored code is the one nearest to 0.5 V.
 
 ITRIM is 31.4 uA x (51 + code) / 64. One step is 1.56 % of the nominal current, codes 0 to 31 span 0.80 to 1.28 of nominal, and reset loads code 13. The crossings of the specification's ranges need 0.83 to 1.25 of nominal, codes 2 to 29 before mismatch.
 
-When the search ends at code 0 or 31 it adds one more strobe at that code (88 cycles in all) and raises trim_saturated with trim_done if the output still lies beyond VREF. At code 0 the strobe sees the level of code -0.5, so the flag marks a target more than half a step below the range. At code 31 the half-step cell is still off, so the strobe sees code 30.5 and every search that stores 31 is flagged, also for a load that code 31 matches within half a step. This stands in signoff/pending.
+When the search ends at code 0 or 31 it adds one more strobe at that code and raises trim_saturated with trim_done if the output still lies beyond VREF. With a step s, code c gives s x (51 + c) in normal use and s x (50.5 + c) while TRIAL is high.
+
+- At code 0 TRIAL stays high, the strobe sees s x 50.5 (code -0.5) after 12 cycles, and the flag marks a target more than half a step below the range. Such a search takes 88 cycles.
+- At code 31 TRIAL falls before the strobe, so the strobe sees s x 82, the highest level the array has. The half-step cell that turns on draws its gate charge from the sink gate line and pulls the output down by about three steps for a moment, so this strobe settles 16 cycles, and the search takes 92 cycles.
+
+The top end therefore flags from code 31.0, half a step before a target leaves the range. A target between codes 30.5 and 31.0 stores 31 with trim_saturated low. One between 31.0 and 31.5 also stores 31, the nearest code, within half a step, but with trim_saturated high. On transistors the output has not quite recovered from the half step's turn-on at the strobe (0.85 mV, about 0.1 step, low at tt), so there the flag starts about 0.1 step below code 31.0. Two trim runs at tt with IREF lowered, so that the search ends at code 31, are in doc/records.md: a target 0.25 step below code 31 stored 31 unflagged, and one a step above code 31 stored 31 flagged.
 
 The untrimmed error is the signed error at the reset code 13, read just before the search. The trimmed error is its magnitude at the code the search stored, comparator offset included. The search ran on the control logic in d_cosim against the transistor DAC at every corner and mismatch sample of the trim row.
 
@@ -167,7 +173,7 @@ The user ties trim_start high, holds rst_n low while the supply ramps and releas
 | 48 | HOLD falls (BIAS_WAIT_CYCLES): VBP comes down on ITRIM and the regulation loop takes VREG to its level |
 | 112 | ready rises (READY_WAIT_CYCLES = 64 more), and a pending search starts |
 | 128 | first comparator strobe |
-| 186 | trim_done rises (202 when the search ends at code 0 or 31) |
+| 186 | trim_done rises (200 when the search ends at code 0, 204 at code 31) |
 
 At 20 MHz the bias wait is 2.4 us and ready follows 5.6 us after the release. The waits are set from the startup and powerdown runs: VBC was within 10 mV of its level at most 0.58 us (startup, ss_cold) and 1.01 us (powerdown, tt) after bias enable (the OTA's bias, IBO, needs up to 1.94 us from VDD in its block bench), and both outputs were settled to 0.5 LSB at most 2.80 us (startup, ff_hot) after HOLD fell. A slower CLK stretches the waits in proportion.
 
@@ -211,7 +217,7 @@ The limit on the power-down current (1 uA) is stated at tt, and the other corner
 | decoder settles | while CLK is high |
 | latches open, outputs start to move | falling CLK edge, half a clock (25 ns) after the registering edge |
 | output settled to 0.5 LSB after a full-scale step, from the falling edge | 19.48 ns worst (ss_cold) |
-| search | 74 cycles from ready or from the trim_start edge (88 at an end of the range) |
+| search | 74 cycles from ready or from the trim_start edge (88 when it ends at code 0, 92 at code 31) |
 | bias wait and ready wait | 48 and 64 cycles after reset release or power_down falling |
 
 The latency from the registering edge to the output is therefore half a clock period plus the settling time. The decoder's inputs pass through kit delay gates, because the register and the latch clock share the rising edge and the new code must not reach the latches before they have closed.
