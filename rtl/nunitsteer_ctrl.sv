@@ -167,8 +167,8 @@ module nunitsteer_ctrl (
                             // sees the level the user gets. Code 0 keeps it off and reads code -0.5.
                             confirm <= 1'b1;
                             trial <= cmp_out;
-                            // The half-step cell that turns on at code 31 takes its gate charge
-                            // from the sink gate line, so that strobe settles 16 cycles like the first trial.
+                            // The half-step cell that turns on at code 31 takes its gate charge from
+                            // the sink gate line, so that strobe settles 16 cycles like the first trial.
                             if (!cmp_out) cycle <= 5'd0;
                         end else begin
                             search <= 1'b0;

@@ -24,7 +24,7 @@ module nunitsteer_ctrl_tb;
     localparam int LATER_CYCLES = LATER_SETTLE + DECISION_DELAY;
     localparam int SEARCH_CYCLES = FIRST_CYCLES + 4 * LATER_CYCLES;
     localparam int BOTTOM_CONFIRM_CYCLES = SEARCH_CYCLES + LATER_CYCLES;  // ending at code 0
-    localparam int TOP_CONFIRM_CYCLES = SEARCH_CYCLES + FIRST_CYCLES;     // at code 31, after the half step turns on
+    localparam int TOP_CONFIRM_CYCLES = SEARCH_CYCLES + FIRST_CYCLES;     // at code 31, half step back on
 
     localparam logic [4:0] RESET_CODE = 5'd13;
     localparam logic [4:0] FIRST_TRIAL = 5'b10000;

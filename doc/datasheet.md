@@ -226,7 +226,7 @@ The latency from the registering edge to the output is therefore half a clock pe
 
 ## Power
 
-The power bench runs the DAC at 20 MS/s with 64 seeded random codes at tt and averages the supply current over 3.2 us. In the CI run the DAC drew 1.039 mW, the 10 uA reference current and the kit buffers on the logic inputs included. The control logic runs in d_cosim there and draws no current, so the power row adds the routed logic's figure from the flow (OpenROAD's report at the tt Liberty, 20 MHz clock, activity 0.5 on the code inputs), 0.084 mW, for 1.123 mW in all. With the logic as kit cells the same bench gave 0.053 mW for the logic and 1.037 mW for the DAC (`make power_cells`, doc/records.md). The split by block below takes the array and the bias currents from their design values at the reset code, and the rest by difference.
+The power bench runs the DAC at 20 MS/s with 64 seeded random codes at tt and averages the supply current over 3.2 us. In the CI run the DAC drew 1.039 mW, the 10 uA reference current and the kit buffers on the logic inputs included. The control logic runs in d_cosim there and draws no current, so the power row adds the routed logic's figure from the flow (OpenROAD's report at the tt Liberty, 20 MHz clock, activity 0.5 on the code inputs), 0.084 mW, for 1.123 mW in all. With the logic as kit cells, on the logic with the trial flip-flop, the same bench gave 0.054 mW for the logic and 1.037 mW for the DAC (`make power_cells`, doc/records.md). The split by block below takes the array and the bias currents from their design values at the reset code, and the rest by difference.
 
 | Block | Power (mW) | Basis |
 |---|---|---|
@@ -235,7 +235,7 @@ The power bench runs the DAC at 20 MS/s with 64 seeded random codes at tt and av
 | IREF | 0.018 | 10 uA |
 | IBO and IBC | 0.016 | 5 uA and 4 uA |
 | OTA branches, decoder, latches, clock, comparator, input buffers | 0.053 | the power bench's 1.039 mW less the rows above |
-| control logic | 0.084 | flow, tt Liberty; 0.053 mW with the logic as kit cells |
+| control logic | 0.084 | flow, tt Liberty; 0.054 mW with the logic as kit cells |
 | total | 1.123 | power row |
 
 In power-down the DAC draws 0.006 uA at tt with CLK running (see Power-down and wake-up).

@@ -62,22 +62,22 @@ With the range recentred the found codes run from 2 (fs_hot_res_high) to 29 (ss_
 
 ## Power with the control logic in kit cells
 
-`make power_cells` runs benches/power_cells.sp at tt. It is the power bench with the routed control logic in place of d_cosim: the 279 cells of the flow's 6_final.v, converted by scripts/netlist_to_spice.py, with the same 64 seeded random codes at 20 MS/s as PWL sources (build/power_pwl.sp) through kit buffers. The cells drive the DAC's D, TRIM, SEARCH and CMP_CLK inputs directly, each with 20 fF for the route, and CMP_OUT returns to the logic. PD and HOLD are held low at the DAC, as in the power bench. The DAC, the logic and the bench's buffers have their own supplies, averaged from 2.1 us to 5.3 us.
+`make power_cells` runs benches/power_cells.sp at tt. It is the power bench with the routed control logic in place of d_cosim: the 291 cells of the flow's 6_final.v, converted by scripts/netlist_to_spice.py, with the same 64 seeded random codes at 20 MS/s as PWL sources (build/power_pwl.sp) through kit buffers. The cells drive the DAC's D, TRIM, SEARCH, TRIAL and CMP_CLK inputs directly, each with 20 fF for the route, and CMP_OUT returns to the logic. PD and HOLD are held low at the DAC, as in the power bench. The DAC, the logic and the bench's buffers have their own supplies, averaged from 2.1 us to 5.3 us.
 
-Run of 2026-12-26, 05:59 to 06:10 UTC, on the sources of commit ce70549 (waits of 48 and 64 cycles), extracted array, on six cores beside a CI run:
+Run of 2026-12-26, 14:17 to 14:31 UTC, on commit f59826f (the logic with its trial flip-flop), extracted array, beside one other simulation:
 
 | Supply | Power |
 |---|---|
-| DAC, with the 10 uA reference | 1.0365 mW |
-| control logic | 0.0531 mW |
+| DAC, with the 10 uA reference | 1.0366 mW |
+| control logic | 0.0536 mW |
 | bench buffers on the clock and the logic inputs | 0.0022 mW |
-| total | 1.0918 mW |
+| total | 1.0924 mW |
 
-No operating point fell back to a transient one. The flow's typical figure for the same logic (OpenROAD, activity 0.5 on the code inputs) was 0.0844 mW in the flow that the same make run built, so the figure that CI's power bench adds is 0.031 mW above the transistors.
+No operating point fell back to a transient one. The flow's typical figure for the same logic (OpenROAD, activity 0.5 on the code inputs) was 0.0855 mW in the flow that the same make run built, so the figure that CI's power bench adds is 0.032 mW above the transistors. The run before the trial flip-flop (commit ce70549, 279 cells) gave 0.0531 mW for the logic and 1.0918 mW in all.
 
 ## Model over 100 mismatch samples
 
-`make model_mismatch` ran once on 2026-12-25 from 22:40 to 23:03 UTC at tt (three cores), on the sources of commit 60d10b5, whose model bench, block decks and model are unchanged since. Each sample runs the model bench's block runs on the extracted array with its own mismatch seed, writes the model's parameters, and runs the model in Icarus at all 256 codes (static, each output single-ended, endpoint fit) and at eight coherent tones of 4096 samples at 20 MS/s. No run failed.
+`make model_mismatch` ran once on 2026-12-25 from 22:40 to 23:03 UTC at tt (three cores), on the sources of commit 60d10b5. The model, its bench and its block decks have since changed only in the control that takes the half step off (TRIAL in place of SEARCH), which these static and clocked code runs leave low. Each sample runs the model bench's block runs on the extracted array with its own mismatch seed, writes the model's parameters, and runs the model in Icarus at all 256 codes (static, each output single-ended, endpoint fit) and at eight coherent tones of 4096 samples at 20 MS/s. No run failed.
 
 | Figure | Mean | Sigma | Least | Largest |
 |---|---|---|---|---|
@@ -86,3 +86,18 @@ No operating point fell back to a transient one. The flow's typical figure for t
 | SFDR at 1.00098 MHz, worse output (dBc) | 67.26 | 0.46 | 64.68 | 67.50 |
 
 The SFDR at 13, 51, 411, 821, 1229, 1637 and 2047 cycles (0.06 to 10 MHz) is the same to 0.06 dB, with 64.68 dBc the least at any tone. The model is static with a first-order output, sampled 25 ns after each latch edge, so its spectrum holds the static nonlinearity and the 8-bit quantization and no dynamic error. Without mismatch (tt) it gives 67.4 dBc, the quantization's own spurs.
+
+## Trim search at the top end of the range
+
+`make trim_top_end` runs the trim bench (benches/trim.sp) at tt without mismatch, with IREF lowered so that the search ends at code 31. The full scale follows IREF, so the untrimmed level falls by about 22 % and code 31 lands just above or below the 0.5 V target. scripts/trim_iref_deck.py writes each copy of the deck with its IREF into build/study, and scripts/study_config.py writes a configuration with the cells and the extracted array of signoff/nunitsteer.toml. The step s of a run is 1/64 of its untrimmed full scale, and the target lies (0.5 V - full scale at code 31) / s from code 31.
+
+Run of 2026-12-26, 14:03 to 14:10 UTC, on commit f59826f, extracted array, beside one other simulation:
+
+| IREF | Untrimmed error | Stored code | trim_saturated | Trimmed error | Target against code 31 |
+|---|---|---|---|---|---|
+| 7.86 uA | -21.55 % | 31 | low | +0.31 % | 0.25 step below (code 30.75) |
+| 7.74 uA | -22.73 % | 31 | high | -1.20 % | 1.00 step above (code 32.0) |
+
+At 7.86 uA the target lies between codes 30.5 and 31.0, where code 31 is the nearest code and is not flagged. The bit-0 trial at code 31 read IOUTP at 0.49688 V, 3.1 mV below VREF, and the confirming strobe, 16 cycles after the half step turned on, at 0.50038 V, 0.38 mV above it. IOUTP settled to 0.50155 V, so the rest of the half step's turn-on took 1.17 mV of the 1.55 mV margin at this IREF (doc/design_notes/trim-top-end-confirm.md). At 7.74 uA the target lies half a step beyond the end of the range (code 31.5), and the flag is high.
+
+The two ngspice runs took 190 s and 199 s on one thread each, and the make target 402 CPU-seconds in all with the extraction of the array, so they stay outside CI.
