@@ -25,7 +25,8 @@ SWEEP_EDGE_NS = 1.0       # bit source edge into the kit input buffers
 SEARCH_WAIT_CYCLES = 112  # bias wait 48 and ready wait 64: the search starts on the edge that raises ready
 FIRST_STROBE_CYCLES = 16  # the first trial settles 16 cycles
 TRIAL_STROBE_CYCLES = 14  # 12 cycles of settling and the two cycles to the decision
-SEARCH_STROBES = 6        # five trials and the confirming strobe at an end code
+TOP_CONFIRM_CYCLES = 18   # at code 31 the half step turns on, and its strobe settles 16 cycles
+SEARCH_TRIALS = 5
 # A StrongARM decision on 2 mV takes up to about 8 ns at sf, -40 C, 1.62 V, and with trtol at 7 its
 # regeneration can turn the wrong way. A breakpoint every 0.25 ns for 15 ns after each strobe edge
 # holds the time step there, so the decision does not depend on the step control.
@@ -171,9 +172,13 @@ def edge_after_ns(time_ns):
 
 
 def search_strobe_edges_ns(start_ns):
-    """CLK edges of every strobe that a search started on the edge at start_ns can make."""
-    return [start_ns + (FIRST_STROBE_CYCLES + TRIAL_STROBE_CYCLES * index) * PERIOD_NS
-            for index in range(SEARCH_STROBES)]
+    """CLK edges of every strobe that a search started on the edge at start_ns can make: the five
+    trials, then the confirming strobe at code 0 or the later one at code 31."""
+    trials = [start_ns + (FIRST_STROBE_CYCLES + TRIAL_STROBE_CYCLES * index) * PERIOD_NS
+              for index in range(SEARCH_TRIALS)]
+    bottom = trials[-1] + TRIAL_STROBE_CYCLES * PERIOD_NS
+    top = trials[-1] + TOP_CONFIRM_CYCLES * PERIOD_NS
+    return trials + [bottom, top]
 
 
 def poweron_search_start_ns():

@@ -76,7 +76,7 @@ def test_the_wake_deck_inlines_its_includes_and_links_the_logic():
 def test_the_strobe_schedule_is_the_logic_count():
     # the power-on search starts on the 112th edge after rst_n, the trim search on the trim_start edge
     assert stimulus.poweron_search_start_ns() == 6670.0
-    assert stimulus.search_strobe_edges_ns(6670.0) == [7470.0, 8170.0, 8870.0, 9570.0, 10270.0, 10970.0]
+    assert stimulus.search_strobe_edges_ns(6670.0) == [7470.0, 8170.0, 8870.0, 9570.0, 10270.0, 10970.0, 11170.0]
     assert stimulus.trim_search_start_ns() == 2170.0
     assert stimulus.edge_after_ns(2170.0) == 2170.0
     assert stimulus.edge_after_ns(2170.1) == 2220.0

@@ -40,8 +40,8 @@ The 1.5 ns windows end before the latch forms its decision, which is why they di
 - measure/stimulus.py writes a breakpoint source (build/poweron_steps.sp, build/trim_steps.sp), not
   joined to the DAC, with a breakpoint every 0.25 ns for 15 ns after each CLK edge on which the logic
   can raise cmp_clk. The edges follow the logic's count: the search starts on the edge that raises
-  ready (112 cycles after rst_n) or on the trim_start edge, strobes after 16 cycles and then every 14,
-  six strobes at most with the confirming one.
+  ready (112 cycles after rst_n) or on the trim_start edge, strobes after 16 cycles and then every 14
+  for the five trials, and confirms 14 cycles later at code 0 or 18 cycles later at code 31.
 - The poweron and trim decks both run at `xtrtol=7` with these breakpoints.
 - poweron_post and trim_post print unguarded_strobes, the strobes that rise more than 2 ns after a
   window's edge or outside every window. A changed schedule in the logic fails its row, so the
