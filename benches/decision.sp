@@ -14,11 +14,14 @@ voffset source level pwl(0 -2m 380n -2m 381n 2m 580n 2m 581n -2m 780n -2m 781n 2
 xrref source vref vss sky130_fd_pr__res_high_po_5p73 l=16.5
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* CLOCK RUNNING AT THE DAC, as in the power-on search; SEARCH high closes the latch clock
+* CLOCK RUNNING AT THE DAC, as in the power-on search; SEARCH high closes the latch clock, and TRIAL
+* high turns the half step off, as in a trial
 vclk clks 0 pulse(0 {vdd} 20n 100p 100p 24.9n 50n)
 xclk clks clk vdd vss drive
-xcontrols trim0 trim1 trim2 trim3 trim4 search_low pd hold idle_clk cmp_out cmp_load vdd vss untrimmed_controls
+xcontrols trim0 trim1 trim2 trim3 trim4 search_low trial_low pd hold idle_clk cmp_out cmp_load vdd vss
++ untrimmed_controls
 xsearch vdd search vdd vss drive
+xtrial vdd trial vdd vss drive
 xcode static_clk d0 d1 d2 d3 d4 d5 d6 d7 vdd vss full_scale_code
 
 * STROBES through the bridge and buffer that the logic's cmp_clk takes
@@ -28,7 +31,7 @@ abridge [strobe_d] [bcmpclk] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 xcmpclk bcmpclk cmp_clk vdd vss drive
 
-xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search pd hold cmp_clk cmp_out
+xdut vdd vss clk d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 search trial pd hold cmp_clk cmp_out
 + iref vref ioutp ioutn nunitsteer
 xloadp ioutp vss output_load
 xloadn ioutn vss output_load
