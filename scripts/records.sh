@@ -75,7 +75,7 @@ trim_top_end)
     for iref in 7.86 7.74; do
         name="trim_iref_${iref/./u}"
         python3 scripts/trim_iref_deck.py "$iref" "build/study/$name.sp"
-        benches+=(--bench "$name=build/study/$name.sp")
+        benches+=(--bench "$name=build/study/$name.sp,python3 -m measure.trim_post")
     done
     python3 scripts/study_config.py signoff/nunitsteer.toml build/study/trim_top_end.toml --corners typical \
         "${benches[@]}"

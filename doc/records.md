@@ -101,3 +101,5 @@ Run of 2026-12-26, 14:03 to 14:10 UTC, on commit f59826f, extracted array, besid
 At 7.86 uA the target lies between codes 30.5 and 31.0, where code 31 is the nearest code and is not flagged. The bit-0 trial at code 31 read IOUTP at 0.49688 V, 3.1 mV below VREF, and the confirming strobe, 16 cycles after the half step turned on, at 0.50038 V, 0.38 mV above it. IOUTP settled to 0.50155 V, so the rest of the half step's turn-on took 1.17 mV of the 1.55 mV margin at this IREF (doc/design_notes/trim-top-end-confirm.md). At 7.74 uA the target lies half a step beyond the end of the range (code 31.5), and the flag is high.
 
 The two ngspice runs took 190 s and 199 s on one thread each, and the make target 402 CPU-seconds in all with the extraction of the array, so they stay outside CI.
+
+The target was run again from 14:57 to 15:05 UTC on the merged tree (commit after f59826f with the trim deck at xtrtol 7 and the breakpoints after every strobe, doc/design_notes/search-decision-step-control.md). Both runs gave the same stored codes, flags and errors to the digits above (+0.310 % unflagged at 7.86 uA, -1.204 % flagged at 7.74 uA), with six strobes each and every one inside its window.
