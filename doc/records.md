@@ -102,4 +102,4 @@ At 7.86 uA the target lies between codes 30.5 and 31.0, where code 31 is the nea
 
 The two ngspice runs took 190 s and 199 s on one thread each, and the make target 402 CPU-seconds in all with the extraction of the array, so they stay outside CI.
 
-The target was run again from 14:57 to 15:05 UTC on the merged tree (commit after f59826f with the trim deck at xtrtol 7 and the breakpoints after every strobe, doc/design_notes/search-decision-step-control.md). Both runs gave the same stored codes, flags and errors to the digits above (+0.310 % unflagged at 7.86 uA, -1.204 % flagged at 7.74 uA), with six strobes each and every one inside its window.
+The target was run again from 14:57 to 15:05 UTC on commit 23802b9 (the trim deck at xtrtol 7 and the breakpoints after every strobe, doc/design_notes/search-decision-step-control.md). Both runs gave the same stored codes, flags and errors to the digits above (+0.310 % unflagged at 7.86 uA, -1.204 % flagged at 7.74 uA), with six strobes each and every one inside its window.
