@@ -213,6 +213,17 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - logic bench at targets just inside and just outside both ends; poweron_wait fault caught by
        logic_bench. As first built, the extra strobe at code 31 saw code 30.5, because SEARCH kept
        the half step off, so every search that stored 31 was flagged; R23 and R26 cover the change.
+   * - R22
+     - A planted fault in a drawn block's schematic changes nothing that the DAC benches simulate:
+       once segment_row is drawn, decoder_order on the decoder's schematic generator leaves
+       model_agreement passing, and ota_polarity has the same gap once the OTA is drawn.
+     - high
+     - A fault in a drawn block patches its schematic and its layout script alike and builds both
+       (``make netlists layout``).
+     - not built yet: only unit_array is drawn, so decoder_order and ota_polarity still patch the
+       schematics that every DAC bench simulates and are caught there. The row belongs to the drawn
+       OTA and segment row, which stand in ``signoff/pending`` (regulating_ota_block and the
+       segment row).
    * - R23
      - The model still removes the half step on SEARCH, so with TRIAL in the transistors its
        confirming strobe at code 31 reads 30.5, and the logic bench either passes flags that the
@@ -223,6 +234,25 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - logic bench at targets 0.1 step either side of code -0.5 and of code 31.0 (targets -0.4,
        -0.6, 30.9 and 31.1), against the boundaries the Trim section of the datasheet states;
        ``tests/test_model_known.py`` with TRIAL high, and with SEARCH high alone.
+   * - R24
+     - The glitch budget cannot close with the switches as built: at 127 to 128 four binary pairs
+       leave IOUTP and one unary pair arrives, about 8 fC (8 pV*s) net, and the P side's NOR sits
+       one inverter deeper than the N side, 30 ps (tt) to 70 ps (ss_cold), 2 pV*s alone.
+     - medium
+     - The glitch budget counts the net switch charge at the carry and the delay between the two
+       directions; switch_skew runs 127 to 128 and back and compares segments leaving and arriving.
+     - not built yet: the glitch bench on the whole DAC and the switch_skew row on segment_row come
+       with the drawn segment row and stand in ``signoff/pending``.
+   * - R25
+     - The routed logic on the macro's one VDD ring draws about 24 uA in power-down with CLK
+       running (some 47 flip-flops), against the 1 uA row, while the row, run with the logic in
+       d_cosim, still passes.
+     - medium
+     - The routed logic gets its own supply pins (DVDD, DVSS); pd_current is VDD's current, and the
+       datasheet gives the logic's clocked current beside it.
+     - not built yet: the macro's configuration and the datasheet's power-down table come with the
+       macro and stand in ``signoff/pending``. Today the powerdown bench reads the DAC's own VDD
+       (vdac), apart from the logic, which runs in d_cosim.
    * - R26
      - With TRIAL low for both confirming strobes, a load 0.3 step below code 0 stores 0, the
        nearest code, with 0.5 % error, and is flagged.
