@@ -103,3 +103,15 @@ At 7.86 uA the target lies between codes 30.5 and 31.0, where code 31 is the nea
 The two ngspice runs took 190 s and 199 s on one thread each, and the make target 402 CPU-seconds in all with the extraction of the array, so they stay outside CI.
 
 The target was run again from 14:57 to 15:05 UTC on commit 23802b9 (the trim deck at xtrtol 7 and the breakpoints after every strobe, doc/design_notes/search-decision-step-control.md). Both runs gave the same stored codes, flags and errors to the digits above (+0.310 % unflagged at 7.86 uA, -1.204 % flagged at 7.74 uA), with six strobes each and every one inside its window.
+
+## Search decisions at sf, -40 C, 1.62 V
+
+`make crossings` now also runs the decision, poweron and trim benches at sf, -40 C, 1.62 V (typical resistors), where the comparator decides slowest. These lines were run alone through `signoff sim` on the crossings configuration of scripts/study_config.py, on commit 558021d from 15:27 to 15:47 UTC on 2026-12-26, the unit array extracted and the other blocks on schematics, beside two other simulations.
+
+| Bench | Samples | Result |
+|---|---|---|
+| decision | none | 0 wrong decisions at +-2 mV, the input within 0.0003 mV of +-2 mV |
+| poweron | none | code 17, 0.194 % after trim, 5 strobes, none early and none outside its window |
+| trim | 1 to 5 | codes 17, 17, 17, 17, 16; untrimmed -5.51, -5.03, -5.40, -6.32, -5.13 %; trimmed 0.306, 0.679, 0.162, 0.555, 0.656 %; every strobe inside its window |
+
+The power-on search at this corner stores the code of the trim bench without mismatch (17), where the deck at xtrtol 7 without the breakpoints stored 18 with 1.29 % (doc/design_notes/search-decision-step-control.md).
