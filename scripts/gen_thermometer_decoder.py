@@ -40,10 +40,12 @@ def build():
         sch.device(f"sky130_stdcells/{kind}.sym", x, y, f"name={name} {SUPPLIES}", pins)
 
     # The code register and the latch clock share the rising CLK edge, so every input waits in a
-    # delay gate until the latches have closed.
+    # delay cell until the latches have closed. The cell is clkdlybuf4s50_1 and not dlygate4sd3_1,
+    # whose W=0.42 L=0.5 HVT PMOS loses its threshold at full VDS in the kit's ss models (0.51 uA
+    # with its gate at VDD at 105 C and 1.62 V, and a shorter delay at ss_cold than at tt).
     for bit in range(8):
-        cell("dlygate4sd3_1", f"XH{bit}", -300, 150 * bit, f"DD{bit}", f"D{bit}")
-    sch.text(-300, -60, "dlygate4sd3_1: hold time against the latch clock")
+        cell("clkdlybuf4s50_1", f"XH{bit}", -300, 150 * bit, f"DD{bit}", f"D{bit}")
+    sch.text(-300, -60, "clkdlybuf4s50_1: hold time against the latch clock; no W=0.42 L=0.5 HVT PMOS, which leaks at ss")
 
     cell("buf_2", "XB7", 0, 0, "D7B", "DD7")
     sch.text(0, -60, "buf_2: D7 fans out to 15 gates")
