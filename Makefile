@@ -21,7 +21,7 @@ $(error PDK_ROOT is $(PDK_ROOT), which lacks the SKY130 kit file $(firstword $(K
 endif
 endif
 
-.PHONY: all requirements netlists generated layout layout-png rtl stimuli flow test crossings mismatch_200 model_mismatch power_cells plots clean
+.PHONY: all requirements netlists generated layout layout-png rtl stimuli flow test crossings mismatch_200 model_mismatch power_cells powerdown_records plots clean
 
 all: requirements netlists layout rtl stimuli flow
 
@@ -140,6 +140,9 @@ model_mismatch: all
 
 power_cells: all
 	bash scripts/records.sh power_cells
+
+powerdown_records: all
+	bash scripts/records.sh powerdown
 
 clean:
 	rm -rf build

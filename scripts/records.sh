@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Runs outside CI whose figures are recorded in doc/records.md: the crossings of the
 # specification's ranges, the drain difference over 200 mismatch samples, the model's INL, DNL
-# and spectrum over 100 mismatch samples, and the power with the control logic in kit cells.
+# and spectrum over 100 mismatch samples, the power with the control logic in kit cells, and the
+# power-down supply by block with the decoder's hold margin.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -63,8 +64,20 @@ power_cells)
         --bench power_cells=benches/power_cells.sp
     sim build/study/power_cells.toml power_cells tt 0
     ;;
+powerdown)
+    python3 scripts/study_config.py signoff/nunitsteer.toml build/study/powerdown.toml --corners all \
+        --command "powerdown_probe=powerdown:python3 -m measure.powerdown_probe" \
+        --command "hold_margin=powerdown:python3 -m measure.hold_margin"
+    for corner in tt ss_cold ff_hot ss_cold_res_low ff_hot_low_supply ff_cold_res_high fs_hot_res_high \
+        ss_hot_res_high_low_supply; do
+        sim build/study/powerdown.toml powerdown_probe "$corner" 0
+        sim build/study/powerdown.toml hold_margin "$corner" 0
+    done
+    # the whole bench at the slow hot crossing
+    sim build/study/powerdown.toml powerdown ss_hot_res_high_low_supply 0
+    ;;
 *)
-    echo "usage: records.sh crossings|mismatch_200|model_mismatch|power_cells" >&2
+    echo "usage: records.sh crossings|mismatch_200|model_mismatch|power_cells|powerdown" >&2
     exit 2
     ;;
 esac

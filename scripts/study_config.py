@@ -59,6 +59,17 @@ def study(source, corners, benches=()):
     return "\n".join(lines)
 
 
+def signoff_corners(source):
+    """The corners of a sign-off configuration, from the files it includes."""
+    with open(source, "rb") as handle:
+        config = tomllib.load(handle)
+    corners = list(config.get("corner", []))
+    if "include" in config:
+        with open(config["include"], "rb") as handle:
+            corners += tomllib.load(handle).get("corner", [])
+    return corners
+
+
 def bench_cells(source, name):
     with open(source, "rb") as handle:
         config = tomllib.load(handle)
@@ -72,7 +83,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("source")
     parser.add_argument("output")
-    parser.add_argument("--corners", choices=("crossings", "typical"), default="crossings")
+    parser.add_argument("--corners", choices=("crossings", "typical", "all"), default="crossings",
+                        help="all: the source's own corners and the crossings")
     parser.add_argument("--bench", action="append", default=[], help="NAME=DECK[,POST] added to the benches")
     parser.add_argument("--command", action="append", default=[],
                         help="NAME=BENCH:COMMAND, a command bench on the cells of the configuration's bench BENCH")
@@ -86,7 +98,8 @@ def main():
         name, rest = text.split("=", 1)
         source, command = rest.split(":", 1)
         extra.append({"name": name, "command": command, "cell": bench_cells(arguments.source, source)})
-    corners = CROSSINGS if arguments.corners == "crossings" else TYPICAL
+    corners = {"crossings": CROSSINGS, "typical": TYPICAL,
+               "all": signoff_corners(arguments.source) + CROSSINGS}[arguments.corners]
     os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
     with open(arguments.output, "w") as handle:
         handle.write(study(arguments.source, corners, extra))
