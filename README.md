@@ -87,9 +87,10 @@ Runs too long for CI are make targets, and their figures are recorded in doc/rec
 |---|---|---|
 | devices | each device type at its size and current, with body bias | VSG, threshold and Vdsat (no row) |
 | dc | top with CLK low: a binary search of TRIM on operating points to 0.5 V full scale, the sizing rules at full scale, then every code held 16 ns (24 ns where a unary segment turns on) in one transient | inl_lsb dnl_lsb sat_margin_mv drain_difference_mv |
-| trim | top with PD and HOLD low and CLK low at the DAC, the control logic in d_cosim with both waits at 2 cycles, reset code, then the SAR search | fs_error_untrimmed_pct fs_error_pct trim_code search_finished trim_saturated |
+| trim | top with PD and HOLD low and CLK low at the DAC, the control logic in d_cosim with both waits at 2 cycles, reset code, then the SAR search; xtrtol 7 with the time step held for 15 ns after every strobe | fs_error_untrimmed_pct fs_error_pct trim_code search_finished trim_saturated unguarded_strobes |
 | startup | top with the control logic, supply ramp from 0 V over 1 us, rst_n released 0.1 us after it, code 255, no search, 10.5 us after the supply is up | settled_us drain_difference_mv bias_up_us overshoot_pct ready_us |
-| poweron | top with the control logic, supply ramp over 1 us, rst_n released 0.1 us after it with trim_start held high, the search at code 255 | fs_error_pct trim_code ready_us early_strobes |
+| poweron | top with the control logic, supply ramp over 1 us, rst_n released 0.1 us after it with trim_start held high, the search at code 255; xtrtol 7 with the time step held for 15 ns after every strobe | fs_error_pct trim_code ready_us early_strobes unguarded_strobes |
+| decision | top at code 255 with SEARCH and TRIAL high and CLK running, VREF 2 mV below, above, below and above IOUTP's operating point, four strobes through the logic's bridge, at the step settings of the trim and poweron benches | wrong_decisions input_error_mv |
 | powerdown (command) | the top at code 255 and the reset trim code on an operating point (the level before power-down); then the top with the control logic from the power-down operating point (PD and HOLD forced high for the first 200 ns, VBC where its diode leaves it), IREF on its own source, CLK running, power_down falling at 0.6 us | pd_current_ua wake_us wake_error_lsb overshoot_pct bias_up_us |
 | function | top with the control logic, 32 codes with every major carry, sampled at the end of each period | error_lsb |
 | power | top with the control logic in d_cosim, 64 seeded random codes, plus the routed logic's typical power from the flow | power_mw analog_power_mw logic_power_mw |
