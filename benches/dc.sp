@@ -103,6 +103,10 @@ end
 echo "trim_code = $best"
 
 * FULL-SCALE OPERATING POINT FOR THE SIZING RULES
+* The search leaves a plot for every trial, and the probe's device lookups slow down with each
+* plot kept (a minute on the extracted array against a second). Its results are in shell variables,
+* so the plots can go.
+destroy all
 op
 echo "full_scale_v = $&v(ioutp)"
 listing e > devices.lst

@@ -6,7 +6,7 @@ The dc bench first swept the code with one `.dc` analysis whose bit sources fed 
 
 ## Cause
 
-Each code step flips rail-to-rail logic (input buffers, decoder, the latch and the cross-coupled NOR driver of each switched segment) in a single Newton solve from the previous point, which does not converge without stepping.
+The sign-off run starts ngspice with HSPICE compatibility (`ngbehavior=hsa`), and in that mode `.dc` solves a full operating point at every point instead of starting from the last solution. A full operating point of the whole DAC needs gmin stepping, so every point paid for it, also where no bit moved. We first blamed the rail-to-rail logic that each step flips in one solve. With the compatibility flags cleared the sweep does continue from the last point, but at tt about one step in seven still falls back to a full operating point, most of them at high codes (dc-sweep-continuation.md).
 
 ## Fix
 
