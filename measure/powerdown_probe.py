@@ -100,15 +100,19 @@ def main():
     run_ngspice(directory, "blocks.sp", "blocks.log")
     currents = printed(os.path.join(directory, "blocks.log"), r"^(\w+)\s*=\s*(\S+)")
 
-    # DEVICE CURRENTS: every device with a channel terminal on a block's VDD
+    # DEVICE CURRENTS: every device with a channel terminal on a block's VDD, averaged like the blocks
+    # A kit cell's device drawn with its drain on VPWR can read a channel current that no block
+    # draws, so the table locates a path and the block currents are the figures.
     with open(os.path.join(directory, "listing.txt")) as handle:
         devices = supplied_devices(handle.read())
-    prints = "".join(f"print @{name}[id] >> devices.txt\n" for name, *_ in devices)
+    saves = " ".join(f"@{name}[id]" for name, *_ in devices)
+    averages = "".join(f"meas tran device{index} avg @{name}[id] from={WINDOW_NS[0]}n to={WINDOW_NS[1]}n\n"
+                       for index, (name, *_) in enumerate(devices))
     with open(os.path.join(directory, "devices.sp"), "w") as handle:
-        handle.write(header + f".control\nsave i(vdac)\ntran 1n {WINDOW_NS[1]}n\necho > devices.txt\n" + prints
-                     + ".endc\n.end\n")
+        handle.write(header + f".control\nsave {saves}\ntran 1n {WINDOW_NS[1]}n\n{averages}.endc\n.end\n")
     run_ngspice(directory, "devices.sp", "devices.log")
-    drain = printed(os.path.join(directory, "devices.txt"), r"^@(\S+)\[id\]\s*=\s*(\S+)")
+    averaged = printed(os.path.join(directory, "devices.log"), r"^device(\d+)\s*=\s*(\S+)")
+    drain = {devices[int(index)][0]: value for index, value in averaged.items()}
 
     figure("vdd_current_na", currents["vdac"] * 1e9, 3)
     for group in groups:
