@@ -23,7 +23,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 | regulating_ota | NMOS-input folded cascode biased from IBO, 3.2 pF MIM compensation; PD pulls its bias lines to their off rails, HOLD parks VREG at VSS |
 | trim_array | IREF diode, ITRIM of 50.5 fixed steps, a half step and five gate-switched binary cells, fixed IBO and IBC sinks; PD turns every sink off and pulls VBP to VDD; HOLD pulls VBP to VDD and joins a start path (eight copies of the VBC diode with their own 32 uA sink) to VBC |
 | latch_driver | transmission-gate latch, cross-coupled NOR driver, switch pair sized by the segment's weight |
-| thermometer_decoder | kit static CMOS cells, a delay gate on every input, matched buffers on the binary bits |
+| thermometer_decoder | kit static CMOS cells, a kit delay buffer (clkdlybuf4s50_1) on every input, matched buffers on the binary bits |
 | strongarm_comparator | PMOS-input StrongARM latch with a NOR set-reset latch that holds the decision |
 | nunitsteer_ctrl | input register, power sequencer, trim sequencer with the 5-bit SAR, comparator clock (SystemVerilog, routed with OpenROAD) |
 
@@ -81,7 +81,7 @@ The results are taken at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -
 
 ## Results
 
-The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit f2d768c, on two cores, on 2026-12-26 from 05:35 to 07:06 UTC, where both configurations ended SIGNOFF PASS and all five planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them. A later run of `bash .ci/run` in a clean clone of commit 0f20d47 with an empty HOME, on eight cores, on 2026-12-26 from 07:51 to 08:23 UTC (31.5 minutes), ended the same way, with the same tables except the untrimmed error, which that commit reads 5.5 ns earlier (-0.5581 % against -0.5582 % at tt sample 1). The commits between f2d768c and 0f20d47 change documents, comments, the plot script, the run-folder preparation of the model and powerdown command benches and that read time, and the commits after 0f20d47 change only documents.
+The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit f2d768c, on two cores, on 2026-12-26 from 05:35 to 07:06 UTC, where both configurations ended SIGNOFF PASS and all five planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them. A later run of `bash .ci/run` in a clean clone of commit 0f20d47 with an empty HOME, on eight cores, on 2026-12-26 from 07:51 to 08:23 UTC (31.5 minutes), ended the same way, with the same tables except the untrimmed error, which that commit reads 5.5 ns earlier (-0.5581 % against -0.5582 % at tt sample 1). The commits between f2d768c and 0f20d47 change documents, comments, the plot script, the run-folder preparation of the model and powerdown command benches and that read time, and the commits after 0f20d47 change only documents up to c6ea1ef. That commit replaces the decoder's input delay cells, and the figures rerun on it are given under Power-down and wake-up and in doc/records.md.
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The figures come from the CI run named in the README: `bash .ci/run` in a clean 
 | violations left after detailed routing of the logic | 0 | count | 0 (no corner) |  |  | OpenROAD flow |
 | unit_array alone: INL of the segment currents summed by code | at most 1 LSB | LSB | 0.166 | 0.187 | 0.150 | transistors, array extracted |
 
-The power-down current at ff_hot (1.74 uA) is leakage of the array and the bias at 105 C; the limit is stated at tt only. The model agreement row compares the model with the top both at the 16 codes with the reset trim code and at code 255 with trim codes 0 and 31, where the two agreed within 0.1 uV at tt. The model's output conductances were measured with segment 7, whose cascode node the regulation follows, on either output (+2.3 pS and +178.5 pS for a unary segment at tt); the larger set moves a level by 0.00066 LSB at full scale (doc/design_notes/model-negative-conductance.md).
+The power-down current at ff_hot (1.74 uA) is leakage, mostly of one minimum-length PMOS in each of the 19 segment latches, and the limit is stated at tt only. The ss_cold figure of that row (0.144 uA) came from the decoder's former delay cells, and with the present ones the DAC draws less than 0.0001 uA there (see Power-down and wake-up). The model agreement row compares the model with the top both at the 16 codes with the reset trim code and at code 255 with trim codes 0 and 31, where the two agreed within 0.1 uV at tt. The model's output conductances were measured with segment 7, whose cascode node the regulation follows, on either output (+2.3 pS and +178.5 pS for a unary segment at tt); the larger set moves a level by 0.00066 LSB at full scale (doc/design_notes/model-negative-conductance.md).
 
 ![INL and DNL against code](plots/inl_dnl.png)
 
@@ -123,7 +123,7 @@ The SFDR row is that of the static model with its first-order output, sampled at
 
 ![Model spectrum at 1.00098 MHz](plots/model_spectrum.png)
 
-Records too long for CI are in doc/records.md, each with its run: the crossings of the specification's ranges, the drain difference over 200 mismatch samples, the model over 100 mismatch samples and the power with the logic in kit cells.
+Records too long for CI are in doc/records.md, each with its run: the crossings of the specification's ranges, the drain difference over 200 mismatch samples, the model over 100 mismatch samples, the power with the logic in kit cells and the power-down current by corner and block.
 
 ## Trim
 
@@ -191,9 +191,8 @@ power_down high, after the two-flop synchroniser, raises PD and HOLD and drops r
 
 When power_down falls the same bias wait and ready wait run (HOLD falls on cycle 48, ready rises on cycle 112), and a pending search starts at ready. In power-down VBC drifts towards VDD on its diode, and the start path brings it back while HOLD is high.
 
-| Figure (powerdown bench) | tt | ss_cold | ff_hot |
+| Figure (powerdown bench, CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VDD current in power-down, CLK running at 20 MHz, IREF on its own source | 0.006 uA | 0.144 uA | 1.741 uA |
 | VBC in power-down, where its diode leaves it | 1.733 V | 1.307 V | 1.975 V |
 | VBC within 10 mV of its level, from power_down falling | 1.01 us | 0.95 us | 1.00 us |
 | ready, from power_down falling | 5.67 us | 5.67 us | 5.67 us |
@@ -201,7 +200,16 @@ When power_down falls the same bias wait and ready wait run (HOLD falls on cycle
 | full-scale difference at the end of the run | 0.0002 LSB | 0.0001 LSB | 0.0003 LSB |
 | largest output overshoot, in % of full scale | 0.15 | 0.10 | 1.08 |
 
-The limit on the power-down current (1 uA) is stated at tt, and the other corners print it.
+The VDD current in power-down, with CLK running at 20 MHz and IREF on its own source, is limited to 1 uA at tt, and the other corners print it. The figures below are the powerdown bench with the decoder's present delay cells (commit c6ea1ef, 2026-12-26, doc/records.md). The CI run, on the former cells, read 0.006 uA at tt, 0.144 uA at ss_cold and 1.741 uA at ff_hot.
+
+| Corner | VDD current in power-down |
+|---|---|
+| tt | 0.0062 uA |
+| ss_cold | below 0.0001 uA |
+| ff_hot | 1.743 uA |
+| ss, 105 C, 1.62 V, high resistors and capacitors | 0.018 uA |
+
+Leakage orders these as expected, highest at ff_hot, where the 19 segment latches draw 1.52 uA. The DAC's other blocks stay below 0.5 uA together at every corner and crossing of the specification's ranges that the power-down probe ran (doc/records.md). The control logic is not included.
 
 ## Timing
 
@@ -214,7 +222,7 @@ The limit on the power-down current (1 uA) is stated at tt, and the other corner
 | search | 74 cycles from ready or from the trim_start edge (88 at an end of the range) |
 | bias wait and ready wait | 48 and 64 cycles after reset release or power_down falling |
 
-The latency from the registering edge to the output is therefore half a clock period plus the settling time. The decoder's inputs pass through kit delay gates, because the register and the latch clock share the rising edge and the new code must not reach the latches before they have closed.
+The latency from the registering edge to the output is therefore half a clock period plus the settling time. The decoder's inputs pass through kit delay buffers, because the register and the latch clock share the rising edge and the new code must not reach the latches before they have closed. With a clock-to-output time of 0.3 ns for the register, the first decoder output moves at least 300 ps after the latch clock's rising edge at every corner and crossing run, and the last within 1.01 ns of it (doc/design_notes/thermometer_decoder-delay-cells.md).
 
 ![Full-scale step and return at 20 MS/s, ss_cold](plots/settle.png)
 

@@ -60,6 +60,51 @@ With the range recentred the found codes run from 2 (fs_hot_res_high) to 29 (ss_
 - At ss_cold_res_low the trim raises the current to 1.25 of nominal, and the least saturation margin (at a unit source) falls to 90.8 mV, against 50 mV.
 - At ff_cold_res_high the trim lowers the current, and the least mirror overdrive is 205.1 mV against the measurement's 200 mV rule. No row holds the overdrive, and the sizing rules reported no violation.
 
+## Power-down current by corner
+
+The powerdown bench reads pd_current_ua as the DAC's average VDD current from 350 ns to 550 ns, with the DAC started from its power-down operating point, CLK running at 20 MHz and IREF on its own source. `make powerdown_records` runs it at the slow hot crossing. At every sign-off corner and crossing it also runs the power-down probe (measure/powerdown_probe.py) and the hold margin bench (measure/hold_margin.py), on the configuration that scripts/study_config.py writes with `--corners all`. The probe holds the DAC as the bench does (PD and HOLD high, code 255, trim code 13), strobes the comparator once, keeps CLK low, feeds each block's VDD through its own zero-volt source and averages from 400 ns to 600 ns, so it gives the DC current of each block and device. Commit c6ea1ef replaced the decoder's input delay cells, dlygate4sd3_1, by clkdlybuf4s50_1 (doc/design_notes/thermometer_decoder-delay-cells.md). The figures before it come from the same benches with `--delay-cell dlygate4sd3_1` or from commit f123aee.
+
+| Corner | pd_current_ua with dlygate4sd3_1 | pd_current_ua with clkdlybuf4s50_1 |
+|---|---|---|
+| tt | 0.006 (1) | 0.0062 (3) |
+| ss_cold | 0.1437 (2) | below 0.0001 (4) |
+| ff_hot | 1.741 (1) | 1.743 (5) |
+| ss_hot_res_high_low_supply (ss, 105 C, 1.62 V, high R and C) | 4.0672 (6) | 0.0175 (7) |
+
+1. The CI run of f2d768c named in the README.
+2. `signoff sim signoff/nunitsteer.toml powerdown --corner ss_cold` on commit f123aee, 2026-12-26, 13:29 to 13:37 UTC, 478 CPU-s.
+3. The same with `--corner tt` and the decoder of c6ea1ef, 15:11 to 15:19 UTC, 450 CPU-s.
+4. The same with `--corner ss_cold`, 14:50 to 14:59 UTC, 525 CPU-s.
+5. The same with `--corner ff_hot`, 15:00 to 15:08 UTC, 453 CPU-s.
+6. `signoff sim build/study/pd_cross.toml powerdown --corner ss_hot_res_high_low_supply` on commit f123aee, the configuration written by `python3 scripts/study_config.py signoff/nunitsteer.toml build/study/pd_cross.toml --corners crossings`, 14:27 to 14:35 UTC, 493 CPU-s.
+7. `bash scripts/records.sh powerdown` on commit 1faa211, its last run, 16:26 to 16:34 UTC (the whole record took 1674 CPU-s).
+
+The wake figures did not move (doc/design_notes/thermometer_decoder-delay-cells.md, Other rows). Averaged over the two halves of the window in the wake.raw of runs 2, 6 and 7, i(vdac) read 143.69 and 143.69 nA at ss_cold before the change, and at the slow hot crossing 4028 and 4105 nA, so the old current was DC. After the change the halves at the slow hot crossing read -10 and +44 nA: below some 50 nA the window resolves the charge of the clock edges, not the DC current.
+
+The probe by block, in nA (dlygate4sd3_1 / clkdlybuf4s50_1 where the two differ), on commit 8141cc1 with the configuration of the record above: `signoff sim build/study/powerdown.toml powerdown_probe --corner CORNER` for each corner (2026-12-26, 16:35 to 16:43 UTC, 481 CPU-s for the eight), and the same on build/study/powerdown_before.toml, written with `--command "powerdown_probe=powerdown:python3 -m measure.powerdown_probe --delay-cell dlygate4sd3_1"` (16:35 to 16:43 UTC, 459 CPU-s):
+
+| Corner | VDD | decoder | latches | comparator | other blocks |
+|---|---|---|---|---|---|
+| tt | 8.82 / 8.74 | 0.44 / 0.43 | 5.02 | 2.46 / 2.44 | 0.9 |
+| ss_cold | 146.39 / 2.66 | 144.00 / 0.31 | 0.33 | 1.36 / 1.34 | 0.7 |
+| ff_hot | 1935.8 / 1937.4 | 7.7 / 9.3 | 1522.0 | 389.6 | 16.5 |
+| ss_cold_res_low | 146.35 / 2.55 | 144.00 / 0.31 | 0.33 | 1.34 / 1.31 | 0.6 |
+| ff_hot_low_supply | 972.6 / 973.4 | 5.4 / 6.3 | 854.7 | 98.3 | 14.2 |
+| ff_cold_res_high | 4.74 / 4.75 | 0.66 | 1.34 | 1.66 / 1.67 | 1.1 |
+| fs_hot_res_high | 1108.5 / 1186.1 | 7.1 | 1001.8 | 78.7 / 156.0 | 21.0 |
+| ss_hot_res_high_low_supply | 4113.7 / 50.1 | 4061.5 / 0.54 | 38.7 | 7.4 / 4.8 | 6.1 |
+
+The devices that carry these currents, from the probe's device table (devices_table.txt in each run folder):
+
+- With dlygate4sd3_1 the decoder's current is device X6 of each of the eight delay cells (pfet_01v8_hvt W=0.42 L=0.5, gate at VDD, drain at VSS): 17.96 nA at ss_cold and ss_cold_res_low, 507.61 nA at ss_hot_res_high_low_supply, and below 0.1 pA at tt and at the fast corners.
+- With clkdlybuf4s50_1 no decoder device carries more than 0.27 nA at any corner.
+- The latches' current is device XMI1P of each of the 19 latch drivers (pfet_01v8 W=0.84 L=0.15, gate at VDD at code 255): 75.11 nA at ff_hot, 40.54 nA at ff_hot_low_supply, 48.52 nA at fs_hot_res_high and 1.80 nA at ss_hot_res_high_low_supply.
+- The comparator's share depends on the decision that its set-reset latch holds, so the probe, which strobes it once, and the bench, which does not, differ by some 0.2 uA at ff_hot.
+
+The trim array, the OTA, the unit array, the kit cells of the latch clock and the comparator's clock buffer draw at most 21.2 nA together at any corner. IREF's own source is not part of these figures, and its 10 uA flows through the IREF diode to VSS.
+
+The hold margin bench at the same corners is in doc/design_notes/thermometer_decoder-delay-cells.md (Fix).
+
 ## Power with the control logic in kit cells
 
 `make power_cells` runs benches/power_cells.sp at tt. It is the power bench with the routed control logic in place of d_cosim: the 279 cells of the flow's 6_final.v, converted by scripts/netlist_to_spice.py, with the same 64 seeded random codes at 20 MS/s as PWL sources (build/power_pwl.sp) through kit buffers. The cells drive the DAC's D, TRIM, SEARCH and CMP_CLK inputs directly, each with 20 fF for the route, and CMP_OUT returns to the logic. PD and HOLD are held low at the DAC, as in the power bench. The DAC, the logic and the bench's buffers have their own supplies, averaged from 2.1 us to 5.3 us.

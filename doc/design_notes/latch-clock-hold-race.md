@@ -14,3 +14,5 @@ The code register and the latch clock share the rising CLK edge. The code left t
 - The benches give the register a clock-to-output delay of 300 ps, near a kit flip-flop's.
 
 The function bench then measured 0.0005 LSB at tt.
+
+The delay gates were later replaced by clkdlybuf4s50_1, because the ss model of dlygate4sd3_1 made it conduct in power-down and run faster at ss_cold than at tt (doc/design_notes/thermometer_decoder-delay-cells.md).
