@@ -139,25 +139,27 @@ When the search ends at code 0 or 31 it adds one more strobe at that code and ra
 
 The top end therefore flags from code 31.0, half a step before a target leaves the range. A target between codes 30.5 and 31.0 stores 31 with trim_saturated low. One between 31.0 and 31.5 also stores 31, the nearest code, within half a step, but with trim_saturated high. On transistors the output has not quite recovered from the half step's turn-on at the strobe (0.85 mV, about 0.1 step, low at tt), so there the flag starts about 0.1 step below code 31.0. Two trim runs at tt with IREF lowered, so that the search ends at code 31, are in doc/records.md: a target 0.25 step below code 31 stored 31 unflagged, and one a step above code 31 stored 31 flagged.
 
-The untrimmed error is the signed error at the reset code 13, read just before the search. The trimmed error is its magnitude at the code the search stored, comparator offset included. The search ran on the control logic in d_cosim against the transistor DAC at every corner and mismatch sample of the trim row.
+The untrimmed error is the signed error at the reset code 13, read just before the search. The trim and poweron benches run at xtrtol 7 with breakpoints every 0.25 ns for 15 ns after each strobe, and the decision bench shows that setting deciding 2 mV right at every corner (doc/design_notes/search-decision-step-control.md). The trimmed error is its magnitude at the code the search stored, comparator offset included. The search ran on the control logic in d_cosim against the transistor DAC at every corner and mismatch sample of the trim row.
 
 | Corner | Sample | Untrimmed error (%) | Code found | Trimmed error (%) |
 |---|---|---|---|---|
-| tt | 1 | -0.56 | 13 | 0.57 |
-| tt | 2 | -0.56 | 14 | 1.00 |
-| tt | 3 | +0.43 | 13 | 0.42 |
-| tt | 4 | -0.57 | 13 | 0.58 |
-| tt | 5 | -0.66 | 13 | 0.67 |
-| ss_cold | 1 | +6.78 | 9 | 0.11 |
-| ss_cold | 2 | +6.71 | 9 | 0.21 |
-| ss_cold | 3 | +7.96 | 8 | 0.33 |
-| ss_cold | 4 | +6.69 | 9 | 0.12 |
-| ss_cold | 5 | +6.57 | 9 | 0.03 |
-| ff_hot | 1 | -9.54 | 20 | 0.11 |
-| ff_hot | 2 | -9.49 | 20 | 0.53 |
-| ff_hot | 3 | -8.75 | 19 | 0.26 |
-| ff_hot | 4 | -9.50 | 20 | 0.33 |
-| ff_hot | 5 | -9.58 | 20 | 0.25 |
+| tt | 1 | -0.11 | 14 | 1.52 |
+| tt | 2 | +0.37 | 13 | 0.36 |
+| tt | 3 | -0.04 | 13 | 0.05 |
+| tt | 4 | -0.77 | 13 | 0.78 |
+| tt | 5 | +0.30 | 13 | 0.29 |
+| ss_cold | 1 | +7.33 | 9 | 0.61 |
+| ss_cold | 2 | +7.88 | 8 | 0.48 |
+| ss_cold | 3 | +7.47 | 8 | 0.89 |
+| ss_cold | 4 | +6.42 | 9 | 0.14 |
+| ss_cold | 5 | +7.77 | 8 | 0.52 |
+| ff_hot | 1 | -9.19 | 20 | 0.84 |
+| ff_hot | 2 | -8.78 | 19 | 0.37 |
+| ff_hot | 3 | -9.17 | 20 | 0.65 |
+| ff_hot | 4 | -9.63 | 20 | 0.24 |
+| ff_hot | 5 | -8.82 | 19 | 0.33 |
+
+The table is from the two-core CI run of commit 78ac3f6 named in the README. At tt sample 1 the search stored code 14 although the untrimmed level lies only 0.11 % below 0.5 V. Each trial is decided with the comparator's offset of that mismatch sample included, and the 1.52 % that results is within the 3 % row.
 
 At the crossings of the specification's ranges (`make crossings`, doc/records.md) the stored codes ran from 2 (fast-slow, 105 C, 1.98 V, high resistors, untrimmed +20.2 % to +21.3 %) to 29 (slow, -40 C, 1.62 V, low resistors, untrimmed -20.0 % to -19.0 %) over five mismatch samples each, two codes inside either end.
 
