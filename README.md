@@ -15,7 +15,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f2d768c with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 05:35 to 07:06 UTC (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`). Both configurations ended SIGNOFF PASS, and all five planted faults were caught. The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates, the model rows on parameters from block runs on the extracted array, and the logic rows in Icarus and the OpenROAD flow. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim). The commits after f2d768c change documents, comments, the plot script, the run-folder preparation of the model and powerdown command benches and the trim bench's read time of the untrimmed level, and doc/datasheet.md names the eight-core run of 0f20d47 that checked them. The change that gives the half-step cell a control of its own (TRIAL) comes after both runs. It changes the control logic, the model, the trim array's control net and the macro's pins, and the runs made on it are named in doc/records.md under the trim search at the top end of the range.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 78ac3f6 with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 16:17 UTC (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`, figures read from each run's folder). The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates, the model rows on parameters from block runs on the extracted array, and the logic rows in Icarus and the OpenROAD flow. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim). That commit holds the TRIAL control, the decoder's new delay cells and the held time steps of the search benches. The commits after it change documents, tests, a comment in the dc deck and the power-down probe, a record tool outside CI. The mismatch rows read higher than in the earlier run of f2d768c (INL 0.219 against 0.161 LSB at ss_cold, drain difference 3.89 against 3.25 mV), although no device of the array changed. We have not traced which draw moved.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

@@ -82,7 +82,7 @@ The results are taken at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -
 
 ## Results
 
-The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit f2d768c, on two cores, on 2026-12-26 from 05:35 to 07:06 UTC, where both configurations ended SIGNOFF PASS and all five planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them. A later run of `bash .ci/run` in a clean clone of commit 0f20d47 with an empty HOME, on eight cores, on 2026-12-26 from 07:51 to 08:23 UTC (31.5 minutes), ended the same way, with the same tables except the untrimmed error, which that commit reads 5.5 ns earlier (-0.5581 % against -0.5582 % at tt sample 1). The commits between f2d768c and 0f20d47 change documents, comments, the plot script, the run-folder preparation of the model and powerdown command benches and that read time, and the commits after 0f20d47 change only documents up to c6ea1ef. That commit replaces the decoder's input delay cells, and the figures rerun on it are given under Power-down and wake-up and in doc/records.md.
+The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit f2d768c, on two cores, on 2026-12-26 from 05:35 to 07:06 UTC, where both configurations ended SIGNOFF PASS and all five planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them. A later run of `bash .ci/run` in a clean clone of commit 0f20d47 with an empty HOME, on eight cores, on 2026-12-26 from 07:51 to 08:23 UTC (31.5 minutes), ended the same way, with the same tables except the untrimmed error, which that commit reads 5.5 ns earlier (-0.5581 % against -0.5582 % at tt sample 1). The commits between f2d768c and 0f20d47 change documents, comments, the plot script, the run-folder preparation of the model and powerdown command benches and that read time, and the commits after 0f20d47 change only documents up to c6ea1ef. That commit replaces the decoder's input delay cells, and the figures rerun on it are given under Power-down and wake-up and in doc/records.md. The README's results table and the trim table below come from a later two-core CI run of commit 78ac3f6, which holds the TRIAL control, the new delay cells and the held strobe steps; the table by corner here has not yet been redone from that run.
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
