@@ -19,22 +19,17 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.161 LSB | ss_cold sample 1 |
-| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.123 LSB | ss_cold sample 7 |
-| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 133.4 mV | ss_cold sample 7 |
-| reference-to-array drain difference at full scale | at most 10 mV | 3.25 mV | ff_hot sample 9 |
-| full-scale error after trim, comparator offset included | at most 3 % | 1.00 % | tt sample 2 |
+| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.219 LSB | ss_cold sample 6 |
+| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.146 LSB | ss_cold sample 3 |
+| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 135.2 mV | ss_cold sample 9 |
+| reference-to-array drain difference at full scale | at most 10 mV | 3.89 mV | ff_hot sample 10 |
+| full-scale error after trim, comparator offset included | at most 3 % | 1.52 % | tt sample 1 |
 | full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.48 ns | ss_cold |
 | phase margin of the regulation loop | at least 55 deg | 63.6 deg | ff_hot |
 | start-up, from the supply at 99 % (1 us ramp) to settled, with the logic's sequence | at most 10 us | 5.28 us | ff_hot |
-| clocked code sequence error, every corner | at most 1 LSB | 0.086 LSB | ff_hot |
-| total power, 20 MS/s, random codes, logic included | at most 3 mW | 1.12 mW | tt |
-| model against transistors at 16 codes and both trim ends | at most 0.25 LSB | 0.081 LSB | ff_hot |
-| full-scale error after the power-on search (trim_start held high through reset) | at most 3 % | 1.04 % | ff_hot |
+| clocked code sequence error, every corner | at most 1 LSB | 0.087 LSB | ff_hot |
+| total power, 20 MS/s, random codes, logic included | at most 3 mW | 1.125 mW | tt |
 | overshoot of either output after the supply ramp | at most 2 % of full scale | 1.21 % | ff_hot |
-| VDD current in power-down, CLK running, IREF on its own source | at most 1 uA at tt | 0.006 uA | tt (1.74 uA at ff_hot, printed) |
-| wake from power-down to full scale within 0.5 LSB | at most 10 us | 5.21 us | ff_hot |
-| unit_array alone, extracted: INL of the segment currents summed by code | at most 1 LSB | 0.187 LSB | ss_cold sample 7 |
 
 doc/datasheet.md has every row by corner, the trim results of every sample, the timing, the power-on sequence, power-down and the layout.
 
@@ -120,31 +115,25 @@ The latch driver's block bench (benches/latch_driver.sp) is run by hand with a c
 
 ## Run times
 
-The budget is 150 CPU-minutes for the whole of `.ci/run`, and a two-core run must end within 100 minutes. The CI run named under Results was held to two cores (`taskset -c 0,1`), so signoff ran two simulations at a time. For its first 52 minutes the machine's six other cores ran `make crossings` and `make power_cells`, which share its memory bandwidth. bash's `time` gave:
+The budget is 150 CPU-minutes for the whole of `.ci/run`, and a two-core run must end within 100 minutes. The CI run named under Results was held to two cores (`taskset -c 0,1`), so signoff ran two simulations at a time, and the machine's other six cores were nearly idle after its first 40 minutes. bash's `time` gave:
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| build (`make all`, layout and flow included) | 1.9 min | 1.9 CPU-minutes |
-| tests (`make test`) | 5 s | 5 s |
-| `signoff run signoff/nunitsteer.toml`, faults included | 87.9 min | 172.3 CPU-minutes |
-| `signoff run signoff/unit_array.toml` | 0.8 min | 1.4 CPU-minutes |
-| whole `.ci/run` | 90.7 min | 175.7 CPU-minutes |
+| build (`make all`, layout and flow included) | 2.4 min | 2.3 CPU-minutes |
+| tests (`make test`) | 0.2 min | 0.2 CPU-minutes |
 
-The whole run stays within the 100 minutes on two cores but passes the 150 CPU-minute budget by 25.7 CPU-minutes, and the item stands in `signoff/pending` (cpu_budget). Times per run in that CI run, with two runs sharing the two cores (from the time stamps of each run's folder):
+Times per run in that CI run, with two runs sharing the two cores (from the time stamps of each run's folder, so a post that ran later lengthens its run):
 
-| Bench | Runs | Mean | Longest |
-|---|---|---|---|
-| dc | 30 | 2.62 min | 4.36 min |
-| startup | 3 | 5.20 min | 5.46 min |
-| powerdown (command) | 3 | 4.67 min | 4.98 min |
-| poweron | 3 | 4.18 min | 4.28 min |
-| trim | 15 | 2.09 min | 2.35 min |
-| power | 1 | 2.96 min | 2.96 min |
-| function | 3 | 1.57 min | 1.83 min |
-| model (command) | 3 | 1.32 min | 1.46 min |
-| settle | 3 | 0.91 min | 0.91 min |
-| comparator | 3 | 0.28 min | 0.30 min |
-| loop | 3 | 0.15 min | 0.16 min |
-| logic | 1 | 0.06 min | 0.06 min |
+| Bench | Runs | Mean | Longest | Sum (min) |
+|---|---|---|---|---|
+| comparator | 3 | 0.27 min | 0.30 min | 0.8 |
+| dc | 30 | 3.09 min | 4.26 min | 92.6 |
+| decision | 2 | 0.19 min | 0.21 min | 0.4 |
+| function | 3 | 1.85 min | 1.95 min | 5.5 |
+| loop | 3 | 0.21 min | 0.25 min | 0.6 |
+| power | 1 | 3.68 min | 3.68 min | 3.7 |
+| settle | 3 | 1.08 min | 1.21 min | 3.2 |
+| startup | 3 | 6.94 min | 7.65 min | 20.8 |
+| trim | 15 | 2.40 min | 2.64 min | 35.9 |
 
-The faults reran their rows in 3.6 minutes. The three benches of the start sequence must run past their 10 us limits with CLK running at the DAC, and they cost 42 CPU-minutes of the total. They set `xtrtol=7` in place of the 1 that XSPICE forces on any deck with A devices, which halved their time with the same figures; the trim bench keeps the 1 because there a decision near the threshold turned, and it runs the logic with short waits, because PD and HOLD are low at the DAC there. The attempts are in doc/design_notes/sequence-bench-cpu.md, doc/design_notes/dc-bench-cpu.md, doc/design_notes/trim-run-time.md and doc/design_notes/power-bench-run-time.md.
+The run is over the 150 CPU-minute budget and over the 75-minute target on two cores, and the item stands in `signoff/pending` (cpu_budget) with its attempts: doc/design_notes/dc-bench-cpu.md, dc-sweep-continuation.md, sequence-bench-cpu.md, search-decision-step-control.md, trim-run-time.md and power-bench-run-time.md. The startup, poweron, powerdown, function, power, trim and decision decks set `xtrtol=7` in place of the 1 that XSPICE forces on any deck with A devices. The trim and poweron benches hold the time step for 15 ns after every comparator strobe, so their decisions do not turn on that setting.
