@@ -24,6 +24,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 135.2 mV | ss_cold sample 9 |
 | reference-to-array drain difference at full scale | at most 10 mV | 3.89 mV | ff_hot sample 10 |
 | full-scale error after trim, comparator offset included | at most 3 % | 1.52 % | tt sample 1 |
+| comparator decisions at +-2 mV with the search benches' step settings | none wrong | 0 wrong | tt |
 | full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.48 ns | ss_cold |
 | phase margin of the regulation loop | at least 55 deg | 63.6 deg | ff_hot |
 | start-up, from the supply at 99 % (1 us ramp) to settled, with the logic's sequence | at most 10 us | 5.28 us | ff_hot |
@@ -128,10 +129,11 @@ Times per run in that CI run, with two runs sharing the two cores (from the time
 |---|---|---|---|---|
 | comparator | 3 | 0.27 min | 0.30 min | 0.8 |
 | dc | 30 | 3.09 min | 4.26 min | 92.6 |
-| decision | 2 | 0.19 min | 0.21 min | 0.4 |
+| decision | 3 | 0.94 min | 1.12 min | 2.8 |
 | function | 3 | 1.85 min | 1.95 min | 5.5 |
 | loop | 3 | 0.21 min | 0.25 min | 0.6 |
 | power | 1 | 3.68 min | 3.68 min | 3.7 |
+| poweron | 2 | 0.06 min | 0.07 min | 0.1 |
 | settle | 3 | 1.08 min | 1.21 min | 3.2 |
 | startup | 3 | 6.94 min | 7.65 min | 20.8 |
 | trim | 15 | 2.40 min | 2.64 min | 35.9 |
