@@ -24,12 +24,14 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 135.2 mV | ss_cold sample 9 |
 | reference-to-array drain difference at full scale | at most 10 mV | 3.89 mV | ff_hot sample 10 |
 | full-scale error after trim, comparator offset included | at most 3 % | 1.52 % | tt sample 1 |
-| comparator decisions at +-2 mV with the search benches' step settings | none wrong | 0 wrong | tt |
+| comparator decisions at +-2 mV with the search benches' step settings | none wrong | 0 wrong | every corner |
 | full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.48 ns | ss_cold |
 | phase margin of the regulation loop | at least 55 deg | 63.6 deg | ff_hot |
 | start-up, from the supply at 99 % (1 us ramp) to settled, with the logic's sequence | at most 10 us | 5.28 us | ff_hot |
 | clocked code sequence error, every corner | at most 1 LSB | 0.087 LSB | ff_hot |
 | total power, 20 MS/s, random codes, logic included | at most 3 mW | 1.125 mW | tt |
+| model against transistors at 16 codes and both trim ends | at most 0.25 LSB | 0.082 LSB | ff_hot |
+| full-scale error after the power-on search (trim_start held high through reset) | at most 3 % | 0.50 % | tt |
 | overshoot of either output after the supply ramp | at most 2 % of full scale | 1.21 % | ff_hot |
 
 doc/datasheet.md has every row by corner, the trim results of every sample, the timing, the power-on sequence, power-down and the layout.
@@ -133,7 +135,7 @@ Times per run in that CI run, with two runs sharing the two cores (from the time
 | function | 3 | 1.85 min | 1.95 min | 5.5 |
 | loop | 3 | 0.21 min | 0.25 min | 0.6 |
 | power | 1 | 3.68 min | 3.68 min | 3.7 |
-| poweron | 2 | 0.06 min | 0.07 min | 0.1 |
+| poweron | 3 | 4.62 min | 6.96 min | 13.8 |
 | settle | 3 | 1.08 min | 1.21 min | 3.2 |
 | startup | 3 | 6.94 min | 7.65 min | 20.8 |
 | trim | 15 | 2.40 min | 2.64 min | 35.9 |
