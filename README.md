@@ -135,7 +135,7 @@ Times per run in that CI run, with two runs sharing the two cores (from the time
 | function | 3 | 1.85 min | 1.95 min | 5.5 |
 | loop | 3 | 0.21 min | 0.25 min | 0.6 |
 | power | 1 | 3.68 min | 3.68 min | 3.7 |
-| poweron | 3 | 4.62 min | 6.96 min | 13.8 |
+| poweron | 3 | 6.61 min | 6.96 min | 19.8 |
 | settle | 3 | 1.08 min | 1.21 min | 3.2 |
 | startup | 3 | 6.94 min | 7.65 min | 20.8 |
 | trim | 15 | 2.40 min | 2.64 min | 35.9 |
