@@ -33,8 +33,10 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | model against transistors at 16 codes and both trim ends | at most 0.25 LSB | 0.082 LSB | ff_hot |
 | full-scale error after the power-on search (trim_start held high through reset) | at most 3 % | 0.50 % | tt |
 | overshoot of either output after the supply ramp | at most 2 % of full scale | 1.21 % | ff_hot |
-| VDD current in power-down, CLK running, IREF on its own source | at most 1 uA at tt | 0.0062 uA | tt |
-| wake from power-down to full scale within 0.5 LSB | at most 10 us | 4.30 us | tt |
+| VDD current in power-down, CLK running, IREF on its own source | at most 1 uA at tt | 0.0062 uA | tt (1.74 uA at ff_hot, printed) |
+| wake from power-down to full scale within 0.5 LSB | at most 10 us | 5.21 us | ff_hot |
+
+The table was last written at 18:08 UTC, before the run had reached the unit_array configuration, which is why those rows are missing or give tt alone.
 
 The table was last written at 18:04 UTC, before the run had reached the unit_array configuration and powerdown at the corners other than tt, which is why those rows are missing or give tt alone.
 
