@@ -36,9 +36,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | VDD current in power-down, CLK running, IREF on its own source | at most 1 uA at tt | 0.0062 uA | tt (1.74 uA at ff_hot, printed) |
 | wake from power-down to full scale within 0.5 LSB | at most 10 us | 5.21 us | ff_hot |
 
-The table was last written at 18:08 UTC, before the run had reached the unit_array configuration, which is why those rows are missing or give tt alone.
-
-The table was last written at 18:04 UTC, before the run had reached the unit_array configuration and powerdown at the corners other than tt, which is why those rows are missing or give tt alone.
+The table was last written at 18:08 UTC, before the run had reached its faults and the unit_array configuration, so the array's own row is missing and no verdict or whole-run total is given here.
 
 doc/datasheet.md has every row by corner, the trim results of every sample, the timing, the power-on sequence, power-down and the layout.
 
