@@ -15,7 +15,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 78ac3f6 with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 16:17 UTC (report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`, figures read from each run's folder). The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates, the model rows on parameters from block runs on the extracted array, and the logic rows in Icarus and the OpenROAD flow. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim). That commit holds the TRIAL control, the decoder's new delay cells and the held time steps of the search benches. The commits after it change documents, tests, a comment in the dc deck and the power-down probe, a record tool outside CI. The mismatch rows read higher than in the earlier run of f2d768c (INL 0.219 against 0.161 LSB at ss_cold, drain difference 3.89 against 3.25 mV), although no device of the array changed. We have not traced which draw moved.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 78ac3f6 with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 16:17 UTC (exit 0, both configurations SIGNOFF PASS, all four planted faults of the DAC caught; report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`, figures read from each run's folder). The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates, the model rows on parameters from block runs on the extracted array, and the logic rows in Icarus and the OpenROAD flow. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim). That commit holds the TRIAL control, the decoder's new delay cells and the held time steps of the search benches. The commits after it change documents, tests, a comment in the dc deck and the power-down probe, a record tool outside CI. The mismatch rows read higher than in the earlier run of f2d768c (INL 0.219 against 0.161 LSB at ss_cold, drain difference 3.89 against 3.25 mV), although no device of the array changed. We have not traced which draw moved.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -35,8 +35,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | overshoot of either output after the supply ramp | at most 2 % of full scale | 1.21 % | ff_hot |
 | VDD current in power-down, CLK running, IREF on its own source | at most 1 uA at tt | 0.0062 uA | tt (1.74 uA at ff_hot, printed) |
 | wake from power-down to full scale within 0.5 LSB | at most 10 us | 5.21 us | ff_hot |
-
-The table was last written at 18:08 UTC, before the run had reached its faults and the unit_array configuration, so the array's own row is missing and no verdict or whole-run total is given here.
+| unit_array alone, extracted: INL of the segment currents summed by code | at most 1 LSB | 0.187 LSB | ss_cold sample 7 |
 
 doc/datasheet.md has every row by corner, the trim results of every sample, the timing, the power-on sequence, power-down and the layout.
 
@@ -128,6 +127,9 @@ The budget is 150 CPU-minutes for the whole of `.ci/run`, and a two-core run mus
 |---|---|---|
 | build (`make all`, layout and flow included) | 2.4 min | 2.3 CPU-minutes |
 | tests (`make test`) | 0.2 min | 0.2 CPU-minutes |
+| `signoff run signoff/nunitsteer.toml`, faults included | 110.4 min | 215.1 CPU-minutes |
+| `signoff run signoff/unit_array.toml` | 0.9 min | 1.5 CPU-minutes |
+| whole `.ci/run` | 113.9 min | 219.1 CPU-minutes |
 
 Times per run in that CI run, with two runs sharing the two cores (from the time stamps of each run's folder, so a post that ran later lengthens its run):
 
@@ -144,4 +146,4 @@ Times per run in that CI run, with two runs sharing the two cores (from the time
 | startup | 3 | 6.94 min | 7.65 min | 20.8 |
 | trim | 15 | 2.40 min | 2.64 min | 35.9 |
 
-The run is over the 150 CPU-minute budget and over the 75-minute target on two cores, and the item stands in `signoff/pending` (cpu_budget) with its attempts: doc/design_notes/dc-bench-cpu.md, dc-sweep-continuation.md, sequence-bench-cpu.md, search-decision-step-control.md, trim-run-time.md and power-bench-run-time.md. The startup, poweron, powerdown, function, power, trim and decision decks set `xtrtol=7` in place of the 1 that XSPICE forces on any deck with A devices. The trim and poweron benches hold the time step for 15 ns after every comparator strobe, so their decisions do not turn on that setting.
+The run took 113.9 minutes and 219.1 CPU-minutes, over the 150 CPU-minute budget, the 75-minute target and the 100-minute bound on two cores, and the item stands in `signoff/pending` (cpu_budget) with its attempts: doc/design_notes/dc-bench-cpu.md, dc-sweep-continuation.md, sequence-bench-cpu.md, search-decision-step-control.md, trim-run-time.md and power-bench-run-time.md. The startup, poweron, powerdown, function, power, trim and decision decks set `xtrtol=7` in place of the 1 that XSPICE forces on any deck with A devices. The trim and poweron benches hold the time step for 15 ns after every comparator strobe, so their decisions do not turn on that setting.
