@@ -41,15 +41,19 @@ generated:
 	$(PYTHON) scripts/gen_trim_array.py
 	$(PYTHON) scripts/gen_thermometer_decoder.py
 
-# unit_array drawn in Magic from the kit's device cells
-layout: build/layout/unit_array.gds
+# drawn blocks, one Magic script each from the kit's device cells
+DRAWN = unit_array
 
-build/layout/unit_array.gds: scripts/gen_unit_array_layout.py
-	$(PYTHON) scripts/gen_unit_array_layout.py
+layout: $(DRAWN:%=build/layout/%.gds)
 
-# committed picture of the layout, drawn by KLayout in batch
-layout-png: build/layout/unit_array.gds
-	$(PYTHON_EXE) scripts/plot_unit_array_layout.py build/layout/unit_array.gds doc/unit_array_layout.png
+build/layout/%.gds: layout/%.py layout/drawing.py
+	$(PYTHON) layout/$*.py
+
+# committed pictures of the layouts, drawn by KLayout in batch
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 rtl: build/rtl/nunitsteer_ctrl.vvp build/rtl/nunitsteer_ctrl_short_waits.vvp
 

@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
 import json
 import os
-import shutil
-import subprocess
-import sys
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-OUT = os.path.join(ROOT, "build", "layout")
+from drawing import Tcl, device, fresh_folder, run_magic
 
 # CELL PITCH (um)
 CELL_W = 7.6
@@ -35,55 +30,6 @@ ROWS_A = (0, 3, 5, 6)    # quadrant rows counted from the outer edge; same mean 
 ROWS_B = (1, 2, 4, 7)    # distance to the centre as ROWS_A
 BINARY_ROWS = {1: 18, 4: 18, 2: 17}
 SPARE = "spare"
-
-
-def um(value):
-    return int(round(value * 200))
-
-
-class Tcl:
-    def __init__(self):
-        self.lines = []
-
-    def add(self, line):
-        self.lines.append(line)
-
-    def paint(self, layer, x1, y1, x2, y2):
-        self.add(f"box values {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
-        self.add(f"paint {layer}")
-
-    def erase(self, layer, x1, y1, x2, y2):
-        self.add(f"box values {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
-        self.add(f"erase {layer}")
-
-    def place(self, cell, x, y):
-        self.add(f"box values {um(x)} {um(y)} {um(x)} {um(y)}")
-        self.add(f"getcell {cell} child 0 0 parent {um(x)} {um(y)}")
-
-    def label(self, name, layer, x1, y1, x2, y2, index):
-        self.paint(layer, x1, y1, x2, y2)
-        self.add(f"label {name} c {layer}")
-        self.add(f"port make {index}")
-
-    # via1 with 0.03 of met1 and met2 around it
-    def via1(self, x, y):
-        self.paint("metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        self.paint("metal2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        self.paint("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
-
-    def via2(self, x, y):
-        self.paint("metal2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.paint("metal3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-        self.paint("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
-
-    # n-tap 0.5 x 1.2 with two contacts; met1 0.135..0.375 across, 0.24..0.96 up
-    def tap(self, x0, y0):
-        self.paint("nsubdiff", x0, y0, x0 + 0.5, y0 + 1.2)
-        self.paint("locali", x0 + 0.085, y0 + 0.22, x0 + 0.415, y0 + 0.98)
-        for dy in (0.3, 0.73):
-            self.paint("nsubdiffcont", x0 + 0.165, y0 + dy, x0 + 0.335, y0 + dy + 0.17)
-            self.paint("viali", x0 + 0.165, y0 + dy, x0 + 0.335, y0 + dy + 0.17)
-        self.paint("metal1", x0 + 0.135, y0 + 0.24, x0 + 0.375, y0 + 0.96)
 
 
 # PLACEMENT
@@ -343,21 +289,8 @@ def build_top(tcl, cells):
             "order": turn_on_order()}
 
 
-def device(tcl, scratch, variable, model, width, length, top_contact, bottom_contact):
-    tcl.add(f"load {scratch}")
-    tcl.add("box values 0 0 0 0")
-    tcl.add(f"set p [sky130::{model}_defaults]")
-    for key, value in (("w", width), ("l", length), ("nf", 1), ("guard", 0),
-                       ("topc", top_contact), ("botc", bottom_contact)):
-        tcl.add(f"dict set p {key} {value}")
-    tcl.add(f"magic::gencell sky130::{model} {variable} {{*}}$p")
-    tcl.add(f"set {variable} [lindex [cellname list children {scratch}] 0]")
-
-
 def main():
-    # Magic loads a cell from disk before painting into it, so old views would merge with the new
-    shutil.rmtree(OUT, ignore_errors=True)
-    os.makedirs(OUT)
+    folder = fresh_folder("unit_array")
     cells = matrix()
     tcl = Tcl()
     tcl.add("snap internal")
@@ -374,16 +307,7 @@ def main():
     tcl.add("gds write unit_array.gds")
     tcl.add("quit -noprompt")
 
-    script = os.path.join(OUT, "unit_array.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join(tcl.lines) + "\n")
-    rcfile = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "unit_array.tcl"],
-                         cwd=OUT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    with open(os.path.join(OUT, "magic.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or not os.path.exists(os.path.join(OUT, "unit_array.gds")):
-        sys.exit(f"magic failed, see {OUT}/magic.log")
+    run_magic("unit_array", tcl)
 
     grid = [["D"] * 18 for _ in range(19)]
     for (m, row), segment in cells.items():
@@ -392,7 +316,7 @@ def main():
     for m in range(16):
         grid[9][m + 1] = "R"
     facts["grid"] = grid
-    with open(os.path.join(OUT, "unit_array.json"), "w") as handle:
+    with open(os.path.join(folder, "unit_array.json"), "w") as handle:
         json.dump(facts, handle, indent=1)
 
 

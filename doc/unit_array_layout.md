@@ -1,6 +1,6 @@
 # unit_array layout
 
-The array is drawn by scripts/gen_unit_array_layout.py (`make layout`), which places the kit's pfet_01v8 and pfet_01v8_lvt cells from Magic's device generator (guard ring off) and joins them with regular straps. It writes build/layout/unit_array.mag and unit_array.gds. `make layout-png` draws doc/unit_array_layout.png from the GDS. The configuration signoff/unit_array.toml judges the layout alone.
+The array is drawn by layout/unit_array.py (`make layout`), which places the kit's pfet_01v8 and pfet_01v8_lvt cells from Magic's device generator (guard ring off) and joins them with regular straps. It draws in build/layout/unit_array/ and copies the GDS to build/layout/unit_array.gds. `make layout-png` draws doc/unit_array_layout.png from the GDS. The configuration signoff/unit_array.toml judges the layout alone.
 
 ## Cells
 

@@ -10,4 +10,4 @@ Magic's `load` reads a cell from disk when its .mag file exists, and the script 
 
 ## Fix
 
-scripts/gen_unit_array_layout.py empties build/layout before it starts Magic, so every build draws from empty cells.
+layout/unit_array.py empties its own folder, build/layout/unit_array, before it starts Magic, so every build draws from empty cells.
