@@ -21,7 +21,7 @@ $(error PDK_ROOT is $(PDK_ROOT), which lacks the SKY130 kit file $(firstword $(K
 endif
 endif
 
-.PHONY: all requirements netlists generated layout layout-png rtl stimuli flow test crossings mismatch_200 model_mismatch power_cells trim_top_end powerdown_records plots clean
+.PHONY: all requirements netlists generated layout layout-png rtl stimuli flow test crossings mismatch_200 model_mismatch power_cells trim_top_end powerdown_records dynamic plots clean
 
 all: requirements netlists layout rtl stimuli flow
 
@@ -67,7 +67,7 @@ build/rtl/nunitsteer_ctrl_short_waits.vvp: rtl/nunitsteer_ctrl.sv
 	iverilog -g2012 -Wall -P nunitsteer_ctrl.BIAS_WAIT_CYCLES=2 -P nunitsteer_ctrl.READY_WAIT_CYCLES=2 -o $@ $<
 
 stimuli: build/function.stim build/power.stim build/power_pwl.sp build/trim.stim build/sweep.sp \
-	build/startup.stim build/poweron.stim build/powerdown.stim build/decision.stim \
+	build/poweron.stim build/powerdown.stim build/decision.stim \
 	build/poweron_steps.sp build/trim_steps.sp build/decision_steps.sp
 
 build/%.stim: measure/stimulus.py | requirements
@@ -77,6 +77,11 @@ build/%.stim: measure/stimulus.py | requirements
 build/sweep.sp: measure/stimulus.py | requirements
 	@mkdir -p build
 	$(PYTHON) measure/stimulus.py sweep $@
+
+# code sources of the dynamic records
+build/tone.sp build/glitch.sp: build/%.sp: measure/stimulus.py | requirements
+	@mkdir -p build
+	$(PYTHON) measure/stimulus.py $* $@
 
 # breakpoints that hold the time step after each comparator strobe
 build/%_steps.sp: measure/stimulus.py | requirements
@@ -156,6 +161,9 @@ trim_top_end: all
 
 powerdown_records: all
 	bash scripts/records.sh powerdown
+
+dynamic: all build/tone.sp build/glitch.sp
+	bash scripts/records.sh dynamic
 
 clean:
 	rm -rf build

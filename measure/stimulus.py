@@ -1,3 +1,4 @@
+import math
 import random
 import sys
 
@@ -34,6 +35,12 @@ STROBE_SPAN_NS = 15.0
 STROBE_GAP_NS = 0.25
 DECISION_EDGES = [270.0, 470.0, 670.0, 870.0]   # strobes of the decision case, at CLK edges
 DECISION_DELAY_NS = 0.3   # the logic's clock-to-output time
+
+# DYNAMIC RECORDS: the code reaches the D pins this long after the rising CLK edge, as from the register
+REGISTER_DELAY_NS = 5.0
+TONE_SAMPLES = 256
+TONE_BIN = 13             # 1.015625 MHz at 20 MS/s
+GLITCH_CODES = [0, 255, 127, 128, 127, 15, 16, 111, 112]
 
 
 def power_codes():
@@ -209,10 +216,41 @@ def decision_stimulus():
     return "\n".join(lines) + "\n"
 
 
+def tone_codes():
+    return [round(127.5 + 127.5 * math.sin(2 * math.pi * TONE_BIN * index / TONE_SAMPLES))
+            for index in range(TONE_SAMPLES)]
+
+
+def code_change_ns(index):
+    """Code index reaches the D pins after the rising CLK edge at CLOCK_DELAY_NS + index periods;
+    the falling edge half a period later opens the latches."""
+    return CLOCK_DELAY_NS + index * PERIOD_NS + REGISTER_DELAY_NS
+
+
+def direct_code_pwl(codes, initial):
+    """PWL sources d7s..d0s straight to the D pins through the bench's kit buffers, starting from
+    the operating point at code initial."""
+    lines = ["* code bit sources, written by measure/stimulus.py"]
+    for bit in range(7, -1, -1):
+        points = [(0.0, (initial >> bit) & 1)]
+        for index, code in enumerate(codes):
+            level = (code >> bit) & 1
+            if level != points[-1][1]:
+                start = code_change_ns(index)
+                points.append((start, points[-1][1]))
+                points.append((start + SWEEP_EDGE_NS, level))
+        pairs = " ".join(f"{time * 1e-9:.6e} {{vdd*{level}}}" for time, level in points)
+        lines.append(f"vd{bit}s d{bit}s 0 pwl({pairs})")
+    return "\n".join(lines) + "\n"
+
+
 STEPS = {
     "poweron_steps": lambda: strobe_steps(search_strobe_edges_ns(poweron_search_start_ns())),
     "trim_steps": lambda: strobe_steps(search_strobe_edges_ns(trim_search_start_ns())),
     "decision_steps": lambda: strobe_steps(DECISION_EDGES),
+    # the tone starts from its own last code, so the run is periodic from the first edge
+    "tone": lambda: direct_code_pwl(tone_codes(), tone_codes()[-1]),
+    "glitch": lambda: direct_code_pwl(GLITCH_CODES, GLITCH_CODES[0]),
 }
 
 
@@ -220,7 +258,6 @@ SEQUENCES = {
     # rst_n is low from the start: an edge during the first nanoseconds of the run, while the
     # supply or the operating point still moves, can meet a rejected time step, which d_cosim
     # cannot take back
-    "startup": lambda: sequence_rows(RELEASE_NS, 0),
     "poweron": lambda: sequence_rows(RELEASE_NS, 1),
     "powerdown": lambda: sequence_rows(60.0, 0, power_down_ns=WAKE_NS),
 }

@@ -1,5 +1,5 @@
 from measure import figure, read_traces, run_post, stimulus
-from measure.poweron_post import rising_edges, unguarded_strobes
+from measure.startup_post import rising_edges, unguarded_strobes
 
 
 def main():

@@ -102,7 +102,7 @@ def plot_trim(spec, out, label):
 
 def plot_poweron(spec, out, label):
     names = ["v(vdd)", "v(ioutp)", "v(hold)", "v(ready)", "v(trim_done)", "v(xdut.vbc)", "v(xdut.vbp)", "v(xdut.vreg)"]
-    wave = traces(os.path.join(spec, "poweron", "ss_cold", "wave.raw"), names)
+    wave = traces(os.path.join(spec, "startup", "ss_cold", "wave.raw"), names)
     time_us = wave["time"] * 1e6
     figure, axes = plt.subplots(3, 1, figsize=(SIZE[0], 5.4), sharex=True,
                                 gridspec_kw={"height_ratios": [3, 3, 2]})

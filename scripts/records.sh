@@ -2,8 +2,8 @@
 # Runs outside CI whose figures are recorded in doc/records.md: the crossings of the
 # specification's ranges, the drain difference over 200 mismatch samples, the model's INL, DNL
 # and spectrum over 100 mismatch samples, the power with the control logic in kit cells, the trim
-# search at the top end of its range, and the power-down supply by block with the decoder's hold
-# margin.
+# search at the top end of its range, the power-down supply by block with the decoder's hold
+# margin, and the dynamic figures of a tone and the major carries at tt.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -42,7 +42,7 @@ crossings)
     sim build/study/crossings.toml trim ff_cold_res_high 0
     # slow NMOS and fast PMOS cold at the low supply, where the comparator decides slowest
     sim build/study/crossings.toml decision sf_cold_low_supply 0
-    sim build/study/crossings.toml poweron sf_cold_low_supply 0
+    sim build/study/crossings.toml startup sf_cold_low_supply 0
     sim build/study/crossings.toml trim sf_cold_low_supply 5
     # the hot end of the trim range, where the untrimmed full scale is highest
     for corner in fs_hot_res_high ss_hot_res_high_low_supply; do
@@ -95,8 +95,15 @@ powerdown)
     # the whole bench at the slow hot crossing
     sim build/study/powerdown.toml powerdown ss_hot_res_high_low_supply 0
     ;;
+dynamic)
+    python3 scripts/study_config.py signoff/nunitsteer.toml build/study/dynamic.toml --corners typical \
+        --bench "tone=benches/tone.sp,python3 -m measure.tone_post" \
+        --bench "glitch=benches/glitch.sp,python3 -m measure.glitch_post"
+    sim build/study/dynamic.toml glitch tt 2
+    sim build/study/dynamic.toml tone tt 2
+    ;;
 *)
-    echo "usage: records.sh crossings|mismatch_200|model_mismatch|power_cells|trim_top_end|powerdown" >&2
+    echo "usage: records.sh crossings|mismatch_200|model_mismatch|power_cells|trim_top_end|powerdown|dynamic" >&2
     exit 2
     ;;
 esac

@@ -7,7 +7,7 @@ import pytest
 from rawfiles import write_raw
 
 from measure import array_post, dc_post, full_scale_post, function_post, read_raw, run_post, settle_post
-from measure import poweron_post, sizing_rules, startup_post, trim_post
+from measure import sizing_rules, startup_post, trim_post
 
 TIMES = numpy.linspace(0.0, 8e-6, 801)     # past the end of the dc sweep
 
@@ -16,9 +16,13 @@ def wave(*names, level=0.5):
     return {"time": TIMES.copy(), **{name: numpy.full_like(TIMES, level) for name in names}}
 
 
+SEARCH_TRACES = ["v(trim_done)", "v(trim_saturated)", "v(bcmpclk)", *[f"v(bt{bit})" for bit in range(5)]]
+
+
 def startup_traces():
     names = ["v(vdd)", "v(ioutp)", "v(ioutn)", "v(hold)", "v(ready)", "v(xdut.xr)", "v(xdut.vreg)", "v(xdut.vbc)"]
     names += [startup_post.segment_node(k) for k in range(startup_post.SEGMENTS)]
+    names += SEARCH_TRACES
     return wave(*names)
 
 
@@ -41,9 +45,8 @@ POSTS = {
     "startup_post": (startup_post.main, "wave.raw", startup_traces, None),
     "dc_post": (dc_post.main, "sweep.raw", lambda: wave("v(ioutp)", "v(ioutn)"), probe_map),
     "full_scale_post": (full_scale_post.main, "probe.raw", probe_traces, probe_map),
-    "poweron_post": (poweron_post.main, "wave.raw",
-                     lambda: wave("v(vdd)", "v(ioutp)", "v(ready)", "v(trim_done)", "v(trim_saturated)",
-                                  "v(bcmpclk)", *[f"v(bt{bit})" for bit in range(5)]), None),
+    "search_figures": (startup_post.search_figures, "wave.raw",
+                       lambda: wave("v(vdd)", "v(ioutp)", "v(ready)", *SEARCH_TRACES), None),
     "trim_post": (trim_post.main, "trim.raw", lambda: wave("v(vdd)", "v(bcmpclk)"), None),
     "array_post": (array_post.main, "segments.raw",
                    lambda: {"time": numpy.arange(2.0), **{f"i(vcd{k})": numpy.full(2, 1e-6) for k in range(19)}},

@@ -3,7 +3,7 @@ import pytest
 
 from rawfiles import write_raw
 
-from measure import poweron_post, powerdown_bench, run_post, stimulus, trim_post
+from measure import powerdown_bench, run_post, startup_post, stimulus, trim_post
 
 TIMES = numpy.linspace(0.0, 12e-6, 1201)
 
@@ -27,7 +27,7 @@ def figures(text):
 def test_poweron_reads_code_error_and_strobe_order(tmp_path, monkeypatch, capsys):
     poweron_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    run_post(poweron_post.main, "poweron_post")
+    run_post(startup_post.search_figures, "startup_post")
     printed = figures(capsys.readouterr().out)
     assert printed["trim_code"] == 5
     assert printed["fs_error_pct"] == pytest.approx(0.6)
@@ -40,7 +40,7 @@ def test_poweron_reads_code_error_and_strobe_order(tmp_path, monkeypatch, capsys
 def test_poweron_counts_a_strobe_before_ready_and_a_low_level(tmp_path, monkeypatch, capsys):
     poweron_run(tmp_path, code=26, level=0.48, strobe_us=(1.2, 8.0, 8.8), ready_us=7.5)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    run_post(poweron_post.main, "poweron_post")
+    run_post(startup_post.search_figures, "startup_post")
     printed = figures(capsys.readouterr().out)
     assert printed["early_strobes"] == 1
     assert printed["trim_code"] == 26
@@ -50,7 +50,7 @@ def test_poweron_counts_a_strobe_before_ready_and_a_low_level(tmp_path, monkeypa
 def test_poweron_without_ready_counts_every_strobe_early(tmp_path, monkeypatch, capsys):
     poweron_run(tmp_path, ready_us=20.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    run_post(poweron_post.main, "poweron_post")
+    run_post(startup_post.search_figures, "startup_post")
     printed = figures(capsys.readouterr().out)
     assert printed["early_strobes"] == 5
     assert printed["ready_us"] == pytest.approx(12.0 - 0.99, abs=0.02)
@@ -94,10 +94,10 @@ def test_the_strobe_steps_hold_every_window():
 
 def test_a_strobe_outside_its_window_is_counted_in_either_order():
     edges = [1e-6, 2e-6]
-    assert poweron_post.unguarded_strobes([1.0005e-6, 2.0005e-6], edges) == 0
-    assert poweron_post.unguarded_strobes([1.0005e-6, 2.05e-6], edges) == 1
-    assert poweron_post.unguarded_strobes([2.05e-6, 1.0005e-6], edges) == 1
-    assert poweron_post.unguarded_strobes([0.9995e-6], edges) == 1
+    assert startup_post.unguarded_strobes([1.0005e-6, 2.0005e-6], edges) == 0
+    assert startup_post.unguarded_strobes([1.0005e-6, 2.05e-6], edges) == 1
+    assert startup_post.unguarded_strobes([2.05e-6, 1.0005e-6], edges) == 1
+    assert startup_post.unguarded_strobes([0.9995e-6], edges) == 1
 
 
 def test_poweron_strobes_on_the_schedule_are_held(tmp_path, monkeypatch, capsys):
@@ -105,7 +105,7 @@ def test_poweron_strobes_on_the_schedule_are_held(tmp_path, monkeypatch, capsys)
     poweron_run(tmp_path, strobe_us=[edge / 1000 + 0.0005 for edge in edges], ready_us=6.7,
                 times=numpy.linspace(0.0, 12e-6, 120001))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    run_post(poweron_post.main, "poweron_post")
+    run_post(startup_post.search_figures, "startup_post")
     printed = figures(capsys.readouterr().out)
     assert printed["strobes"] == 5
     assert printed["unguarded_strobes"] == 0

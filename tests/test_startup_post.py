@@ -24,6 +24,11 @@ def startup_run(folder, offset):
     }
     for segment in range(startup_post.SEGMENTS):
         traces[startup_post.segment_node(segment)] = reference + offset
+    # the search after ready: code 5 stored, trim_done high, no strobe
+    for name in ("v(trim_done)", "v(bt0)", "v(bt2)"):
+        traces[name] = numpy.where(times < 9e-6, 0.0, 1.8)
+    for name in ("v(trim_saturated)", "v(bcmpclk)", "v(bt1)", "v(bt3)", "v(bt4)"):
+        traces[name] = numpy.zeros_like(times)
     write_raw(folder / "wave.raw", traces)
 
 
@@ -122,3 +127,14 @@ def test_a_sequenced_run_prints_its_bias_and_overshoot(tmp_path, monkeypatch, ca
     assert printed["hold_release_us"] == pytest.approx(5.0 - 0.99, abs=0.02)
     assert printed["ready_us"] == pytest.approx(7.0 - 0.99, abs=0.02)
     assert printed["overshoot_pct"] == pytest.approx(0.0)
+
+
+def test_an_output_that_settles_just_before_ready_reads_to_the_end_of_the_run():
+    times = [0.0, 1e-6, 2e-6, 4.9e-6, 5e-6, 6e-6, 8e-6]
+    supply = [0.0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8]
+    difference = [0.0] * 7
+    late = [0.0, 0.1, 0.3, 0.4, 0.5, 0.5, 0.2]
+    # ready at 5 us: the output enters its band 0.1 us before, inside the 0.25 us dwell
+    assert startup_post.settled_after(times, supply, difference, late, 5e-6) == pytest.approx(7e-6)
+    early = [0.0, 0.1, 0.3, 0.5, 0.5, 0.5, 0.2]
+    assert startup_post.settled_after(times, supply, difference, early, 5e-6) == pytest.approx(1e-6)
