@@ -67,44 +67,6 @@ C {devices/lab_pin.sym} 1160 -730 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -700 0 0 {name=l11 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1160 -700 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {tail switch, narrow and long so it limits the evaluation current and the pair runs at high gm/Id. Off in reset, so only leakage flows} 1080 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -700 0 0 {name=M1
-L=2
-W=32
-nf=4
-ad=4.64
-as=6.96
-pd=33.16
-ps=49.74
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 -670 0 1 {name=l13 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 1580 -730 0 1 {name=l14 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1540 -700 0 0 {name=l15 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1580 -700 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {input pair, LVT for the 0.5 V common mode. 64 um2 each keeps the pair mismatch near 1.3 mV sigma, four fingers for a common-centroid layout} 1500 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M2
-L=2
-W=32
-nf=4
-ad=4.64
-as=6.96
-pd=33.16
-ps=49.74
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -450 0 1 {name=l17 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 320 -510 0 1 {name=l18 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 280 -480 0 0 {name=l19 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 320 -480 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {matched to M1} 240 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -480 0 0 {name=M3
 L=1
 W=8
@@ -447,15 +409,156 @@ C {devices/lab_pin.sym} 1160 430 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 400 0 0 {name=l91 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1160 400 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {output inverter pull-down} 1080 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 620 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=33 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 590 0 1 {name=l93 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 720 650 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {2 pF on INN matches the 1 kohm || 2 pF of the DAC output on INP,. The input pair kicks both gates by the same charge at the clock edge, and only matched source impedances keep that common mode} 660 670 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 620 0 0 {name=C1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l95 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {clkb wire estimate, runs to tail and four reset gates} 240 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 700 0 0 {name=M1A
+L=2
+W=8
+nf=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 730 0 1 {name=l200 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 320 670 0 1 {name=l201 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l202 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 700 0 0 {name=M1B
+L=2
+W=8
+nf=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 730 0 1 {name=l204 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 740 670 0 1 {name=l205 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 700 700 0 0 {name=l206 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 740 700 0 1 {name=l207 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 700 0 0 {name=M1C
+L=2
+W=8
+nf=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 730 0 1 {name=l208 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 1160 670 0 1 {name=l209 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1120 700 0 0 {name=l210 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1160 700 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 700 0 0 {name=M1D
+L=2
+W=8
+nf=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 730 0 1 {name=l212 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 1580 670 0 1 {name=l213 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1540 700 0 0 {name=l214 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1580 700 0 1 {name=l215 sig_type=std_logic lab=VDD}
+T {input pair, LVT for the 0.5 V common mode. 64 um2 a side keeps the pair mismatch near 1.3 mV sigma, drawn as four single fingers a side in a common-centroid row} 240 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 920 0 0 {name=M2A
+L=2
+W=8
+nf=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 950 0 1 {name=l216 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 320 890 0 1 {name=l217 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 280 920 0 0 {name=l218 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 320 920 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 920 0 0 {name=M2B
+L=2
+W=8
+nf=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 950 0 1 {name=l220 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 740 890 0 1 {name=l221 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 700 920 0 0 {name=l222 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 740 920 0 1 {name=l223 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 920 0 0 {name=M2C
+L=2
+W=8
+nf=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 950 0 1 {name=l224 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 1160 890 0 1 {name=l225 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1120 920 0 0 {name=l226 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1160 920 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 920 0 0 {name=M2D
+L=2
+W=8
+nf=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 950 0 1 {name=l228 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 1580 890 0 1 {name=l229 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1540 920 0 0 {name=l230 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1580 920 0 1 {name=l231 sig_type=std_logic lab=VDD}
+T {matched to M1A..M1D} 240 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1160 0 0 {name=C2A model=cap_mim_m3_1 W=30 L=16.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1130 0 1 {name=l232 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 720 1190 0 1 {name=l233 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1160 0 0 {name=C2B model=cap_mim_m3_1 W=30 L=16.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1130 0 1 {name=l234 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1140 1190 0 1 {name=l235 sig_type=std_logic lab=VSS}
+T {2 pF on INN, two 30 x 16.5 um plates because the kit's cell stops at 30 um a side, matches the 1 kohm || 2 pF of the DAC output on INP. The input pair kicks both gates by the same charge at the clock edge, and only matched source impedances keep that common mode} 660 1210 0 0 0.2 0.2 {}
