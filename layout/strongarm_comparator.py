@@ -21,33 +21,35 @@ GATE_SHIFT = {"p": 0.14, "n": 0.12}
 JOG_NEAR, JOG_FAR = 0.6, 1.3     # jog heights beyond the diffusion edge, left and right strip
 REACH = 0.66                     # jog length beyond the strip
 DROP_GAP = 0.7                   # between the drops of neighbouring devices
-TRACK_PITCH = 0.9
+TRACK_PITCH = 1.2
 TRACK_TOP = -2.3
 ROW_GAP = 2.3                    # last track to the NMOS diffusion edge
 
-# TRACKS, top to bottom, each side's nets next to each other
-NETS = ["VDD", "INP", "INN", "tail", "q_mid", "qb_mid", "drain_p", "drain_n", "dec_n", "dec_p",
-        "q", "qb", "OUT", "CLK", "clkb", "VSS"]
+# TRACKS, top to bottom. Each net of one side runs next to its mirror net, and every such pair
+# has a supply on both sides, so the two nets see the same neighbours. The extra VSS tracks are
+# shields, tied at the left edge.
+NETS = ["tail", "CLK", "clkb", "OUT", "VDD", "q_mid", "qb_mid", "VSS", "q", "qb", "VSS",
+        "dec_n", "dec_p", "VSS", "drain_p", "drain_n", "VSS", "INP", "INN", "VSS"]
 PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "OUT"]
 
 # ROWS: (name, cell, left strip, gate, right strip); None is a tap
 A = ("drain_p", "INP", "tail")
 B = ("drain_n", "INN", "tail")
 DUMMY = ("VDD", "VDD", "VDD")
-PAIR = [("M1A", A), ("M2A", B), ("M2B", B), ("M1B", A), ("M1C", A), ("M2C", B), ("M2D", B), ("M1D", A)]
+PAIR = [("M1A", "p_pair", *A), ("M2A", "p_pair", *B), ("M2B", "p_pair", *B), ("M1B", "p_pair", *A)]
 
 PMOS_LEFT = [("MCP", "p_small", "clkb", "CLK", "VDD"), ("MT", "p_tail", "VDD", "clkb", "tail"),
              ("MOP", "p_small", "VDD", "qb", "OUT"), None]
 PMOS_SIDE = [("MQP1", "p_small", "VDD", "dec_n", "q_mid"), ("MQP2", "p_small", "q_mid", "qb", "q"),
              ("M3", "p_latch", "dec_n", "dec_p", "drain_p"), None,
              ("DL", "p_pair", *DUMMY)]
-NMOS_LEFT = [("MCN", "n_small", "clkb", "CLK", "VSS"), ("MON", "n_small", "VSS", "qb", "OUT")]
-NMOS_SIDE = [None, ("MQN1", "n_small", "VSS", "dec_n", "q"), ("MQN2", "n_small", "q", "qb", "VSS"),
+NMOS_LEFT = [("MCN", "n_small", "clkb", "CLK", "VSS"), None, ("MON", "n_small", "VSS", "qb", "OUT")]
+NMOS_SIDE = [None, ("MQN1", "n_small", "VSS", "dec_n", "q"), ("MQN2", "n_small", "q", "qb", "VSS"), None,
              ("MR1", "n_small", "VSS", "clkb", "drain_p"), ("MR3", "n_small", "VSS", "clkb", "dec_n"),
              ("M5", "n_latch", "VSS", "dec_p", "dec_n")]
 
 # the mirror image of each side device: the other side's nets, strips exchanged
-MIRROR_NAME = {"MQP1": "MBP1", "MQP2": "MBP2", "M3": "M4", "DL": "DR", "MQN1": "MBN1", "MQN2": "MBN2",
+MIRROR_NAME = {"M1A": "M2D", "M2A": "M1D", "M2B": "M1C", "M1B": "M2C", "MQP1": "MBP1", "MQP2": "MBP2", "M3": "M4", "DL": "DR", "MQN1": "MBN1", "MQN2": "MBN2",
                "MR1": "MR2", "MR3": "MR4", "M5": "M6"}
 MIRROR_NET = {"drain_p": "drain_n", "dec_n": "dec_p", "q": "qb", "q_mid": "qb_mid", "INP": "INN"}
 MIRROR_NET.update({value: key for key, value in MIRROR_NET.items()})
@@ -69,10 +71,10 @@ def half_span(entry):
 
 
 def pmos_row():
-    pair = [(name, "p_pair", *nets) for name, nets in PAIR]
-    pair.insert(len(pair) // 2, None)    # a well tap on the axis keeps every finger within the latch-up distance
-    right = [mirrored(entry) for entry in reversed(PMOS_SIDE)]
-    return PMOS_LEFT + PMOS_SIDE + pair + right + [None]
+    """The side devices, then the pair as ABBA BAAB, then the mirror images; the pair's centroids meet
+    on the axis, where a well tap keeps every finger within the latch-up distance."""
+    side = PMOS_SIDE + PAIR
+    return PMOS_LEFT + side + [None] + [mirrored(entry) for entry in reversed(side)] + [None]
 
 
 # PLACEMENT
@@ -87,7 +89,10 @@ def place_pmos():
 
 
 def track_y(net):
-    return TRACK_TOP - TRACK_PITCH * NETS.index(net)
+    return TRACK_TOP - TRACK_PITCH * (len(NETS) - 1 - NETS[::-1].index(net))
+
+
+AXIS = [None]    # the pair's axis, once the PMOS row is placed
 
 
 def terminals(entry, x, edge):
@@ -102,8 +107,9 @@ def terminals(entry, x, edge):
     span = half_span(entry)
     centre = edge - sign * (width / 2 + DIFF_SHIFT[kind])
     gate_y = centre - sign * (width / 2 + GATE_SHIFT[kind] + 0.1)
-    return [(left, x - span, edge + sign * JOG_NEAR), (gate, x, gate_y),
-            (right, x + span, edge + sign * JOG_FAR)], centre
+    near, far = (JOG_FAR, JOG_NEAR) if x > AXIS[0] else (JOG_NEAR, JOG_FAR)
+    return [(left, x - span, edge + sign * near), (gate, x, gate_y),
+            (right, x + span, edge + sign * far)], centre
 
 
 def drop_extent(net, y):
@@ -180,8 +186,9 @@ def draw_tap(tcl, x, edge, drops):
 
 def build(tcl):
     pmos = place_pmos()
-    pair_x = [x for entry, x in pmos if entry is not None and entry[0] in dict(PAIR)]
+    pair_x = [x for entry, x in pmos if entry is not None and entry[1] == "p_pair" and entry[2] != "VDD"]
     axis = (min(pair_x) + max(pair_x)) / 2
+    AXIS[0] = axis
     nmos_edge = track_y(NETS[-1]) - ROW_GAP
     nmos = place_nmos(pmos, axis, nmos_edge)
 
@@ -231,10 +238,16 @@ def build(tcl):
     tcl.paint("metal4", via_x - 0.22, track_y("INN") - 0.5, cap_centre_x, track_y("INN") + 0.5)
     tcl.paint("metal4", cap_centre_x - 3.0, cap_ys[1] - 4.0, cap_centre_x + 3.0, cap_ys[0] + 4.0)
 
-    # TRACKS on met3
+    # TRACKS on met3, the shields across the whole channel
     for net, (low, high) in spans.items():
         y = track_y(net)
         tcl.paint("metal3", low - 0.2, y - 0.2, high + 0.2, y + 0.2)
+    shields = [TRACK_TOP - TRACK_PITCH * index for index, net in enumerate(NETS) if net == "VSS"]
+    for y in shields[:-1]:
+        tcl.paint("metal3", row_left - 0.2, y - 0.2, row_right, y + 0.2)
+    for y in shields:
+        tcl.via2(row_left + 0.3, y)
+    tcl.paint("metal2", row_left + 0.2, shields[-1], row_left + 0.4, shields[0])
 
     # PORTS on the left ends of their tracks, in the schematic's order
     for index, net in enumerate(PORTS, start=1):
