@@ -61,3 +61,15 @@ The same bench on the schematic at tt (`--schematic`, 10 samples) gave -2.52 mV 
 ## Comparator bench
 
 benches/strongarm_comparator.sp serves both signoff/strongarm_comparator.toml (the offset row) and signoff/nunitsteer.toml (comparator_held_decision). The inputs sit at 0.5 V, each behind 1 kohm, with 2 pF on INP, and OUT drives a kit buffer. The trip point is found by ten halvings of the input difference over +-20 mV. Each step is one transient of 60 ns from the operating point: a single strobe, with OUT read from the set-reset latch after reset. The result resolves to 0.04 mV, and an offset outside the range prints as 20 mV. A second transient of 500 ns strobes -20, +20, -2 and +2 mV in turn, so the latch turns over at every strobe, and reads each decision after reset for wrong_decisions. A run takes about 5 CPU-seconds, or 6.5 CPU-seconds as one `signoff sim` command at tt. The slow-ramp deck that it replaced took 18 CPU-seconds as the same command.
+
+## DAC benches with the extracted comparator
+
+The table gives the DAC benches that use the comparator, from `signoff sim signoff/nunitsteer.toml BENCH --corner tt --samples 0` on 2026-12-26. The first column was run with the comparator's schematic as it was before the layout (one input device of four fingers a side, C1 on clkb) and the slow-ramp comparator deck. The second was run with the extracted comparator and the bisection deck.
+
+| Bench | Before (schematic) | After (extracted) | CPU-seconds, before and after |
+|---|---|---|---|
+| comparator | offset_mv 0.030, wrong_decisions 0 | offset_mv -0.332, wrong_decisions 0 | 17.9, 6.5 |
+| decision | wrong_decisions 0, input_error_mv 0.0002 | wrong_decisions 0, input_error_mv 0.0002 | 76.5, 86.5 |
+| trim | fs_error_pct 0.459, fs_error_untrimmed_pct -0.448, trim_code 13, search_finished 1, unguarded_strobes 0 | fs_error_pct 0.459, fs_error_untrimmed_pct -0.448, trim_code 13, search_finished 1, unguarded_strobes 0 | 178.5, 188.2 |
+
+The bisection deck gave +0.02 mV on the changed schematic, so the shift in the comparator bench comes from the layout (doc/design_notes/strongarm_comparator-track-coupling.md). The decision and trim figures did not move. Both runs took about 10 CPU-seconds more with the extracted comparator. Two simulations ran at a time for both columns, so part of that difference may be load on the machine.
