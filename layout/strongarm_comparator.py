@@ -25,6 +25,10 @@ TRACK_PITCH = 1.2
 TRACK_TOP = -2.3
 ROW_GAP = 2.3                    # last track to the NMOS diffusion edge
 
+# MIM PLATES, W=30 L=16.5: metal 3 of the kit cell around its origin
+PLATE_HALF_W, PLATE_HALF_H = 15.93, 8.45
+PLATE_GAP = 1.4
+
 # TRACKS, top to bottom. Each net of one side runs next to its mirror net, and every such pair
 # has a supply on both sides, so the two nets see the same neighbours. The extra VSS tracks are
 # shields, tied at the left edge.
@@ -35,7 +39,7 @@ PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "OUT"]
 # ROWS: (name, cell, left strip, gate, right strip); None is a tap
 A = ("drain_p", "INP", "tail")
 B = ("drain_n", "INN", "tail")
-DUMMY = ("VDD", "VDD", "VDD")
+DUMMY = ("VDD", "VDD", "VDD")      # pair-sized, off
 PAIR = [("M1A", "p_pair", *A), ("M2A", "p_pair", *B), ("M2B", "p_pair", *B), ("M1B", "p_pair", *A)]
 
 PMOS_LEFT = [("MCP", "p_small", "clkb", "CLK", "VDD"), ("MT", "p_tail", "VDD", "clkb", "tail"),
@@ -49,7 +53,8 @@ NMOS_SIDE = [None, ("MQN1", "n_small", "VSS", "dec_n", "q"), ("MQN2", "n_small",
              ("M5", "n_latch", "VSS", "dec_p", "dec_n")]
 
 # the mirror image of each side device: the other side's nets, strips exchanged
-MIRROR_NAME = {"M1A": "M2D", "M2A": "M1D", "M2B": "M1C", "M1B": "M2C", "MQP1": "MBP1", "MQP2": "MBP2", "M3": "M4", "DL": "DR", "MQN1": "MBN1", "MQN2": "MBN2",
+MIRROR_NAME = {"M1A": "M2D", "M2A": "M1D", "M2B": "M1C", "M1B": "M2C", "DL": "DR", "M3": "M4",
+               "MQP1": "MBP1", "MQP2": "MBP2", "MQN1": "MBN1", "MQN2": "MBN2",
                "MR1": "MR2", "MR3": "MR4", "M5": "M6"}
 MIRROR_NET = {"drain_p": "drain_n", "dec_n": "dec_p", "q": "qb", "q_mid": "qb_mid", "INP": "INN"}
 MIRROR_NET.update({value: key for key, value in MIRROR_NET.items()})
@@ -106,6 +111,9 @@ def terminals(entry, x, edge):
     sign = -1 if kind == "p" else 1
     span = half_span(entry)
     centre = edge - sign * (width / 2 + DIFF_SHIFT[kind])
+
+    # The gate via sits 0.1 um beyond the gate contact. Centred on it, its metal 1 would come
+    # 0.115 um from the NMOS strips, under the 0.14 um spacing.
     gate_y = centre - sign * (width / 2 + GATE_SHIFT[kind] + 0.1)
     near, far = (JOG_FAR, JOG_NEAR) if x > AXIS[0] else (JOG_NEAR, JOG_FAR)
     return [(left, x - span, edge + sign * near), (gate, x, gate_y),
@@ -164,13 +172,13 @@ def draw_device(tcl, entry, x, edge, drops):
     vias, centre = terminals(entry, x, edge)
     tcl.place(f"${cell}", x, centre)
 
-    # strips to the jogs, the far jog on the right
+    # strips to their jogs
     inner, outer = length / 2 + 0.03, length / 2 + 0.26
     for (net, via_x, y), strip in zip((vias[0], vias[2]), ((x - outer, x - inner), (x + inner, x + outer))):
         tcl.paint("metal1", strip[0], edge - sign * 0.05, strip[1], y + sign * 0.16)
         tcl.paint("metal1", min(via_x, strip[0]), y - 0.16, max(via_x, strip[1]), y + 0.16)
 
-    # gate via just beyond the gate contact, away from the strips
+    # VIAS
     for net, via_x, y in vias:
         tcl.via1(via_x, y)
         drops.append((net, via_x, y))
@@ -206,12 +214,12 @@ def build(tcl):
             draw_device(tcl, entry, x, nmos_edge, drops)
 
     # N-WELL over the whole PMOS row
-    row_left = min(x for _, x in pmos + nmos) - 2.0
-    row_right = max(x for _, x in pmos + nmos) + 2.0
     top = max(CELLS[entry[1]][1] for entry, _ in pmos if entry is not None) + 1.0
     tcl.paint("nwell", min(x for _, x in pmos) - 2.3, -0.35, max(x for _, x in pmos) + 2.3, top)
 
     # DROPS on met2 to each net's track, via2 onto it
+    row_left = min(x for _, x in pmos + nmos) - 2.0
+    row_right = max(x for _, x in pmos + nmos) + 2.0
     spans = {}
     for net, x, y in drops:
         track = track_y(net)
@@ -224,13 +232,13 @@ def build(tcl):
 
     # MIM CAPACITORS on INN, right of the rows, bottom plates strapped to the VSS track
     cap_left = row_right + 3.0
-    cap_centre_x = cap_left + 15.93
+    cap_centre_x = cap_left + PLATE_HALF_W
     middle = (track_y(NETS[0]) + track_y(NETS[-1])) / 2
-    cap_ys = [middle + 9.15, middle - 9.15]
+    cap_ys = [middle + PLATE_HALF_H + PLATE_GAP / 2, middle - PLATE_HALF_H - PLATE_GAP / 2]
     for y in cap_ys:
         tcl.place("$cap_cell", cap_centre_x, y)
     bar_x = cap_left - 1.2
-    tcl.paint("metal3", bar_x, cap_ys[1] - 8.45, cap_left, cap_ys[0] + 8.45)
+    tcl.paint("metal3", bar_x, cap_ys[1] - PLATE_HALF_H, cap_left, cap_ys[0] + PLATE_HALF_H)
     spans["VSS"] = (spans["VSS"][0], bar_x + 0.5)
     via_x = bar_x - 1.0
     spans["INN"] = (spans["INN"][0], via_x)
