@@ -43,9 +43,11 @@ xloadp ioutp vss output_load
 xloadn ioutn vss output_load
 
 .control
-op
-let supply = v(vdd)
+* the logic level of the trim bits is the supply's own value, read without an operating point
+let supply = @vdd[dc]
 set high = "$&supply"
+* Each operating point falls back to gmin stepping, so the direct Newton attempt is skipped.
+option noopiter
 
 * TRIM SEARCH AT FULL SCALE (the code source starts at 255), as a tester would do it
 * Results are kept in shell variables, because every analysis starts a new plot.

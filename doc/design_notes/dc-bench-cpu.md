@@ -28,6 +28,7 @@ We profiled the deck with `rusage` after each step (tt, no mismatch, one thread)
 | 14 | The transient in serpentine order (the binary bits in Gray order within each unary level, the unary levels in order) | The same 3,378 time points at tt on the schematic and 2 % fewer iterations. INL 0.014 LSB at tt and 0.082 LSB at ss_cold, because the 8 and 16 LSB steps do not settle in 16 ns. Rejected |
 | 15 | Bit edges of 2 ns and 4 ns | 15 % and 23 % fewer time points at tt on the schematic (2,865 and 2,609 against 3,378), and INL within 0.001 LSB of the committed deck there. At ss_cold INL 0.029 and 0.046 LSB against 0.013, because the logic edge comes later in the window. Rejected |
 | 16 | Bit sources as B-source tables of time, which set no breakpoints, and one breakpoint source at every window start | 21 % fewer iterations at tt on the schematic (14,860 against 18,865). ioutp reads up to 0.06 LSB high where bit 3 rises within a unary level (INL 0.063 LSB), because the edge is crossed in one 1 ns step. With smooth (tanh) edges and no breakpoint source the first 48 codes read up to 0.55 LSB off. Note that a B-source table extends its last segment past its last point, so each table must end on a flat segment. Rejected |
+| 17 | The supply level for the trim bits read as `@vdd[dc]` in place of a first operating point, and `option noopiter` before the search, because every operating point fell back to gmin stepping after its direct Newton attempt failed | Paired runs at ss_cold on the extracted array, no mismatch, two at a time on a shared machine (2026-12-26, `signoff sim build/study/dc_pair.toml`): 234.5 s of user CPU against 243.4 s, 3.7 % less, with every printed figure the same to the last digit (post.log identical, trim code 9, INL 0.0521 LSB). Adopted |
 
 The sweep now holds each code for 16 ns (24 ns where a unary segment turns on, 40 ns for code 0 after the full-scale step), which settles a one-LSB step to 0.01 LSB at ss_cold, and reads the raw time points rather than a 5 ns linearized grid. On the schematic a dc run at tt then took 2.1 minutes through `signoff sim` with INL 0.016 LSB and DNL 0.013 LSB (no mismatch), and 3.6 minutes with the extracted array, where the code sweep alone took 140 s for 33,868 iterations (4.1 ms each).
 

@@ -27,12 +27,32 @@ The startup, poweron, powerdown, function and power decks set `xtrtol=7`. The tr
 
 ## One run for the start-up and power-on figures
 
-The power-on run passes through the whole start-up before its search, so we looked at printing the
-startup figures from it. The search starts on the edge that raises ready, 5.68 us after the supply
-reaches 99 % at every corner, because the waits are counted in clock cycles. The startup runs of the
-README's two-core CI run settled at 4.43, 4.51 and 5.28 us (tt, ss_cold, ff_hot), so at ff_hot the
-reset code's level would be seen for only 0.40 us before the search moves the output. In such a run
-a loop that settles later than the ready wait, or never, would print a settled time before ready and
-pass the 10 us row, while the startup bench prints it as the time to the end of its run, 10.5 us
-after the supply. The rows would keep their bench and figure names but not their meaning, so the two
-benches stay apart and the run time is taken from the dc bench instead.
+The power-on run passes through the whole start-up before its search, so the startup bench now is
+that run (benches/startup.sp, trim_start held high) and its post prints both sets of figures. The
+search starts on the edge that raises ready, 5.68 us after the supply reaches 99 % at every corner,
+because the waits are counted in clock cycles. The start-up is judged up to ready, against the
+output's level there: the loop (XR within 10 mV of XA) and IOUTP (within 0.5 LSB) must lie inside
+their bands for the last 0.25 us before ready, or settled_us reads as the time to the end of the
+run, 10.4 us after the supply, which fails the 10 us row. A loop that settles later than the ready
+wait, or never, therefore fails the row, where the first version of this idea would have printed a
+settled time before ready. The overshoot is taken between the supply and ready against the level
+at ready, and the drain difference at the end of the run at the stored code. The post also prints
+dwell_drift_lsb, the span of IOUTP over those 0.25 us, and the drain difference at ready.
+
+The separate startup run (no search, 10.5 us after the supply) settled at 4.43, 4.51 and 5.28 us
+(tt, ss_cold, ff_hot) in the two-core CI run of 78ac3f6, judged against its level at the end of the
+run. The merged run at ff_hot (`signoff sim signoff/nunitsteer.toml startup --corner ff_hot
+--samples 0`, 2026-12-26, schematic OTA, comparator and trim array) printed:
+
+| Figure | Separate runs (78ac3f6 CI) | Merged run |
+|---|---|---|
+| settled_us | 5.279 | 5.107 |
+| overshoot_pct | 1.205 | 1.204 |
+| drain_difference_mv | 0.213 (code 13) | 0.032 (stored code 20) |
+| ready_drain_difference_mv | | 0.906 |
+| dwell_drift_lsb | | 0.137 |
+| trim_code, fs_error_pct | 20, 0.448 % | 20, 0.448 % |
+
+The output still creeps by 0.14 LSB over the last 0.25 us before ready at ff_hot, so the settled
+time against the level at ready reads 0.17 us earlier than against the level 5 us later. The
+merged run saves the three startup runs, 20.8 CPU-minutes in the two-core CI run of 78ac3f6.
