@@ -40,13 +40,13 @@ at ready, and the drain difference at the end of the run at the stored code. The
 dwell_drift_lsb, the span of IOUTP over those 0.25 us, and the drain difference at ready.
 
 The separate startup run (no search, 10.5 us after the supply) settled at 4.43, 4.51 and 5.28 us
-(tt, ss_cold, ff_hot) in the two-core CI run of 78ac3f6, judged against its level at the end of the
+(tt, ss_cold, ff_hot) in the two-core CI run of 78ac3f6 (5.276 us at ff_hot in its table of values), judged against its level at the end of the
 run. The merged run at ff_hot (`signoff sim signoff/nunitsteer.toml startup --corner ff_hot
 --samples 0`, 2026-12-26, schematic OTA, comparator and trim array) printed:
 
 | Figure | Separate runs (78ac3f6 CI) | Merged run |
 |---|---|---|
-| settled_us | 5.279 | 5.107 |
+| settled_us | 5.276 | 5.107 |
 | overshoot_pct | 1.205 | 1.204 |
 | drain_difference_mv | 0.213 (code 13) | 0.032 (stored code 20) |
 | ready_drain_difference_mv | | 0.906 |
