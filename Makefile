@@ -42,7 +42,7 @@ generated:
 	$(PYTHON) scripts/gen_thermometer_decoder.py
 
 # drawn blocks, one Magic script each from the kit's device cells
-DRAWN = unit_array
+DRAWN = unit_array regulating_ota
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

@@ -41,17 +41,22 @@ class Tcl:
         self.paint("metal2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         self.paint("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
 
+    def via3(self, x, y):
+        self.paint("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.paint("metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.paint("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
     def via2(self, x, y):
         self.paint("metal2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.paint("metal3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
         self.paint("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
 
-    # n-tap 0.5 x 1.2 with two contacts; met1 0.135..0.375 across, 0.24..0.96 up
-    def tap(self, x0, y0):
-        self.paint("nsubdiff", x0, y0, x0 + 0.5, y0 + 1.2)
+    # tap 0.5 x 1.2 with two contacts (n-tap unless told); met1 0.135..0.375 across, 0.24..0.96 up
+    def tap(self, x0, y0, diffusion="nsubdiff"):
+        self.paint(diffusion, x0, y0, x0 + 0.5, y0 + 1.2)
         self.paint("locali", x0 + 0.085, y0 + 0.22, x0 + 0.415, y0 + 0.98)
         for dy in (0.3, 0.73):
-            self.paint("nsubdiffcont", x0 + 0.165, y0 + dy, x0 + 0.335, y0 + dy + 0.17)
+            self.paint(diffusion + "cont", x0 + 0.165, y0 + dy, x0 + 0.335, y0 + dy + 0.17)
             self.paint("viali", x0 + 0.165, y0 + dy, x0 + 0.335, y0 + dy + 0.17)
         self.paint("metal1", x0 + 0.135, y0 + 0.24, x0 + 0.375, y0 + 0.96)
 

@@ -372,23 +372,10 @@ C {lab_pin.sym} 2520 830 2 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2480 800 0 0 {name=l71 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2520 800 2 0 {name=l72 sig_type=std_logic lab=VSS}
 T {mirror, matched to M_SINKP} 2440 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C_COMP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C_COMP model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l73 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 0 1230 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {compensation, 3.2 pF. With the reference cascode gate it puts the loop UGF near 3 MHz} 60 1250 0 0 0.2 0.2 {}
-C {capa.sym} 500 1200 0 0 {name=C_WIRE_FOLDP m=1 value=10f footprint=1206 device=wire_estimate}
-C {lab_pin.sym} 500 1170 0 0 {name=l75 sig_type=std_logic lab=FOLDP}
-C {lab_pin.sym} 500 1230 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 1200 0 0 {name=C_WIRE_FOLDN m=1 value=10f footprint=1206 device=wire_estimate}
-C {lab_pin.sym} 800 1170 0 0 {name=l77 sig_type=std_logic lab=FOLDN}
-C {lab_pin.sym} 800 1230 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {capa.sym} 1100 1200 0 0 {name=C_WIRE_MIRROR m=1 value=10f footprint=1206 device=wire_estimate}
-C {lab_pin.sym} 1100 1170 0 0 {name=l79 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 1100 1230 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1200 0 0 {name=C_WIRE_OUT m=1 value=20f footprint=1206 device=wire_estimate}
-C {lab_pin.sym} 1400 1170 0 0 {name=l81 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1400 1230 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {wire estimates} 500 1280 0 0 0.2 0.2 {}
+T {compensation, 3.2 pF in four 20 um squares, because the kit cell stops at 30 um. With the reference cascode gate it puts the loop UGF near 3 MHz} 60 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M_PDINVP
 L=0.5
 W=1
