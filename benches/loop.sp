@@ -19,6 +19,7 @@ xhold vss hold vdd vss drive
 
 xtrim vdd vss iref trim0 trim1 trim2 trim3 trim4 trial pd hold vbp ibo vbc trim_array
 xota vdd vss xa xr vreg_ota ibo pd hold regulating_ota
+cwvreg vreg_ota vss 20f                  $ route from the OTA output to the cascode gate
 xarray vdd vbp vreg vbc xr xa cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cd8 cd9 cd10 cd11 cd12 cd13 cd14
 + cd15 cd16 cd17 cd18 unit_array
 

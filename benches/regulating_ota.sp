@@ -68,6 +68,7 @@ svbp vbp vdd hold_in 0 rail
 
 * OTA AND LOOP PROBE
 xdut vdd_ota 0 xa xr vreg ibo pd hold regulating_ota
+cwvreg vreg 0 20f                        $ route from the OTA output to the cascode gate
 xpd pd_in pd vdd 0 drive
 xhold hold_in hold vdd 0 drive
 vprobe vgate vreg dc 0 ac 0

@@ -34,6 +34,9 @@ cwcd16 CD16 VSS 20f
 cwcd17 CD17 VSS 20f
 cwcd18 CD18 VSS 20f
 
+* OTA output to the reference cascode gate
+cwvreg VREG VSS 20f
+
 * LATCH CLOCK
 * PD stops CLK at the pin, so nothing behind it switches in power-down. The gate closes while
 * SEARCH or HOLD is high: through the search the latches stay transparent and the code static,
