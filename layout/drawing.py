@@ -41,15 +41,16 @@ class Tcl:
         self.paint("metal2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         self.paint("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
 
-    def via3(self, x, y):
-        self.paint("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.paint("metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.paint("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
     def via2(self, x, y):
         self.paint("metal2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.paint("metal3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
         self.paint("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
+
+    # pads of 0.5 x 0.5 meet the minimum area of met3 and met4 where the via stands alone
+    def via3(self, x, y):
+        self.paint("metal3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.paint("metal4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.paint("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
     # tap 0.5 x 1.2 with two contacts (n-tap unless told); met1 0.135..0.375 across, 0.24..0.96 up
     def tap(self, x0, y0, diffusion="nsubdiff"):

@@ -15,6 +15,7 @@ TYPE_GAP = 2.0           # where the threshold implant changes
 TRACK_PITCH = 0.7
 TRUNK_PITCH = 1.0
 CHANNEL_MARGIN = 0.6     # from a device's pins to the first track
+FIRST_PMOS_ROW = 5
 TAP_SPAN = 26.0          # latch-up: every diffusion within 13 um of a tap
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBO", "PD", "HOLD")
 
@@ -315,14 +316,15 @@ def build(tcl, layout_rows, device_kinds, shapes):
         if net in trunk_x:
             tcl.via2(trunk_x[net], y)
 
-    # MIM beside the NMOS rows: four cells on one met3 bottom plate (VSS), top plates joined on met4 (OUT)
+    # MIM right of the NMOS rows: four cells on one met3 bottom plate (VSS), top plates joined on met4 (OUT)
+    well_low = placed[FIRST_PMOS_ROW][4] - 1.0
     mim = shapes["mim"]
-    plate = mim["metal3"]
+    plate, top_plate = mim["metal3"], mim["metal4"]
     pitch_x = plate[2] - plate[0] + 2.0
     pitch_y = plate[3] - plate[1] + 2.4
-    nmos_right = max(p[3] for p in placed[:5])
+    nmos_right = max(p[3] for p in placed[:FIRST_PMOS_ROW])
     mim_x = nmos_right + 4.0 - plate[0]
-    mim_y = 2.0 - plate[1]
+    mim_y = well_low - 2.0 - pitch_y - plate[3]
     for column in range(2):
         for row in range(2):
             tcl.place("$mim_cell", mim_x + column * pitch_x, mim_y + row * pitch_y)
@@ -330,26 +332,31 @@ def build(tcl, layout_rows, device_kinds, shapes):
     strap_y = -1.5
     tcl.paint("metal3", trunk_x["VSS"] - 0.2, strap_y - 0.5, mim_x + plate[0] + 3.0, strap_y + 0.5)
     tcl.paint("metal3", mim_x + plate[0], strap_y - 0.5, mim_x + plate[0] + 3.0, mim_y + plate[1] + 1.0)
-    top_plate = mim["metal4"]
-    out_y = mim_y + plate[3] + 1.2
-    tcl.paint("metal4", trunk_x["OUT"] - 0.2, out_y - 0.5, mim_x + pitch_x + 8.0, out_y + 0.5)
+    gap_y = mim_y + plate[3] + 1.2
+    tcl.paint("metal4", mim_x - 2.0, gap_y - 0.5, mim_x + pitch_x + 2.0, gap_y + 0.5)
     for column in range(2):
         x = mim_x + column * pitch_x
-        tcl.paint("metal4", x - 2.0, mim_y + top_plate[3] - 0.5, x + 2.0, out_y)
-        tcl.paint("metal4", x - 2.0, out_y, x + 2.0, mim_y + pitch_y + top_plate[1] + 0.5)
-    tcl.via3(trunk_x["OUT"], out_y)
+        tcl.paint("metal4", x - 2.0, mim_y + top_plate[3] - 0.5, x + 2.0, mim_y + pitch_y + top_plate[1] + 0.5)
+
+    # the top plates join OUT at the east end of the output stage's channel, past M_HOLD
+    out_y, out_pins = max(((y, pins) for net, y, pins in tracks if net == "OUT" and y < well_low),
+                          key=lambda track: max(px for px, _ in track[1]))
+    stack_x = max(px for px, _ in out_pins) + 1.5
+    tcl.paint("metal2", stack_x - 1.5, out_y - 0.15, stack_x + 0.2, out_y + 0.15)
+    tcl.via2(stack_x, out_y)
+    tcl.via3(stack_x, out_y)
+    tcl.paint("metal4", stack_x - 0.2, out_y - 0.5, mim_x + 2.0, out_y + 0.5)
+    tcl.paint("metal4", mim_x - 2.0, min(out_y, mim_y + pitch_y) - 0.5, mim_x + 2.0, max(out_y, mim_y + pitch_y) + 0.5)
 
     # trunks
     for net, x in trunk_x.items():
         ys = [y for n, y, _ in tracks if n == net]
-        low = strap_y if net == "VSS" else min(ys + ([out_y] if net == "OUT" else []))
-        high = max(ys + ([out_y] if net == "OUT" else []))
+        low = strap_y if net == "VSS" else min(ys)
+        high = max(ys)
         tcl.paint("metal3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
 
     # N-WELL over the PMOS rows and their channels
-    first_pmos = 5
-    well_low = placed[first_pmos][4] - 1.0
-    tcl.paint("nwell", -0.6, well_low, max(p[3] for p in placed[first_pmos:]) + 0.6, channel_bottoms[-1] + 0.6)
+    tcl.paint("nwell", -0.6, well_low, max(p[3] for p in placed[FIRST_PMOS_ROW:]) + 0.6, channel_bottoms[-1] + 0.6)
 
     # PORTS on the trunks
     for order, net in enumerate(PORTS, start=1):

@@ -50,8 +50,11 @@ def main():
         handle.write(deck)
     run_ngspice(directory, "loop.sp", "loop.log")
 
+    report(printed(os.path.join(directory, "loop.log")))
+
+
+def report(values):
     # a loop that never falls below 0 dB prints no margin, and the row then fails on it
-    values = printed(os.path.join(directory, "loop.log"))
     for name in FIGURES:
         if name in values:
             figure(name, values[name], digits=6 if name.endswith("_v") else 4)
