@@ -366,7 +366,9 @@ def build(tcl, layout_rows, device_kinds, shapes):
 
     return {"trunks": trunk_nets, "left_um": min(trunk_x.values()) - 0.2, "right_um": right,
             "top_um": top, "bottom_um": strap_y - 0.5,
-            "tracks": len(tracks)}
+            "tracks": len(tracks), "rows_um": [[round(p[4], 3), round(p[2], 3)] for p in placed],
+            "mim_um": [round(v, 3) for v in (mim_x + plate[0], mim_y + plate[1],
+                                             mim_x + pitch_x + plate[2], mim_y + pitch_y + plate[3])]}
 
 
 def main():
