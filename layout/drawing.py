@@ -46,9 +46,10 @@ class Tcl:
         self.paint("metal3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
         self.paint("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
 
-    def via3(self, x, y):
-        self.paint("metal3", x - 0.22, y - 0.22, x + 0.22, y + 0.22)
-        self.paint("metal4", x - 0.22, y - 0.22, x + 0.22, y + 0.22)
+    # pads of 0.5 x 0.5 meet the minimum area of met3 and met4 where the via stands alone
+    def via3(self, x, y, half=0.25):
+        self.paint("metal3", x - half, y - half, x + half, y + half)
+        self.paint("metal4", x - half, y - half, x + half, y + half)
         self.paint("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
     # tap 0.5 x 1.2 with two contacts (n in a well, p in the substrate); met1 0.135..0.375 across, 0.24..0.96 up

@@ -242,7 +242,7 @@ def build(tcl):
     spans["VSS"] = (spans["VSS"][0], bar_x + 0.5)
     via_x = bar_x - 1.0
     spans["INN"] = (spans["INN"][0], via_x)
-    tcl.via3(via_x, track_y("INN"))
+    tcl.via3(via_x, track_y("INN"), 0.22)
     tcl.paint("metal4", via_x - 0.22, track_y("INN") - 0.5, cap_centre_x, track_y("INN") + 0.5)
     tcl.paint("metal4", cap_centre_x - 3.0, cap_ys[1] - 4.0, cap_centre_x + 3.0, cap_ys[0] + 4.0)
 
