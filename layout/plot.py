@@ -11,9 +11,21 @@ LAYERS = f"{PDK_ROOT}/sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SHOWN = {(64, 20), (65, 20), (66, 20), (68, 20), (69, 20), (70, 20)}
 
 
-def main(gds, png, width=600, height=1200):
+# the picture keeps the block's aspect within these bounds (pixels)
+LONG_SIDE = 1200
+SHORT_SIDE_MIN = 300
+
+
+def picture_size(box):
+    if box.height() >= box.width():
+        return max(SHORT_SIDE_MIN, round(LONG_SIDE * box.width() / box.height())), LONG_SIDE
+    return LONG_SIDE, max(SHORT_SIDE_MIN, round(LONG_SIDE * box.height() / box.width()))
+
+
+def main(gds, png):
     view = lay.LayoutView()
     view.load_layout(gds, True)
+    width, height = picture_size(view.active_cellview().layout().top_cell().bbox())
     view.load_layer_props(LAYERS)
     for layer in view.each_layer():
         source = layer.source_layer, layer.source_datatype
