@@ -42,7 +42,7 @@ generated:
 	$(PYTHON) scripts/gen_thermometer_decoder.py
 
 # drawn blocks, one Magic script each from the kit's device cells
-DRAWN = unit_array
+DRAWN = unit_array trim_array
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
