@@ -20,8 +20,6 @@ TRUNK_PITCH = 0.9
 TRUNK_X0 = -1.5
 
 BITS = 5
-HALF_ROW = 36                    # active slots on each side of the centre cell
-DUMMIES = 2                      # at each end of the matched row
 START_COPIES = 32                # fingers of the VBC start path sink
 
 PORTS = ["VDD", "VSS", "IREF"] + [f"TRIM{bit}" for bit in range(BITS)] + \
@@ -56,18 +54,33 @@ def sink(name, drain, gate, source="VSS"):
     return Finger(name, NFET, 4, 4, drain, gate, source)
 
 
-# MATCHED ROW
-# Slots are counted from the centre cell outwards. Each entry places the same group on both
-# sides, so every group but the two odd fingers at slot 36 has its centroid on the centre.
-# A series stack puts its upper half on the left and its lower half on the right.
-SLOTS = ["T0S", "T2", "T4", "T3", "T4", "T4", "T3", "T4", "HS", "HS",
-         "F", "D", "F", "F", "DS", "F", "DS", "F", "D", "F", "FS", "F", "D", "FS", "F", "F",
-         "D", "F", "BO", "F", "D", "BC", "F", "BO", "BC"]
-ODD_LEFT, ODD_RIGHT = "F", "BO"
+# MATCHED MATRIX
+# Three rows of 25 slots with a dummy at both ends of every row. The slots pair up by point
+# reflection about the centre cell, which holds bit 1, and the pairs are handed out in order of
+# distance from the centre. Each entry places the same group in both slots of a pair, so every
+# group but the two odd fingers of the last active pair has its centroid on the centre. A series
+# stack puts its upper half in the first slot of each pair and its lower half in the second.
+MATRIX_ROWS, MATRIX_COLUMNS = 3, 25
+GROUPS = ["T0S", "T2", "T4", "T3", "T4", "T4", "T3", "T4", "HS", "HS",
+          "F", "D", "F", "F", "DS", "F", "DS", "F", "D", "F", "FS", "F", "D", "FS", "F", "F",
+          "D", "F", "BO", "F", "D", "BC", "F", "BO", "BC"]
+ODD_FIRST, ODD_SECOND = "F", "BO"
+ROW_SPACING = 21.0               # for the distance order only
 
 
-def matched_row():
-    """Fingers of the matched row from left to right, dummies included."""
+def slot_pairs():
+    centre = (MATRIX_ROWS // 2, MATRIX_COLUMNS // 2)
+    firsts = [(r, c) for r in range(MATRIX_ROWS) for c in range(MATRIX_COLUMNS) if (r, c) < centre]
+
+    def distance(slot):
+        return ((slot[1] - centre[1]) * SINK_PITCH) ** 2 + ((slot[0] - centre[0]) * ROW_SPACING) ** 2
+
+    firsts.sort(key=lambda slot: (distance(slot), slot))
+    return [(slot, (MATRIX_ROWS - 1 - slot[0], MATRIX_COLUMNS - 1 - slot[1])) for slot in firsts], centre
+
+
+def matched_rows():
+    """Fingers of each matrix row from left to right, bottom row first, with its end dummies."""
     counters = {}
     stacks = {"T0S": ("MT0S", "G0", 2), "HS": ("MH", "GH", 4), "DS": ("MDS", "IREF", 4), "FS": ("MFS", "NG", 4)}
     singles = {"T2": ("MT2", "ITRIM", "G2"), "T3": ("MT3", "ITRIM", "G3"), "T4": ("MT4", "ITRIM", "G4"),
@@ -81,34 +94,41 @@ def matched_row():
         counters[prefix] = index + 1
         return sink(f"{prefix}{index}", drain, gate)
 
-    def stack_finger(group, side):
+    def stack_finger(group, half):
         prefix, gate, count = stacks[group]
-        seen = counters.get((prefix, side), 0)
-        counters[(prefix, side)] = seen + 1
-        index = seen if side == "left" else count // 2 + seen
+        seen = counters.get((prefix, half), 0)
+        counters[(prefix, half)] = seen + 1
+        index = seen if half == 0 else count // 2 + seen
         nodes = [tops[prefix]] + [f"{prefix}_{k}" for k in range(1, count)] + ["VSS"]
         return sink(f"{prefix}{index}", nodes[index], gate, nodes[index + 1])
 
-    left, right = [], []
-    for group in SLOTS:
+    dummies = iter(range(1000))
+
+    def dummy():
+        return sink(f"DUMMY{next(dummies)}", "VSS", "VSS")
+
+    pairs, centre = slot_pairs()
+    assert len(pairs) == len(GROUPS) + 2
+    grid = {centre: sink("MT10", "ITRIM", "G1")}
+    for (first, second), group in zip(pairs, GROUPS):
         if group in stacks:
-            left.append(stack_finger(group, "left"))
-            right.append(stack_finger(group, "right"))
+            grid[first], grid[second] = stack_finger(group, 0), stack_finger(group, 1)
         else:
-            left.append(single(group))
-            right.append(single(group))
-    left.append(single(ODD_LEFT))
-    right.append(single(ODD_RIGHT))
-    assert len(left) == HALF_ROW
+            grid[first], grid[second] = single(group), single(group)
+    first, second = pairs[len(GROUPS)]
+    grid[first], grid[second] = single(ODD_FIRST), single(ODD_SECOND)
+    first, second = pairs[len(GROUPS) + 1]
+    grid[first], grid[second] = dummy(), dummy()
 
-    dummies = [sink(f"DUMMY{k}", "VSS", "VSS") for k in range(2 * DUMMIES)]
-    centre = sink("MT10", "ITRIM", "G1")
-    row = dummies[:DUMMIES] + left[::-1] + [centre] + right + dummies[DUMMIES:]
-    return row
+    rows = []
+    for r in range(MATRIX_ROWS):
+        rows.append([dummy()] + [grid[(r, c)] for c in range(MATRIX_COLUMNS)] + [dummy()])
+    return rows
 
 
-def start_row():
-    return [sink(f"MS{k}", "VBCS", "GS") for k in range(START_COPIES)]
+def start_rows():
+    half = START_COPIES // 2
+    return [[sink(f"MS{k}", "VBCS", "GS") for k in range(row * half, (row + 1) * half)] for row in range(2)]
 
 
 def switch_row():
@@ -274,10 +294,9 @@ def draw_trunks(tcl, taps):
 
 def main():
     folder = fresh_folder("trim_array")
-    rows = [("matched", matched_row(), SINK_PITCH, "VSS"),
-            ("start", start_row(), SINK_PITCH, "VSS"),
-            ("switches", switch_row(), None, "VSS"),
-            ("logic", pmos_row(), None, "VDD")]
+    rows = [(f"matched{r}", fingers, SINK_PITCH, "VSS") for r, fingers in enumerate(matched_rows())]
+    rows += [(f"start{r}", fingers, SINK_PITCH, "VSS") for r, fingers in enumerate(start_rows())]
+    rows += [("switches", switch_row(), None, "VSS"), ("logic", pmos_row(), None, "VDD")]
 
     tcl = Tcl()
     tcl.add("snap internal")
