@@ -201,6 +201,14 @@ def draw_row(tcl, cells, fingers, xs, y_base, rail_net, taps):
         if finger.gate != rail_net and finger.gate not in gate_nets:
             gate_nets.append(finger.gate)
 
+    # IREF takes the outer track of both channels and NG the next one in the gate channel, so
+    # neither runs beside a cell gate line or a control line over the whole row
+    def outer_last(net):
+        return {"IREF": 2, "NG": 1}.get(net, 0)
+
+    gate_nets.sort(key=outer_last)
+    channel_nets.sort(key=lambda net: net == "IREF")
+
     lowest_track = rail_y + RAIL_CLEAR
     track_y = {net: lowest_track + TRACK_PITCH * (len(channel_nets) - 1 - k) for k, net in enumerate(channel_nets)}
     device_floor = lowest_track + TRACK_PITCH * (len(channel_nets) - 1) + TRACK_CLEAR
@@ -271,7 +279,11 @@ def draw_trunks(tcl, taps):
     rows_of = {}
     for net, x, y in taps:
         rows_of.setdefault(net, []).append((x, y))
-    nets = [net for net in PORTS] + sorted(n for n in rows_of if n not in PORTS and len(rows_of[n]) > 1)
+    # IREF and NG are the high-impedance nets, so they take the inner trunks with VSS beside them,
+    # away from the control trunks that swing rail to rail
+    quiet = ["IREF", "NG", "VSS", "ITRIM", "IBO", "IBC", "VDD"]
+    nets = quiet + [net for net in PORTS if net not in quiet]
+    nets += sorted(n for n in rows_of if n not in nets and len(rows_of[n]) > 1)
     trunk_x = {net: TRUNK_X0 - TRUNK_PITCH * k for k, net in enumerate(nets)}
     low = min(y for _, _, y in taps) - 1.5
     for net in nets:
