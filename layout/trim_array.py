@@ -22,6 +22,8 @@ TRUNK_X0 = -1.5
 BITS = 5
 START_COPIES = 32                # fingers of the VBC start path sink
 
+CENTRE_TRUNKS = ["GH", "G4", "G3", "G2", "G1", "G0"]
+
 PORTS = ["VDD", "VSS", "IREF"] + [f"TRIM{bit}" for bit in range(BITS)] + \
         ["TRIAL", "PD", "HOLD", "ITRIM", "IBO", "IBC"]
 
@@ -188,6 +190,7 @@ def place_row(fingers, pitch=None):
 
 
 def draw_row(tcl, cells, fingers, xs, y_base, rail_net, taps):
+    left = xs[0] - fingers[0].half_width()
     """Draws one row upwards from y_base: tap rail, source/drain channel, fingers, gate channel.
     Returns the top of the row; taps collects (net, x, y) for the trunks."""
     rail_y = y_base + 0.25
@@ -243,7 +246,7 @@ def draw_row(tcl, cells, fingers, xs, y_base, rail_net, taps):
     for (kind, net), places in spans.items():
         y = track_y[net] if kind == "sd" else gate_y[net]
         tcl.paint("metal2", min(places) - 0.16, y - 0.16, max(places) + 0.16, y + 0.16)
-        taps.append((net, min(places), y))
+        taps.append((net, min(places), max(places), y))
 
     # TAP RAIL under the row
     right = xs[-1] + fingers[-1].half_width()
@@ -251,50 +254,54 @@ def draw_row(tcl, cells, fingers, xs, y_base, rail_net, taps):
         tap, contact = "psubdiff", "psubdiffcont"
     else:
         tap, contact = "nsubdiff", "nsubdiffcont"
-    tcl.paint(tap, 0, rail_y - 0.25, right, rail_y + 0.25)
-    tcl.paint(contact, 0.2, rail_y - 0.085, right - 0.2, rail_y + 0.085)
-    tcl.paint("locali", 0.1, rail_y - 0.165, right - 0.1, rail_y + 0.165)
-    tcl.paint("viali", 0.2, rail_y - 0.085, right - 0.2, rail_y + 0.085)
-    tcl.paint("metal1", 0, rail_y - 0.2, right, rail_y + 0.2)
-    taps.append((rail_net, 0.0, rail_y))
+    tcl.paint(tap, left, rail_y - 0.25, right, rail_y + 0.25)
+    tcl.paint(contact, left + 0.2, rail_y - 0.085, right - 0.2, rail_y + 0.085)
+    tcl.paint("locali", left + 0.1, rail_y - 0.165, right - 0.1, rail_y + 0.165)
+    tcl.paint("viali", left + 0.2, rail_y - 0.085, right - 0.2, rail_y + 0.085)
+    tcl.paint("metal1", left, rail_y - 0.2, right, rail_y + 0.2)
+    taps.append((rail_net, left, left, rail_y))
 
     # TAP STRIP above the row
     # The latch-up rules want a tap within 15 um of every diffusion, and the channel under the
     # row is deeper than that. This strip carries no metal 1, so the gate lines cross it, and it
     # joins the rail at the row's left end.
-    tcl.paint(tap, 0, top_tap_y - 0.25, right, top_tap_y + 0.25)
-    tcl.paint(contact, 0.2, top_tap_y - 0.085, right - 0.2, top_tap_y + 0.085)
-    tcl.paint("locali", -0.8, top_tap_y - 0.165, right - 0.1, top_tap_y + 0.165)
-    tcl.paint("viali", -0.685, top_tap_y - 0.085, -0.515, top_tap_y + 0.085)
-    tcl.paint("metal1", -0.8, rail_y - 0.2, -0.4, top_tap_y + 0.2)
+    tcl.paint(tap, left, top_tap_y - 0.25, right, top_tap_y + 0.25)
+    tcl.paint(contact, left + 0.2, top_tap_y - 0.085, right - 0.2, top_tap_y + 0.085)
+    tcl.paint("locali", left - 0.8, top_tap_y - 0.165, right - 0.1, top_tap_y + 0.165)
+    tcl.paint("viali", left - 0.685, top_tap_y - 0.085, left - 0.515, top_tap_y + 0.085)
+    tcl.paint("metal1", left - 0.8, rail_y - 0.2, left - 0.4, top_tap_y + 0.2)
 
     top = gate_y[gate_nets[-1]] + 0.16 if gate_nets else pad + 0.2
     if rail_net == "VDD":
-        tcl.paint("nwell", -1.2, y_base - 0.4, right + 0.4, top_tap_y + 0.6)
+        tcl.paint("nwell", left - 1.2, y_base - 0.4, right + 0.4, top_tap_y + 0.6)
     return top, {"rail_y": rail_y, "device_y": centre_y, "right": right}
 
 
-def draw_trunks(tcl, taps):
-    """Metal 3 trunks left of the rows join each net's tracks and rails; ports are labelled on them."""
+def draw_trunks(tcl, taps, centre_x):
+    """Metal 3 trunks join each net's tracks and rails, left of the rows, or over the matrix centre
+    for the cell gate lines; ports are labelled on the left trunks."""
     rows_of = {}
-    for net, x, y in taps:
-        rows_of.setdefault(net, []).append((x, y))
+    for net, low_x, high_x, y in taps:
+        rows_of.setdefault(net, []).append((low_x, high_x, y))
     # IREF and NG are the high-impedance nets, so they take the inner trunks with VSS beside them,
     # away from the control trunks that swing rail to rail
     quiet = ["IREF", "NG", "VSS", "ITRIM", "IBO", "IBC", "VDD"]
     nets = quiet + [net for net in PORTS if net not in quiet]
     nets += sorted(n for n in rows_of if n not in nets and len(rows_of[n]) > 1)
-    trunk_x = {net: TRUNK_X0 - TRUNK_PITCH * k for k, net in enumerate(nets)}
-    low = min(y for _, _, y in taps) - 1.5
+    left_nets = [net for net in nets if net not in CENTRE_TRUNKS]
+    trunk_x = {net: TRUNK_X0 - TRUNK_PITCH * k for k, net in enumerate(left_nets)}
+    for k, net in enumerate(CENTRE_TRUNKS):
+        trunk_x[net] = centre_x + TRUNK_PITCH * (k - (len(CENTRE_TRUNKS) - 1) / 2)
+    low = min(y for _, _, _, y in taps) - 1.5
     for net in nets:
         x = trunk_x[net]
-        ys = [y for _, y in rows_of[net]]
-        for start, y in rows_of[net]:
+        ys = [y for _, _, y in rows_of[net]]
+        for low_x, high_x, y in rows_of[net]:
             if net in ("VSS", "VDD"):
-                tcl.paint("metal1", x - 0.2, y - 0.2, start + 0.2, y + 0.2)
+                tcl.paint("metal1", x - 0.2, y - 0.2, low_x + 0.2, y + 0.2)
                 tcl.via1(x, y)
             else:
-                tcl.paint("metal2", x - 0.16, y - 0.16, start + 0.16, y + 0.16)
+                tcl.paint("metal2", min(x, low_x) - 0.16, y - 0.16, max(x, high_x) + 0.16, y + 0.16)
             tcl.via2(x, y)
         bottom = low if net in PORTS else min(ys) - 0.2
         tcl.paint("metal3", x - 0.2, bottom, x + 0.2, max(ys) + 0.2)
@@ -324,14 +331,19 @@ def main():
 
     tcl.add("load trim_array")
     taps, facts, y = [], {"rows": {}}, 0.0
+    centre_x = place_row(rows[0][1], SINK_PITCH)[MATRIX_COLUMNS // 2 + 1]
     for name, fingers, pitch, rail_net in rows:
         xs = place_row(fingers, pitch)
+        if name == "switches":
+            # centred under the matrix centre, where the cell gate trunks come up
+            shift = centre_x - (xs[-1] + fingers[-1].half_width()) / 2
+            xs = [x + shift for x in xs]
         top, row_facts = draw_row(tcl, cells, fingers, xs, y, rail_net, taps)
         row_facts["order"] = [finger.name for finger in fingers]
         row_facts["bottom"] = y
         facts["rows"][name] = row_facts
         y = top + ROW_GAP + (1.0 if rail_net == "VSS" and name == "switches" else 0.0)
-    left, low = draw_trunks(tcl, taps)
+    left, low = draw_trunks(tcl, taps, centre_x)
     right = max(row["right"] for row in facts["rows"].values())
     facts.update({"left_um": left, "right_um": right, "bottom_um": low, "top_um": y - ROW_GAP})
 
