@@ -60,13 +60,14 @@ def sink(name, drain, gate, source="VSS"):
 # Three rows of 25 slots with a dummy at both ends of every row. The slots pair up by point
 # reflection about the centre cell, which holds bit 1, and the pairs are handed out in order of
 # distance from the centre. Each entry places the same group in both slots of a pair, so every
-# group but the two odd fingers of the last active pair has its centroid on the centre. A series
-# stack puts its upper half in the first slot of each pair and its lower half in the second.
+# group but those with an odd finger has its centroid on the centre. The odd fingers of the fixed
+# part and of IBO share the pair next to the half step, so their centroids stay near the centre. A
+# series stack puts its upper half in the first slot of each pair and its lower half in the second.
+# The farthest pair holds two more dummies.
 MATRIX_ROWS, MATRIX_COLUMNS = 3, 25
-GROUPS = ["T0S", "T2", "T4", "T3", "T4", "T4", "T3", "T4", "HS", "HS",
+GROUPS = ["T0S", "T2", "T4", "T3", "T4", "T4", "T3", "T4", "HS", "HS", "ODD",
           "F", "D", "F", "F", "DS", "F", "DS", "F", "D", "F", "FS", "F", "D", "FS", "F", "F",
           "D", "F", "BO", "F", "D", "BC", "F", "BO", "BC"]
-ODD_FIRST, ODD_SECOND = "F", "BO"
 ROW_SPACING = 21.0               # for the distance order only
 
 
@@ -110,16 +111,16 @@ def matched_rows():
         return sink(f"DUMMY{next(dummies)}", "VSS", "VSS")
 
     pairs, centre = slot_pairs()
-    assert len(pairs) == len(GROUPS) + 2
+    assert len(pairs) == len(GROUPS) + 1
     grid = {centre: sink("MT10", "ITRIM", "G1")}
     for (first, second), group in zip(pairs, GROUPS):
         if group in stacks:
             grid[first], grid[second] = stack_finger(group, 0), stack_finger(group, 1)
+        elif group == "ODD":
+            grid[first], grid[second] = single("F"), single("BO")
         else:
             grid[first], grid[second] = single(group), single(group)
-    first, second = pairs[len(GROUPS)]
-    grid[first], grid[second] = single(ODD_FIRST), single(ODD_SECOND)
-    first, second = pairs[len(GROUPS) + 1]
+    first, second = pairs[-1]
     grid[first], grid[second] = dummy(), dummy()
 
     rows = []
