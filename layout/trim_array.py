@@ -65,6 +65,7 @@ def sink(name, drain, gate, source="VSS"):
 # series stack puts its upper half in the first slot of each pair and its lower half in the second.
 # The farthest pair holds two more dummies.
 MATRIX_ROWS, MATRIX_COLUMNS = 3, 25
+# T binary cell, HS half step, F fixed part, D IREF diode, S a series stack, BO and BC the bias sinks
 GROUPS = ["T0S", "T2", "T4", "T3", "T4", "T4", "T3", "T4", "HS", "HS", "ODD",
           "F", "D", "F", "F", "DS", "F", "DS", "F", "D", "F", "FS", "F", "D", "FS", "F", "F",
           "D", "F", "BO", "F", "D", "BC", "F", "BO", "BC"]
