@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the drawn trim array in place of its schematic, the trim_array bench's trim_settle_ns rose by a fifth at tt, and the trim bench at tt stored code 14 where the schematic stored 13. Every run below is `signoff sim signoff/nunitsteer.toml BENCH --corner C --samples 0` on 2026-12-26, with unit_array extracted in both. The schematic figures at ss_cold come from a copy of the configuration without the trim array's layout key (build/study/nunitsteer_trim_schematic.toml).
+With the drawn trim array in place of its schematic, the trim_array bench's trim_settle_ns rose by a fifth at tt, and the trim bench at tt stored code 14 where the schematic stored 13. Every run below is `signoff sim signoff/nunitsteer.toml BENCH --corner C --samples 0` on 2026-12-26, with unit_array extracted in both. The schematic figures at ss_cold and ff_hot come from a copy of the configuration without the trim array's layout key (build/study/nunitsteer_trim_schematic.toml).
 
 | Bench, corner | Figure | Schematic | Extracted |
 |---|---|---|---|
@@ -16,6 +16,8 @@ With the drawn trim array in place of its schematic, the trim_array bench's trim
 | trim, tt | trim_code | 13 | 14 |
 | trim, tt | fs_error_pct | 0.459 | 1.155 |
 | trim, tt | fs_error_untrimmed_pct | -0.448 | -0.445 |
+| trim, ss_cold | trim_code, fs_error_pct | 9, 0.251 | 9, 0.253 |
+| trim, ff_hot | trim_code, fs_error_pct | 20, 0.494 | 20, 0.495 |
 | dc, tt | trim_code, inl_lsb, dnl_lsb | 13, 0.0150, 0.0256 | 13, 0.0149, 0.0256 |
 
 The other figures of these benches did not move.
@@ -41,4 +43,4 @@ vbp_hold_mv moved because the hold switch is drawn as eight lone W=9 fingers, wh
 - The cell gate lines come up over the matrix centre to a switch row centred under it, in place of running to trunks at the left edge. This halved their wiring (G4 from 109 fF to 51 fF, G1 from 36 fF to 16 fF) and brought trim_settle_ns to 241.6 ns. Moving the odd fingers of the fixed part and IBO next to the half step, for their centroids, gave 231.6 ns in the final layout.
 - A gate channel pitch of 1.2 um in place of 0.6 um was tried and dropped. It took G4 from 109 fF to 90 fF and trim_settle_ns by 2 ns, for 30 % more area.
 
-The rest comes from the gate and track wiring that every sink needs. The trim bench at tt still stores 14 with these changes. Its fs_error_pct of 1.16 % is within the 3 % row and within the budget's rounding of 1.0 step, but the 12-cycle trials now leave about 0.2 step at the bit 1 strobe at tt.
+The rest comes from the gate and track wiring that every sink needs. The trim bench at tt still stores 14 with these changes, while ss_cold and ff_hot store the same codes as the schematic. Its fs_error_pct of 1.16 % is within the 3 % row and within the budget's rounding of 1.0 step, but the 12-cycle trials now leave about 0.2 step at the bit 1 strobe at tt.
