@@ -68,7 +68,7 @@ build/rtl/nunitsteer_ctrl_short_waits.vvp: rtl/nunitsteer_ctrl.sv
 
 stimuli: build/function.stim build/power.stim build/power_pwl.sp build/trim.stim build/sweep.sp \
 	build/poweron.stim build/powerdown.stim build/decision.stim \
-	build/poweron_steps.sp build/trim_steps.sp build/decision_steps.sp
+	build/poweron_steps.sp build/trim_steps.sp build/decision_steps.sp build/trim_clock.sp
 
 build/%.stim: measure/stimulus.py | requirements
 	@mkdir -p build
@@ -78,8 +78,8 @@ build/sweep.sp: measure/stimulus.py | requirements
 	@mkdir -p build
 	$(PYTHON) measure/stimulus.py sweep $@
 
-# code sources of the dynamic records
-build/tone.sp build/glitch.sp: build/%.sp: measure/stimulus.py | requirements
+# code sources of the dynamic records, and the trim bench's clock
+build/tone.sp build/glitch.sp build/trim_clock.sp: build/%.sp: measure/stimulus.py | requirements
 	@mkdir -p build
 	$(PYTHON) measure/stimulus.py $* $@
 

@@ -5,6 +5,7 @@
 
 astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 xmacroclk clks macro_clk vdd vss drive
+xclk clks clk vdd vss drive
 
 * CLOCK: held low until 1970 ns, so the reference settles from the operating point to the reset
 * trim code at little cost

@@ -9,8 +9,10 @@ astim [rst_n trim_start power_down c7 c6 c5 c4 c3 c2 c1 c0] codes
 
 * CLOCK: held low until 1970 ns, so the reference settles from the operating point to the reset
 * trim code at little cost. CLK at the DAC stays low, so the latches are transparent, as the gated
-* latch clock keeps them through the search anyway.
-vclk clks 0 pulse(0 {vdd} 1970n 100p 100p 24.9n 50n)
+* latch clock keeps them through the search anyway. The logic's clock is a sine with a breakpoint
+* on each rising edge, in place of a pulse and a kit buffer, because it reaches only the logic's
+* bridge and a pulse's four breakpoints a cycle set most of the run's time points.
+.include build/trim_clock.sp
 xmacroclk vss macro_clk vdd vss drive
 
 * LOGIC WITH SHORT WAITS: PD and HOLD are low at the DAC here and its reference settles before the

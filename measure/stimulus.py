@@ -36,6 +36,11 @@ STROBE_GAP_NS = 0.25
 DECISION_EDGES = [270.0, 470.0, 670.0, 870.0]   # strobes of the decision case, at CLK edges
 DECISION_DELAY_NS = 0.3   # the logic's clock-to-output time
 
+# TRIM BENCH CLOCK: the logic's clock only, as a sine that sets no breakpoints of its own
+TRIM_CLOCK_START_NS = 1970.0   # first rising edge; the clock is low before it
+TRIM_STOP_NS = 7370.0
+CLOCK_MARK_NS = 0.005          # the breakpoint just after each rising crossing, where the bridge fires
+
 # DYNAMIC RECORDS: the code reaches the D pins this long after the rising CLK edge, as from the register
 REGISTER_DELAY_NS = 5.0
 TONE_SAMPLES = 256
@@ -216,6 +221,23 @@ def decision_stimulus():
     return "\n".join(lines) + "\n"
 
 
+def trim_clock():
+    """The trim bench's logic clock: a 20 MHz sine through the logic's threshold at VDD/2, low before
+    its first rising edge, with one breakpoint just after each rising crossing. A pulse source
+    sets four breakpoints a cycle, each of which restarts the time step, and the logic acts on
+    rising edges only."""
+    start = (TRIM_CLOCK_START_NS - PERIOD_NS / 4) * 1e-9
+    edges = []
+    edge = TRIM_CLOCK_START_NS
+    while edge < TRIM_STOP_NS:
+        edges.append(edge + CLOCK_MARK_NS)
+        edge += PERIOD_NS
+    pairs = " ".join(f"{time * 1e-9:.6e} 0" for time in edges)
+    return ("* trim bench clock, written by measure/stimulus.py\n"
+            f"vclk clk 0 sin({{vdd/2}} {{vdd/2}} {1e3 / PERIOD_NS:g}meg {start:.6e} 0 -90)\n"
+            f"vclock_marks clock_marks 0 pwl({pairs})\n")
+
+
 def tone_codes():
     return [round(127.5 + 127.5 * math.sin(2 * math.pi * TONE_BIN * index / TONE_SAMPLES))
             for index in range(TONE_SAMPLES)]
@@ -247,6 +269,7 @@ def direct_code_pwl(codes, initial):
 STEPS = {
     "poweron_steps": lambda: strobe_steps(search_strobe_edges_ns(poweron_search_start_ns())),
     "trim_steps": lambda: strobe_steps(search_strobe_edges_ns(trim_search_start_ns())),
+    "trim_clock": trim_clock,
     "decision_steps": lambda: strobe_steps(DECISION_EDGES),
     # the tone starts from its own last code, so the run is periodic from the first edge
     "tone": lambda: direct_code_pwl(tone_codes(), tone_codes()[-1]),

@@ -11,28 +11,30 @@ xarray VDD VBP VREG VBC XR XA CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11 
 
 * WIRES BETWEEN THE BLOCKS
 * The array's own wiring is in its extracted netlist. These are the routes that leave it, about
-* 150 um of metal 2 from its bottom edge to the switch pairs and to the trim array.
+* 150 um of metal 2 from its bottom edge to the switch pairs and to the trim array. The CD lines run
+* side by side, like the array's CD trunks, which extracted at about 0.36 fF/um (126 to 134 fF on
+* 360 um), so each takes 55 fF.
 cwvbp VBP VSS 30f
 cwvbc VBC VSS 30f
-cwcd0 CD0 VSS 20f
-cwcd1 CD1 VSS 20f
-cwcd2 CD2 VSS 20f
-cwcd3 CD3 VSS 20f
-cwcd4 CD4 VSS 20f
-cwcd5 CD5 VSS 20f
-cwcd6 CD6 VSS 20f
-cwcd7 CD7 VSS 20f
-cwcd8 CD8 VSS 20f
-cwcd9 CD9 VSS 20f
-cwcd10 CD10 VSS 20f
-cwcd11 CD11 VSS 20f
-cwcd12 CD12 VSS 20f
-cwcd13 CD13 VSS 20f
-cwcd14 CD14 VSS 20f
-cwcd15 CD15 VSS 20f
-cwcd16 CD16 VSS 20f
-cwcd17 CD17 VSS 20f
-cwcd18 CD18 VSS 20f
+cwcd0 CD0 VSS 55f
+cwcd1 CD1 VSS 55f
+cwcd2 CD2 VSS 55f
+cwcd3 CD3 VSS 55f
+cwcd4 CD4 VSS 55f
+cwcd5 CD5 VSS 55f
+cwcd6 CD6 VSS 55f
+cwcd7 CD7 VSS 55f
+cwcd8 CD8 VSS 55f
+cwcd9 CD9 VSS 55f
+cwcd10 CD10 VSS 55f
+cwcd11 CD11 VSS 55f
+cwcd12 CD12 VSS 55f
+cwcd13 CD13 VSS 55f
+cwcd14 CD14 VSS 55f
+cwcd15 CD15 VSS 55f
+cwcd16 CD16 VSS 55f
+cwcd17 CD17 VSS 55f
+cwcd18 CD18 VSS 55f
 
 * OTA output to the reference cascode gate
 cwvreg VREG VSS 20f

@@ -263,6 +263,21 @@ The devices bench measures each device type at its size and current, with its bo
 
 ## Layout
 
-The drawn core is the unit array, 136.8 um x 358.3 um (0.049 mm2), a 19 x 18 matrix of cells, each holding a source unit above its own cascode unit. Four 8 x 8 quadrants hold the segments mirrored about both centre lines, so every segment's centroid is the matrix centre, a centre row holds the 16 reference units in an n-well strip on XR, and a ring of dummy cells closes the matrix. DRC is clean in the kit's KLayout deck and in Magic's rules, and LVS matches the schematic (signoff/unit_array.toml, in the CI run named above). The map of the cells and the extracted wiring of each net are in doc/unit_array_layout.md. The other blocks are simulated from their schematics with wire estimates, and the routed control logic is not placed beside the core.
+Four blocks are drawn, each by its own Magic script (layout/BLOCK.py) from the kit's device cells, and each is judged alone by a configuration of its own: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, and one row on the extracted block. Every DAC bench runs the four extracted netlists. The latch drivers, the decoder, the latch clock cells and the comparator's clock buffer are still simulated from their schematics with wire estimates, and the routed control logic is not placed beside the blocks.
+
+| Block | Size | Area | Matching | Own row | Document |
+|---|---|---|---|---|---|
+| unit_array | 136.8 um x 358.3 um | 49,025 um2 | four mirrored quadrants, reference units in the centre row on their own XR n-well, dummy ring | INL of the summed segment currents at most 1 LSB (array bench) | doc/unit_array_layout.md |
+| regulating_ota | 160.9 um x 103.9 um | 16,722 um2 | input pair and folding sinks as common-centroid quads with end dummies, NMOS cascodes interdigitated, MIM compensation beside the output with its bottom plate on VSS | phase margin at least 55 deg (loop bench, OTA extracted) | doc/regulating_ota_layout.md |
+| strongarm_comparator | 118.3 um x 40.3 um | 4,768 um2 | input pair ABBA BAAB with end dummies, latch pairs, reset switches and NOR gates mirrored about the pair's axis, each side's track beside its mirror with supply shields | offset at most 5 mV, 10 samples (comparator bench) | doc/strongarm_comparator_layout.md |
+| trim_array | about 182 um x 125 um | 22,795 um2 | every W=4 L=4 sink finger in one point-symmetric 3 x 25 matrix with dummies at both ends of each row, gate switches in rows above it | trim DNL at most 0.5 step, 10 samples (trim_sweep bench) | doc/trim_array_layout.md |
+
+The areas are signoff's figures (BLOCK.area_um2) from `signoff run signoff/BLOCK.toml` on 2026-12-26. The four blocks hold 93,310 um2 before any channel between them.
 
 ![unit_array layout](unit_array_layout.png)
+
+![regulating_ota layout](regulating_ota_layout.png)
+
+![strongarm_comparator layout](strongarm_comparator_layout.png)
+
+![trim_array layout](trim_array_layout.png)
