@@ -50,7 +50,7 @@ The clock edges still set the cost, at about a second of CPU a cycle, so the nex
 
 In the trim bench the DAC's CLK pin is held low, so the 20 MHz clock reaches only the logic's bridge. Its pulse source set four breakpoints a cycle, and after each one ngspice starts the time step again at a tenth of the last, so a run at tt took about 35 time points a cycle and 6,011 in all (`rusage` on the signoff run folder, 2026-12-26). The bench now drives the bridge from a sine through VDD/2 with one breakpoint 5 ps after each rising crossing, where the bridge fires, and no kit buffer, because the logic acts on rising edges only. A digital clock source straight into d_cosim took 2,987 time points, but ngspice backed up over events that Icarus had already taken ("time reversal" errors), so it was not kept.
 
-We ran the deck before and after side by side at the three corners and the six crossings of `scripts/study_config.py --corners all`, without mismatch, sixteen runs sharing the eight cores (`signoff sim build/study/trim_pair.toml`, 2026-12-26 from 20:01 UTC, all four drawn blocks extracted). Every run stored the same code, and the trimmed and untrimmed errors agree within 0.0002 %:
+We ran the deck before and after side by side at the three corners and the crossings of `scripts/study_config.py --corners all`, without mismatch, sixteen runs sharing the eight cores (`signoff sim build/study/trim_pair.toml`, 2026-12-26 from 20:01 UTC, all four drawn blocks extracted). Every run stored the same code, and the trimmed and untrimmed errors agree within 0.0002 %:
 
 | Corner | Code | fs_error_pct before / after | Wall time of the run before / after |
 |---|---|---|---|
@@ -58,9 +58,11 @@ We ran the deck before and after side by side at the three corners and the six c
 | ss_cold | 9 | 0.25300 / 0.25300 | 323 s / 217 s |
 | ff_hot | 20 | 0.49454 / 0.49454 | 317 s / 214 s |
 | ss_cold_res_low | 29 | 0.12708 / 0.12708 | |
+| ff_hot_low_supply | 21 | 0.14516 / 0.14516 | |
 | ff_cold_res_high | 7 | 0.71228 / 0.71226 | |
 | fs_hot_res_high | 2 | 0.12770 / 0.12768 | |
 | ss_hot_res_high_low_supply | 3 | 0.65608 / 0.65606 | |
+| sf_cold_low_supply | 17 | 0.16628 / 0.16626 | |
 
-The nine runs of each deck took 2,737 s before and 1,851 s after, 32 % less. Every strobe still fell inside its window of held time steps (unguarded_strobes 0 at every corner).
+The first eight runs of each deck to finish took 2,737 s before and 1,851 s after, 32 % less. Every strobe still fell inside its window of held time steps (unguarded_strobes 0 at every corner).
 
