@@ -91,6 +91,16 @@ The wiring capacitance of each net, summed over every capacitor that Magic extra
 
 Every CD net except CD15 is over the 60 fF that the schematic carried, and VBP is over its 400 fF. Those estimates are replaced by these values in the settle budget. On VBP the wiring adds under 3 % to the 60 pF of gate load. The trunks run the height of the matrix to reach the bottom edge, and the CD tabs cross their cell's cascode, which together set the floor of about 130 fF for a unary segment.
 
+Beyond the array's edge, the top level carries a wire estimate on each CD line for its route to the switch pair, about 150 um of metal 2. That estimate was 20 fF, the capacitance of a lone line. The routes run side by side, as the array's CD trunks do, and those trunks extracted at about 0.36 fF/um (126 to 134 fF on some 360 um), so the estimate is now 55 fF a line, and a unary CD node carries about 185 fF of wiring before its switch pair. The settle bench, all four drawn blocks extracted and no mismatch (`signoff sim`, 2026-12-26 from 20:11 UTC), read:
+
+| Corner | settling_ns with 20 fF | with 55 fF | limit |
+|---|---|---|---|
+| tt | 15.95 | 16.25 | 40 |
+| ss_cold | 19.68 | 19.88 | 40 |
+| ff_hot | 13.85 | 14.45 | 40 |
+
+The settle budget's 18.5 ns at ss_cold counts only the output pole and the driver delay, and the CD wiring adds about 1.4 ns to the measured step there, within the 40 ns.
+
 ## Array bench
 
 benches/array.sp holds unit_array alone. It pulls 31.37 uA out of VBP, sinks 4 uA from IBC, and holds each CD at the source of a kit on-switch replica (pfet_01v8_lvt of the segment's weight, gate at 0 V, drain at 0.5 V, carrying the segment's nominal current), which gives 0.89 V at tt, 1.01 V at ss_cold and 0.77 V at ff_hot. VREG is stepped on operating points by XR - XA, as a tester would, until XR sits within 20 uV of XA, which takes two steps. measure/array_post.py sums the 19 segment currents by code in the decoder's order and prints inl_lsb, dnl_lsb and each segment in LSB.
