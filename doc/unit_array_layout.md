@@ -99,7 +99,7 @@ Beyond the array's edge, the top level carries a wire estimate on each CD line f
 | ss_cold | 19.68 | 19.88 | 40 |
 | ff_hot | 13.85 | 14.45 | 40 |
 
-The settle budget's 18.5 ns at ss_cold counts only the output pole and the driver delay, and the CD wiring adds about 1.4 ns to the measured step there, within the 40 ns.
+The 35 fF more on each CD line lengthens the step by 0.2 ns to 0.6 ns, and the settle budget of 18.5 ns at ss_cold (output pole and driver delay) stays 20 ns inside the 40 ns limit with the measured 19.88 ns.
 
 ## Array bench
 
