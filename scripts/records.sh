@@ -28,27 +28,40 @@ crossings)
     python3 scripts/study_config.py signoff/nunitsteer.toml build/study/crossings.toml --corners crossings \
         --bench latch_driver=benches/latch_driver.sp
     python3 scripts/study_config.py signoff/unit_array.toml build/study/crossings_array.toml --corners crossings
-    for corner in ss_cold_res_low ff_hot_low_supply ff_cold_res_high; do
-        sim build/study/crossings_array.toml array "$corner" 0
-        for bench in loop comparator latch_driver startup settle; do
-            sim build/study/crossings.toml "$bench" "$corner" 0
+    # Two lanes run side by side. A bench never runs twice at once, because signoff sim empties
+    # the bench's run folder when it starts.
+    blocks() {
+        for corner in ss_cold_res_low ff_hot_low_supply ff_cold_res_high; do
+            sim build/study/crossings_array.toml array "$corner" 0
+            for bench in loop comparator latch_driver startup settle; do
+                sim build/study/crossings.toml "$bench" "$corner" 0
+            done
         done
-    done
-    # the trim range and the headroom are tightest at slow and cold with low resistors
-    sim build/study/crossings.toml dc ss_cold_res_low 5
-    sim build/study/crossings.toml trim ss_cold_res_low 5
-    sim build/study/crossings.toml dc ff_hot_low_supply 0
-    sim build/study/crossings.toml dc ff_cold_res_high 0
-    sim build/study/crossings.toml trim ff_cold_res_high 0
-    # slow NMOS and fast PMOS cold at the low supply, where the comparator decides slowest
-    sim build/study/crossings.toml decision sf_cold_low_supply 0
-    sim build/study/crossings.toml startup sf_cold_low_supply 0
-    sim build/study/crossings.toml trim sf_cold_low_supply 5
-    # the hot end of the trim range, where the untrimmed full scale is highest
-    for corner in fs_hot_res_high ss_hot_res_high_low_supply; do
-        sim build/study/crossings.toml dc "$corner" 5
-        sim build/study/crossings.toml trim "$corner" 5
-    done
+        # slow NMOS and fast PMOS cold at the low supply, where the comparator decides slowest
+        sim build/study/crossings.toml decision sf_cold_low_supply 0
+        sim build/study/crossings.toml startup sf_cold_low_supply 0
+    }
+    searches() {
+        # the trim range and the headroom are tightest at slow and cold with low resistors
+        sim build/study/crossings.toml dc ss_cold_res_low 5
+        sim build/study/crossings.toml trim ss_cold_res_low 5
+        sim build/study/crossings.toml dc ff_hot_low_supply 0
+        sim build/study/crossings.toml dc ff_cold_res_high 0
+        sim build/study/crossings.toml trim ff_cold_res_high 0
+        sim build/study/crossings.toml trim sf_cold_low_supply 5
+        # the hot end of the trim range, where the untrimmed full scale is highest
+        for corner in fs_hot_res_high ss_hot_res_high_low_supply; do
+            sim build/study/crossings.toml dc "$corner" 5
+            sim build/study/crossings.toml trim "$corner" 5
+        done
+    }
+    lanes=$(mktemp -d)
+    ( log="$lanes/blocks.log"; : > "$log"; blocks; echo "$failed" > "$lanes/blocks.failed" ) &
+    ( log="$lanes/searches.log"; : > "$log"; searches; echo "$failed" > "$lanes/searches.failed" ) &
+    wait
+    cat "$lanes/blocks.log" "$lanes/searches.log" >> "$log"
+    failed=$(( $(cat "$lanes/blocks.failed" 2>/dev/null || echo 1) + $(cat "$lanes/searches.failed" 2>/dev/null || echo 1) ))
+    rm -rf "$lanes"
     ;;
 mismatch_200)
     python3 scripts/study_config.py signoff/nunitsteer.toml build/study/records.toml --corners typical \

@@ -66,6 +66,27 @@ doc/datasheet.md has every row by corner, the trim results of every sample, the 
 
 The generated schematics are committed beside their scripts.
 
+## Layout
+
+Four blocks are drawn, each by its own script under layout/, and each is extracted into every DAC bench and judged alone by its own configuration. The areas are signoff's figures (BLOCK.area_um2).
+
+| Block | Size | Area | Configuration and its row |
+|---|---|---|---|
+| unit_array | 136.8 um x 358.3 um | 49,025 um2 | signoff/unit_array.toml: INL of the summed segment currents |
+| regulating_ota | 160.9 um x 103.9 um | 16,722 um2 | signoff/regulating_ota.toml: phase margin of the loop with the OTA extracted |
+| strongarm_comparator | 118.3 um x 40.3 um | 4,768 um2 | signoff/strongarm_comparator.toml: offset with 10 samples |
+| trim_array | about 182 um x 125 um | 22,795 um2 | signoff/trim_array.toml: trim DNL with 10 samples |
+
+| unit_array | regulating_ota |
+|---|---|
+| ![unit_array](doc/unit_array_layout.png) | ![regulating_ota](doc/regulating_ota_layout.png) |
+
+| strongarm_comparator | trim_array |
+|---|---|
+| ![strongarm_comparator](doc/strongarm_comparator_layout.png) | ![trim_array](doc/trim_array_layout.png) |
+
+The placement maps, the matching and the extracted wiring of each block are in doc/BLOCK_layout.md. The latch drivers, the decoder and the clock cells are not drawn yet and run on their schematics with wire estimates.
+
 ## Running it
 
 Only what lands in this repository is needed, with these tools on the machine: ngspice 45 with its d_cosim code model, xschem, Magic, netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command, which the project needs for every check. `make` checks that `$PDK_ROOT` holds the kit, installs the Python packages listed in requirements.txt into the Python on the path, draws the layout, netlists the schematics and runs the flow on the control logic.
