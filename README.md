@@ -15,27 +15,30 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 78ac3f6 with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 16:17 UTC (exit 0, both configurations SIGNOFF PASS, all four planted faults of the DAC caught; report `build/signoff/nunitsteer/spec/table.md` and `build/signoff/unit_array/spec/table.md`, figures read from each run's folder). The DAC rows ran on the whole DAC with the unit array drawn and extracted and every other block on its schematic netlist with wire estimates, the model rows on parameters from block runs on the extracted array, and the logic rows in Icarus and the OpenROAD flow. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc and the array, 5 for trim). That commit holds the TRIAL control, the decoder's new delay cells and the held time steps of the search benches. The commits after it change documents, tests, a comment in the dc deck and the power-down probe, a record tool outside CI. The mismatch rows read higher than in the earlier run of f2d768c (INL 0.219 against 0.161 LSB at ss_cold, drain difference 3.89 against 3.25 mV), although no device of the array changed. We have not traced which draw moved.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 0281ca6 with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 20:24 to 22:33 UTC (exit 0; signoff/nunitsteer.toml, regulating_ota.toml, strongarm_comparator.toml, trim_array.toml and unit_array.toml all SIGNOFF PASS; all four planted faults of the DAC and the layout fault of the array caught; reports `build/signoff/NAME/spec/table.md`, figures read from each run's folder). The DAC rows ran on the whole DAC with the four drawn blocks extracted from their layouts (unit_array, regulating_ota, strongarm_comparator, trim_array) and the latch drivers, the decoder and the clock cells on their schematic netlists with wire estimates. The model rows ran on parameters from block runs on the same extracted blocks, and the logic rows in Icarus and the OpenROAD flow. Each block's own row ran on that block extracted. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, the array, the comparator and the trim array, 5 for trim). The commits after 0281ca6 change the README and the record script only.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.219 LSB | ss_cold sample 6 |
-| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.146 LSB | ss_cold sample 3 |
-| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 135.2 mV | ss_cold sample 9 |
-| reference-to-array drain difference at full scale | at most 10 mV | 3.89 mV | ff_hot sample 10 |
-| full-scale error after trim, comparator offset included | at most 3 % | 1.52 % | tt sample 1 |
+| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | 0.152 LSB | ss_cold sample 6 |
+| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.162 LSB | ss_cold sample 8 |
+| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 129.2 mV | ss_cold sample 3 |
+| reference-to-array drain difference at full scale | at most 10 mV | 3.38 mV | ss_cold sample 2 |
+| full-scale error after trim, comparator offset included | at most 3 % | 0.88 % | ff_hot sample 2 |
 | comparator decisions at +-2 mV with the search benches' step settings | none wrong | 0 wrong | every corner |
-| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.48 ns | ss_cold |
-| phase margin of the regulation loop | at least 55 deg | 63.6 deg | ff_hot |
-| start-up, from the supply at 99 % (1 us ramp) to settled, with the logic's sequence | at most 10 us | 5.28 us | ff_hot |
-| clocked code sequence error, every corner | at most 1 LSB | 0.087 LSB | ff_hot |
+| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.88 ns | ss_cold |
+| phase margin of the regulation loop | at least 55 deg | 60.7 deg | ff_hot |
+| start-up, from the supply at 99 % (1 us ramp) to settled, with the logic's sequence | at most 10 us | 5.15 us | ff_hot |
+| clocked code sequence error, every corner | at most 1 LSB | 0.090 LSB | ff_hot |
 | total power, 20 MS/s, random codes, logic included | at most 3 mW | 1.125 mW | tt |
-| model against transistors at 16 codes and both trim ends | at most 0.25 LSB | 0.082 LSB | ff_hot |
+| model against transistors at 16 codes and both trim ends | at most 0.25 LSB | 0.081 LSB | ff_hot |
 | full-scale error after the power-on search (trim_start held high through reset) | at most 3 % | 0.50 % | tt |
-| overshoot of either output after the supply ramp | at most 2 % of full scale | 1.21 % | ff_hot |
-| VDD current in power-down, CLK running, IREF on its own source | at most 1 uA at tt | 0.0062 uA | tt (1.74 uA at ff_hot, printed) |
-| wake from power-down to full scale within 0.5 LSB | at most 10 us | 5.21 us | ff_hot |
+| overshoot of either output after the supply ramp | at most 2 % of full scale | 1.11 % | ff_hot |
+| VDD current in power-down, CLK running, IREF on its own source | at most 1 uA at tt | 0.0058 uA | tt (1.74 uA at ff_hot, printed) |
+| wake from power-down to full scale within 0.5 LSB | at most 10 us | 5.27 us | ff_hot |
 | unit_array alone, extracted: INL of the segment currents summed by code | at most 1 LSB | 0.187 LSB | ss_cold sample 7 |
+| regulating_ota alone: phase margin, OTA and array extracted | at least 55 deg | 60.7 deg | ff_hot |
+| strongarm_comparator alone, extracted: offset magnitude | at most 5 mV | 3.03 mV | ff_hot sample 1 |
+| trim_array alone, extracted: DNL of ITRIM over the 32 codes | at most 0.5 step | 0.494 step | ss_cold sample 9 |
 
 doc/datasheet.md has every row by corner, the trim results of every sample, the timing, the power-on sequence, power-down and the layout.
 
@@ -143,29 +146,33 @@ The latch driver's block bench (benches/latch_driver.sp) is run by hand with a c
 
 ## Run times
 
-The budget is 150 CPU-minutes for the whole of `.ci/run`, and a two-core run must end within 100 minutes. The CI run named under Results was held to two cores (`taskset -c 0,1`), so signoff ran two simulations at a time, and the machine's other six cores were nearly idle after its first 40 minutes. bash's `time` gave:
+The budget is 150 CPU-minutes for the whole of `.ci/run`, and a two-core run must end within 100 minutes. The CI run named under Results was held to two cores (`taskset -c 0,1`), so signoff ran two simulations at a time. The machine's other six cores were idle until 22:15 UTC, when the crossings and dynamic records (doc/records.md) started on them, so the last 18 minutes of the run (the end of the spec check at 22:19, the faults and the four block configurations) shared the memory with up to eight other simulations. bash's `time` gave:
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| build (`make all`, layout and flow included) | 2.4 min | 2.3 CPU-minutes |
-| tests (`make test`) | 0.2 min | 0.2 CPU-minutes |
-| `signoff run signoff/nunitsteer.toml`, faults included | 110.4 min | 215.1 CPU-minutes |
-| `signoff run signoff/unit_array.toml` | 0.9 min | 1.5 CPU-minutes |
-| whole `.ci/run` | 113.9 min | 219.1 CPU-minutes |
+| build (`make all`, layouts and flow included) | 2.1 min | 2.1 CPU-minutes |
+| tests (`make test`) | 0.1 min | 0.1 CPU-minutes |
+| `signoff run signoff/nunitsteer.toml`, faults included | 122.2 min | 226.5 CPU-minutes |
+| `signoff run signoff/regulating_ota.toml` | 0.9 min | 1.6 CPU-minutes |
+| `signoff run signoff/strongarm_comparator.toml` | 1.5 min | 2.9 CPU-minutes |
+| `signoff run signoff/trim_array.toml` | 0.5 min | 0.9 CPU-minutes |
+| `signoff run signoff/unit_array.toml` | 1.1 min | 1.9 CPU-minutes |
+| whole `.ci/run` | 128.4 min | 236.0 CPU-minutes |
 
 Times per run in that CI run, with two runs sharing the two cores (from the time stamps of each run's folder, so a post that ran later lengthens its run):
 
 | Bench | Runs | Mean | Longest | Sum (min) |
 |---|---|---|---|---|
-| comparator | 3 | 0.27 min | 0.30 min | 0.8 |
-| dc | 30 | 3.09 min | 4.26 min | 92.6 |
-| decision | 3 | 0.94 min | 1.12 min | 2.8 |
-| function | 3 | 1.85 min | 1.95 min | 5.5 |
-| loop | 3 | 0.21 min | 0.25 min | 0.6 |
-| power | 1 | 3.68 min | 3.68 min | 3.7 |
-| poweron | 3 | 6.61 min | 6.96 min | 19.8 |
-| settle | 3 | 1.08 min | 1.21 min | 3.2 |
-| startup | 3 | 6.94 min | 7.65 min | 20.8 |
-| trim | 15 | 2.40 min | 2.64 min | 35.9 |
+| comparator | 3 | 0.10 min | 0.10 min | 0.3 |
+| dc | 30 | 3.44 min | 4.23 min | 103.1 |
+| decision | 3 | 1.61 min | 1.67 min | 4.8 |
+| function | 3 | 2.59 min | 2.86 min | 7.8 |
+| loop | 3 | 0.22 min | 0.22 min | 0.6 |
+| power | 1 | 5.14 min | 5.14 min | 5.1 |
+| settle | 3 | 1.28 min | 1.28 min | 3.8 |
+| startup | 3 | 8.69 min | 9.21 min | 26.1 |
+| trim | 15 | 1.62 min | 1.75 min | 24.4 |
+| model (command) | 3 | 3.15 min | 3.25 min | 9.5 |
+| powerdown (command) | 3 | 10.14 min | 10.82 min | 30.4 |
 
-The run took 113.9 minutes and 219.1 CPU-minutes, over the 150 CPU-minute budget, the 75-minute target and the 100-minute bound on two cores, and the item stands in `signoff/pending` (cpu_budget) with its attempts: doc/design_notes/dc-bench-cpu.md, dc-sweep-continuation.md, sequence-bench-cpu.md, search-decision-step-control.md, trim-run-time.md and power-bench-run-time.md. The startup, powerdown, function, power, trim and decision decks set `xtrtol=7` in place of the 1 that XSPICE forces on any deck with A devices. The trim and startup benches hold the time step for 15 ns after every comparator strobe, so their decisions do not turn on that setting.
+The run took 128.4 minutes and 236.0 CPU-minutes, over the 150 CPU-minute budget, the 100-minute bound on two cores and CI's 120 minutes, and the item stands in `signoff/pending` (cpu_budget). Against the run of 78ac3f6 (one drawn block), the three cuts of this commit (one supply-ramp run for the start-up and power-on figures, no first operating point and no direct Newton attempt in the dc search, the trim bench's logic clock as a sine with one breakpoint a cycle) took out the three startup runs (20.8 CPU-minutes) and a third of the trim bench, while the benches that run the DAC's clock or many operating points grew by 40 % to 100 % between the two runs (powerdown 19.6 to 30.4, model 4.7 to 9.5, function 5.5 to 7.8, decision 2.8 to 4.8 CPU-minutes, dc 92.6 to 103.1). Between them the OTA, comparator and trim array became extracted and the CD route estimates rose from 20 fF to 55 fF; which of the two costs the time was not traced. The startup, powerdown, function, power, trim and decision decks set `xtrtol=7` in place of the 1 that XSPICE forces on any deck with A devices. The trim and startup benches hold the time step for 15 ns after every comparator strobe, so their decisions do not turn on that setting.
