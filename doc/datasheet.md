@@ -82,41 +82,45 @@ The results are taken at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -
 
 ## Results
 
-The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit f2d768c, on two cores, on 2026-12-26 from 05:35 to 07:06 UTC, where both configurations ended SIGNOFF PASS and all five planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the unit array extracted from its layout and the other blocks on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the extracted array. The logic rows ran in Icarus and the flow, and no analog corner applies to them. A later run of `bash .ci/run` in a clean clone of commit 0f20d47 with an empty HOME, on eight cores, on 2026-12-26 from 07:51 to 08:23 UTC (31.5 minutes), ended the same way, with the same tables except the untrimmed error, which that commit reads 5.5 ns earlier (-0.5581 % against -0.5582 % at tt sample 1). The commits between f2d768c and 0f20d47 change documents, comments, the plot script, the run-folder preparation of the model and powerdown command benches and that read time, and the commits after 0f20d47 change only documents up to c6ea1ef. That commit replaces the decoder's input delay cells, and the figures rerun on it are given under Power-down and wake-up and in doc/records.md. The README's results table and the trim table below come from a later two-core CI run of commit 78ac3f6, which holds the TRIAL control, the new delay cells and the held strobe steps; the table by corner here has not yet been redone from that run.
+The figures come from the CI run named in the README: `bash .ci/run` in a clean clone of commit 0281ca6 with an empty HOME, on two cores, on 2026-12-26 from 20:24 to 22:33 UTC, where all five configurations ended SIGNOFF PASS and all planted faults were caught. Each entry is the worst at its corner, over the mismatch samples where the row has them (10 for dc and for each block's own row, 5 for trim, fixed seeds). The transistor rows ran on the whole DAC with the four drawn blocks (unit_array, regulating_ota, strongarm_comparator, trim_array) extracted from their layouts and the latch drivers, the decoder and the clock cells on their schematics with wire estimates. The model rows ran on parameters taken at the corner from block runs on the same extracted blocks. The logic rows ran in Icarus and the flow, and no analog corner applies to them. The last four rows are each drawn block judged alone by its own configuration.
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | LSB | 0.142 | 0.161 | 0.122 | transistors, array extracted |
-| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | LSB | 0.113 | 0.123 | 0.098 | transistors, array extracted |
-| INL within half an LSB (stretch) | at most 0.5 LSB | LSB | 0.142 | 0.161 | 0.122 | transistors, array extracted |
-| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | mV | 163.8 | 133.4 | 188.5 | transistors, array extracted |
-| reference-to-array drain difference at full scale | at most 10 mV | mV | 3.13 | 3.17 | 3.25 | transistors, array extracted |
-| full-scale error after trim, comparator offset included | at most 3 % | % | 1.00 | 0.33 | 0.53 | transistors, array extracted, logic in d_cosim |
-| full-scale error before trim (printed only) | none | % | -0.66 to +0.43 | +6.57 to +7.96 | -9.58 to -8.75 | transistors, array extracted |
-| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | ns | 15.75 | 19.48 | 13.75 | transistors, array extracted |
-| phase margin of the regulation loop | at least 55 deg | deg | 65.3 | 67.1 | 63.6 | transistors, array extracted |
-| start-up, from the supply at 99 % (1 us ramp) to settled, with the logic's sequence | at most 10 us | us | 4.43 | 4.51 | 5.28 | transistors, array extracted, logic in d_cosim |
-| worst segment's cascode node against XR at the end of the start-up run | at most 10 mV | mV | 0.102 | 0.079 | 0.213 | transistors, array extracted, logic in d_cosim |
-| overshoot of either output after the supply ramp | at most 2 % | % | 0.65 | 0.74 | 1.21 | transistors, array extracted, logic in d_cosim |
-| full-scale error after the power-on search | at most 3 % | % | 0.50 (code 13) | 0.21 (code 9) | 1.04 (code 19) | transistors, array extracted, logic in d_cosim |
-| comparator strobes before ready in the power-on run | 0 | count | 0 | 0 | 0 | transistors, array extracted, logic in d_cosim |
-| VDD current in power-down, CLK running at 20 MHz, IREF on its own source | at most 1 uA at tt | uA | 0.006 | 0.144 (printed) | 1.741 (printed) | transistors, array extracted, logic in d_cosim |
-| wake from power_down falling to full scale within 0.5 LSB | at most 10 us | us | 4.30 | 4.53 | 5.21 | transistors, array extracted, logic in d_cosim |
-| full-scale difference from before power-down, end of the wake run | at most 0.5 LSB | LSB | 0.0002 | 0.0001 | 0.0003 | transistors, array extracted, logic in d_cosim |
-| overshoot of either output during the wake | at most 2 % | % | 0.15 | 0.10 | 1.08 | transistors, array extracted, logic in d_cosim |
-| clocked code sequence error at 20 MS/s, both outputs | at most 1 LSB | LSB | 0.062 | 0.061 | 0.086 | transistors, array extracted, logic in d_cosim |
-| total power, 20 MS/s, random codes, logic included | at most 3 mW | mW | 1.123 |  |  | transistors, array extracted, and the flow for the logic |
-| model against transistors at 16 codes and at code 255 with trim codes 0 and 31 | at most 0.25 LSB | LSB | 0.050 | 0.049 | 0.081 | model and transistors |
+| INL, endpoint fit, DC code sweep, trimmed | at most 1 LSB | LSB | 0.130 | 0.152 | 0.129 | transistors, four drawn blocks extracted |
+| DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | LSB | 0.124 | 0.162 | 0.110 | transistors, four drawn blocks extracted |
+| INL within half an LSB (stretch) | at most 0.5 LSB | LSB | 0.130 | 0.152 | 0.129 | transistors, four drawn blocks extracted |
+| least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | mV | 162.2 | 129.2 | 187.1 | transistors, four drawn blocks extracted |
+| reference-to-array drain difference at full scale | at most 10 mV | mV | 3.27 | 3.38 | 3.16 | transistors, four drawn blocks extracted |
+| full-scale error after trim, comparator offset included | at most 3 % | % | 0.74 | 0.83 | 0.88 | transistors, four drawn blocks extracted, logic in d_cosim |
+| full-scale error before trim (printed only) | none | % | -1.50 to -0.21 | +5.61 to +7.17 | -10.28 to -9.23 | transistors, four drawn blocks extracted |
+| full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | ns | 16.25 | 19.88 | 14.45 | transistors, four drawn blocks extracted |
+| phase margin of the regulation loop | at least 55 deg | deg | 62.9 | 65.3 | 60.7 | transistors, four drawn blocks extracted |
+| start-up, from the supply at 99 % (1 us ramp) to settled at the reset code before ready | at most 10 us | us | 4.52 | 4.55 | 5.15 | transistors, four drawn blocks extracted, logic in d_cosim |
+| worst segment's cascode node against XR at the end of the start-up run | at most 10 mV | mV | 0.192 | 0.249 | 0.091 | transistors, four drawn blocks extracted, logic in d_cosim |
+| overshoot of either output after the supply ramp, before ready | at most 2 % | % | 0.63 | 0.72 | 1.11 | transistors, four drawn blocks extracted, logic in d_cosim |
+| full-scale error after the power-on search | at most 3 % | % | 0.50 | 0.21 | 0.45 | transistors, four drawn blocks extracted, logic in d_cosim |
+| comparator strobes before ready in the power-on run | 0 | count | 0 | 0 | 0 | transistors, four drawn blocks extracted, logic in d_cosim |
+| VDD current in power-down, CLK running at 20 MHz, IREF on its own source | at most 1 uA at tt | uA | 0.0058 | 0.0001 (printed) | 1.7428 (printed) | transistors, four drawn blocks extracted, logic in d_cosim |
+| wake from power_down falling to full scale within 0.5 LSB | at most 10 us | us | 4.43 | 4.53 | 5.27 | transistors, four drawn blocks extracted, logic in d_cosim |
+| full-scale difference from before power-down, end of the wake run | at most 0.5 LSB | LSB | 0.0012 | 0.0008 | 0.0004 | transistors, four drawn blocks extracted, logic in d_cosim |
+| overshoot of either output during the wake | at most 2 % | % | 0.37 | 0.10 | 1.18 | transistors, four drawn blocks extracted, logic in d_cosim |
+| clocked code sequence error at 20 MS/s, both outputs | at most 1 LSB | LSB | 0.068 | 0.069 | 0.090 | transistors, four drawn blocks extracted, logic in d_cosim |
+| total power, 20 MS/s, random codes, logic included | at most 3 mW | mW | 1.125 |  |  | transistors, four drawn blocks extracted, and the flow for the logic |
+| model against transistors at 16 codes and at code 255 with trim codes 0 and 31 | at most 0.25 LSB | LSB | 0.049 | 0.059 | 0.081 | model, and transistors with the four drawn blocks extracted |
 | SFDR of a 1 MHz tone on the model (stretch) | at least 55 dBc | dBc | 67.4 | 67.4 | 67.4 | model |
-| wrong held comparator decisions at +-20 mV and +-2 mV | 0 | count | 0 | 0 | 0 | transistors, comparator schematic |
+| wrong held comparator decisions at +-20 mV and +-2 mV | 0 | count | 0 | 0 | 0 | transistors, comparator extracted |
+| wrong decisions at +-2 mV at the search benches' step settings | 0 | count | 0 | 0 | 0 | transistors, four drawn blocks extracted, strobe through the logic's bridge |
 | failed checks of the logic bench around the model | 0 | count | 0 (no corner) |  |  | Icarus |
 | outputs unknown after reset in Icarus | 0 | count | 0 (no corner) |  |  | Icarus |
-| setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | ns | 8.747 (slow and fast Liberty) |  |  | OpenROAD flow |
-| hold slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | ns | 0.150 (slow and fast Liberty) |  |  | OpenROAD flow |
+| setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | ns | 8.703 (slow and fast Liberty) |  |  | OpenROAD flow |
+| hold slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | ns | 0.145 (slow and fast Liberty) |  |  | OpenROAD flow |
 | violations left after detailed routing of the logic | 0 | count | 0 (no corner) |  |  | OpenROAD flow |
 | unit_array alone: INL of the segment currents summed by code | at most 1 LSB | LSB | 0.166 | 0.187 | 0.150 | transistors, array extracted |
+| regulating_ota alone: phase margin of the loop with the OTA extracted | at least 55 deg | deg | 62.9 | 65.3 | 60.7 | OTA and array extracted, trim array and switch pairs on schematics |
+| strongarm_comparator alone: offset magnitude, inputs through 1 kohm | at most 5 mV | mV | 2.68 | 2.56 | 3.03 | transistors, comparator extracted |
+| trim_array alone: DNL of ITRIM over the 32 codes | at most 0.5 step | step | 0.443 | 0.494 | 0.385 | transistors, trim array extracted |
 
-The power-down current at ff_hot (1.74 uA) is leakage, mostly of one minimum-length PMOS in each of the 19 segment latches, and the limit is stated at tt only. The ss_cold figure of that row (0.144 uA) came from the decoder's former delay cells, and with the present ones the DAC draws less than 0.0001 uA there (see Power-down and wake-up). The model agreement row compares the model with the top both at the 16 codes with the reset trim code and at code 255 with trim codes 0 and 31, where the two agreed within 0.1 uV at tt. The model's output conductances were measured with segment 7, whose cascode node the regulation follows, on either output (+2.3 pS and +178.5 pS for a unary segment at tt); the larger set moves a level by 0.00066 LSB at full scale (doc/design_notes/model-negative-conductance.md).
+The power-down current at ff_hot (1.74 uA) is leakage, mostly of one minimum-length PMOS in each of the 19 segment latches, and the limit is stated at tt only. The model agreement row compares the model with the top both at the 16 codes with the reset trim code and at code 255 with trim codes 0 and 31, where the two agreed within 0.1 uV at tt. The model's output conductances were measured with segment 7, whose cascode node the regulation follows, on either output (+2.3 pS and +178.5 pS for a unary segment at tt); the larger set moves a level by 0.00066 LSB at full scale (doc/design_notes/model-negative-conductance.md).
 
 ![INL and DNL against code](plots/inl_dnl.png)
 
@@ -139,27 +143,27 @@ When the search ends at code 0 or 31 it adds one more strobe at that code and ra
 
 The top end therefore flags from code 31.0, half a step before a target leaves the range. A target between codes 30.5 and 31.0 stores 31 with trim_saturated low. One between 31.0 and 31.5 also stores 31, the nearest code, within half a step, but with trim_saturated high. On transistors the output has not quite recovered from the half step's turn-on at the strobe (0.85 mV, about 0.1 step, low at tt), so there the flag starts about 0.1 step below code 31.0. Two trim runs at tt with IREF lowered, so that the search ends at code 31, are in doc/records.md: a target 0.25 step below code 31 stored 31 unflagged, and one a step above code 31 stored 31 flagged.
 
-The untrimmed error is the signed error at the reset code 13, read just before the search. The trim and poweron benches run at xtrtol 7 with breakpoints every 0.25 ns for 15 ns after each strobe, and the decision bench shows that setting deciding 2 mV right at every corner (doc/design_notes/search-decision-step-control.md). The trimmed error is its magnitude at the code the search stored, comparator offset included. The search ran on the control logic in d_cosim against the transistor DAC at every corner and mismatch sample of the trim row.
+The untrimmed error is the signed error at the reset code 13, read just before the search. The trim and startup benches run at xtrtol 7 with breakpoints every 0.25 ns for 15 ns after each strobe, and the decision bench shows that setting deciding 2 mV right at every corner (doc/design_notes/search-decision-step-control.md). The trimmed error is its magnitude at the code the search stored, comparator offset included. The search ran on the control logic in d_cosim against the transistor DAC at every corner and mismatch sample of the trim row.
 
 | Corner | Sample | Untrimmed error (%) | Code found | Trimmed error (%) |
 |---|---|---|---|---|
-| tt | 1 | -0.11 | 14 | 1.52 |
-| tt | 2 | +0.37 | 13 | 0.36 |
-| tt | 3 | -0.04 | 13 | 0.05 |
-| tt | 4 | -0.77 | 13 | 0.78 |
-| tt | 5 | +0.30 | 13 | 0.29 |
-| ss_cold | 1 | +7.33 | 9 | 0.61 |
-| ss_cold | 2 | +7.88 | 8 | 0.48 |
-| ss_cold | 3 | +7.47 | 8 | 0.89 |
-| ss_cold | 4 | +6.42 | 9 | 0.14 |
-| ss_cold | 5 | +7.77 | 8 | 0.52 |
-| ff_hot | 1 | -9.19 | 20 | 0.84 |
-| ff_hot | 2 | -8.78 | 19 | 0.37 |
-| ff_hot | 3 | -9.17 | 20 | 0.65 |
-| ff_hot | 4 | -9.63 | 20 | 0.24 |
-| ff_hot | 5 | -8.82 | 19 | 0.33 |
+| tt | 1 | -0.72 | 13 | 0.74 |
+| tt | 2 | -1.50 | 14 | 0.11 |
+| tt | 3 | -0.39 | 13 | 0.40 |
+| tt | 4 | -0.21 | 13 | 0.22 |
+| tt | 5 | -0.43 | 13 | 0.45 |
+| ss_cold | 1 | +6.54 | 9 | 0.05 |
+| ss_cold | 2 | +5.61 | 10 | 0.83 |
+| ss_cold | 3 | +6.89 | 9 | 0.50 |
+| ss_cold | 4 | +7.17 | 9 | 0.58 |
+| ss_cold | 5 | +6.89 | 9 | 0.29 |
+| ff_hot | 1 | -9.63 | 20 | 0.17 |
+| ff_hot | 2 | -10.28 | 21 | 0.88 |
+| ff_hot | 3 | -9.33 | 20 | 0.47 |
+| ff_hot | 4 | -9.23 | 19 | 0.74 |
+| ff_hot | 5 | -9.40 | 20 | 0.45 |
 
-The table is from the two-core CI run of commit 78ac3f6 named in the README. At tt sample 1 the search stored code 14 although the untrimmed level lies only 0.11 % below 0.5 V. Each trial is decided with the comparator's offset of that mismatch sample included, and the 1.52 % that results is within the 3 % row.
+The table is from the two-core CI run of commit 0281ca6 named in the README, with the four drawn blocks extracted. The mismatch samples draw in the extracted netlists' device order, so they are not the samples of earlier runs. The worst trimmed error is 0.88 % (ff_hot sample 2), within the 3 % row. At tt sample 2 the search stored 14 for an untrimmed level 1.50 % below 0.5 V, 0.11 % from the load, and at ss_cold sample 2 it stored 10.
 
 At the crossings of the specification's ranges (`make crossings`, doc/records.md) the stored codes ran from 2 (fast-slow, 105 C, 1.98 V, high resistors, untrimmed +20.2 % to +21.3 %) to 29 (slow, -40 C, 1.62 V, low resistors, untrimmed -20.0 % to -19.0 %) over five mismatch samples each, two codes inside either end.
 
@@ -208,7 +212,7 @@ When power_down falls the same bias wait and ready wait run (HOLD falls on cycle
 | full-scale difference at the end of the run | 0.0002 LSB | 0.0001 LSB | 0.0003 LSB |
 | largest output overshoot, in % of full scale | 0.15 | 0.10 | 1.08 |
 
-The VDD current in power-down, with CLK running at 20 MHz and IREF on its own source, is limited to 1 uA at tt, and the other corners print it. The figures below are the powerdown bench with the decoder's present delay cells (commit c6ea1ef, 2026-12-26, doc/records.md). The CI run, on the former cells, read 0.006 uA at tt, 0.144 uA at ss_cold and 1.741 uA at ff_hot.
+The VDD current in power-down, with CLK running at 20 MHz and IREF on its own source, is limited to 1 uA at tt, and the other corners print it. The figures below are the powerdown bench with the decoder's present delay cells (commit c6ea1ef, 2026-12-26, doc/records.md). The CI run named in the README, with all four drawn blocks extracted, read 0.0058 uA at tt, 0.0001 uA at ss_cold and 1.743 uA at ff_hot.
 
 | Corner | VDD current in power-down |
 |---|---|
