@@ -183,17 +183,17 @@ The user ties trim_start high, holds rst_n low while the supply ramps and releas
 
 At 20 MHz the bias wait is 2.4 us and ready follows 5.6 us after the release. The waits are set from the startup and powerdown runs: VBC was within 10 mV of its level at most 0.58 us (startup, ss_cold) and 1.01 us (powerdown, tt) after bias enable (the OTA's bias, IBO, needs up to 1.94 us from VDD in its block bench), and both outputs were settled to 0.5 LSB at most 2.80 us (startup, ff_hot) after HOLD fell. A slower CLK stretches the waits in proportion.
 
-In the CI run the sequence ran at every corner from a 1 us supply ramp with rst_n released 0.1 us after it (startup and poweron benches) and from the power-down state (powerdown bench):
+In the CI run the sequence ran at every corner from a 1 us supply ramp with rst_n released 0.1 us after it and trim_start held high (startup bench, whose start-up figures are taken at the reset code before ready and whose search follows ready) and from the power-down state (powerdown bench):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VBC within 10 mV of its level, from the reset release (startup) | 0.37 us | 0.58 us | 0.22 us |
+| VBC within 10 mV of its level, from the reset release | 0.37 us | 0.59 us | 0.21 us |
 | HOLD falls, from the supply at 99 % | 2.48 us | 2.48 us | 2.48 us |
-| outputs settled, from the supply at 99 % (startup, code 255, no search) | 4.43 us | 4.51 us | 5.28 us |
+| outputs settled at the reset code, from the supply at 99 %, judged against the level at ready | 4.52 us | 4.55 us | 5.15 us |
 | ready, from the supply at 99 % | 5.68 us | 5.68 us | 5.68 us |
-| largest output overshoot, in % of full scale (startup) | 0.65 | 0.74 | 1.21 |
-| code stored by the power-on search, and its full-scale error (poweron) | 13, 0.50 % | 9, 0.21 % | 19, 1.04 % |
-| comparator strobes before ready (poweron) | 0 | 0 | 0 |
+| largest output overshoot before ready, in % of full scale | 0.63 | 0.72 | 1.11 |
+| code stored by the power-on search, and its full-scale error | 13, 0.50 % | 9, 0.22 % | 20, 0.45 % |
+| comparator strobes before ready | 0 | 0 | 0 |
 
 ![Power-on: supply ramp, HOLD, ready and the search at ss_cold](plots/poweron.png)
 
