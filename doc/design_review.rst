@@ -220,10 +220,15 @@ covers it. Where the covering part is not built yet, the row says so and the par
      - high
      - A fault in a drawn block patches its schematic and its layout script alike and builds both
        (``make netlists layout``).
-     - not built yet: only unit_array is drawn, so decoder_order and ota_polarity still patch the
-       schematics that every DAC bench simulates and are caught there. The row belongs to the drawn
-       OTA and segment row, which stand in ``signoff/pending`` (regulating_ota_block and the
-       segment row).
+     - ota_polarity: tests/faults/ota_polarity.patch exchanges the input pair in
+       xschem/regulating_ota.sch and in layout/regulating_ota.py and builds with
+       ``make netlists layout``. In the two-core CI run of 0281ca6 (2026-12-26 from 20:24 UTC) the
+       faults check rebuilt both views (build.log: xschem and layout/regulating_ota.py), ran the
+       loop bench on the extracted faulty OTA and caught it on ota_phase_margin: phase margin
+       -109899, -11.0 and -1793.5 deg with XR 138.5, 151.8 and -689.1 mV from XA (tt, ss_cold,
+       ff_hot), against 62.9, 65.3 and 60.7 deg without the fault. decoder_order still patches
+       only the decoder's schematic generator, because the segment row is not drawn yet
+       (segment_row_block in ``signoff/pending``); it was caught on model_agreement in the same run.
    * - R23
      - The model still removes the half step on SEARCH, so with TRIAL in the transistors its
        confirming strobe at code 31 reads 30.5, and the logic bench either passes flags that the
