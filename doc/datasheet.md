@@ -128,7 +128,9 @@ The SFDR row is that of the static model with its first-order output, sampled at
 
 ![Model spectrum at 1.00098 MHz](plots/model_spectrum.png)
 
-Records too long for CI are in doc/records.md, each with its run: the crossings of the specification's ranges, the drain difference over 200 mismatch samples, the model over 100 mismatch samples, the power with the logic in kit cells, the trim search at the top end of its range and the power-down current by corner and block.
+Dynamic figures on transistors are records of `make dynamic` (doc/records.md, tt, two mismatch samples, the four drawn blocks extracted), not rows. A 1.015625 MHz full-scale tone gave an SFDR of 59.3 to 61.5 dB and a SINAD of 50.2 to 50.6 dB on either output and the differential output, from the output waveform up to Nyquist, and the largest spur of the DAC's own error (each code's level against the line through the codes) was -71.8 to -72.1 dBc on IOUTP. The glitch impulse against an ideal single-pole step was 2.3 to 2.8 pV*s at 127 to 128 and -7.0 to -8.0 pV*s at 128 to 127 on IOUTP, 3.2 to 5.7 pV*s at 15 to 16 and 1.7 pV*s at 111 to 112, and -13.3 to -16.1 pV*s at 128 to 127 on the differential output.
+
+Records too long for CI are in doc/records.md, each with its run: the crossings of the specification's ranges, the drain difference over 200 mismatch samples, the model over 100 mismatch samples, the power with the logic in kit cells, the trim search at the top end of its range, the power-down current by corner and block, and the dynamic figures above.
 
 ## Trim
 

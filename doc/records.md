@@ -160,3 +160,27 @@ The target was run again from 14:57 to 15:05 UTC on commit 23802b9 (the trim dec
 | trim | 1 to 5 | codes 17, 17, 17, 17, 16; untrimmed -5.51, -5.03, -5.40, -6.32, -5.13 %; trimmed 0.306, 0.679, 0.162, 0.555, 0.656 %; every strobe inside its window |
 
 The power-on search at this corner stores the code of the trim bench without mismatch (17), where the deck at xtrtol 7 without the breakpoints stored 18 with 1.29 % (doc/design_notes/search-decision-step-control.md).
+
+## Dynamic figures at tt
+
+`make dynamic` runs the whole DAC at tt with the four drawn blocks extracted (unit_array, regulating_ota, strongarm_comparator, trim_array) and two mismatch samples. The codes come from PWL sources through the kit buffers straight to the D pins, 5 ns after each rising CLK edge as from the input register, at the untrimmed code 13 and 20 MS/s. Run of 2026-12-26 from 22:15 UTC on commit c9d0844 (the circuits of 0281ca6), on six cores beside the end of a CI run and the crossings record. A tone run took 24 to 25 minutes of wall time, and a glitch run 4.3 to 4.5 minutes.
+
+The tone (benches/tone.sp, measure/tone_post.py) is 1.015625 MHz, bin 13 of 256 samples, at full-scale amplitude, started from its own last code so that the run is periodic. SFDR and SINAD come from the output waveform on a uniform grid of 16 points a period over the 256 periods, from bin 1 to Nyquist, so they hold the steps, the glitches and the settling. The DAC's own error is each code's level just before the next falling edge minus the least-squares line through the codes, and its largest spur is given against the tone.
+
+| Figure | IOUTP | IOUTN | differential |
+|---|---|---|---|
+| SFDR (dB), samples 1 and 2 | 61.54, 59.28 | 61.47, 59.45 | 61.52, 59.37 |
+| SINAD (dB) | 50.47, 50.20 | 50.51, 50.16 | 50.63, 50.33 |
+| largest spur of the own error (dBc) | -71.95, -71.75 | -84.36, -72.07 | -77.89, -72.10 |
+| largest own error (LSB) | 0.090, 0.095 | 0.058, 0.108 | 0.071, 0.097 |
+
+The glitch run (benches/glitch.sp, measure/glitch_post.py) steps 0, 255, 127, 128, 127, 15, 16, 111, 112, one code a period. The time constant and delay of an ideal single-pole step are fitted to the 10 % and 90 % crossings of the 0 to 255 step in the same run (tau 2.41 ns on IOUTP, 2.19 ns on IOUTN), and the glitch impulse is the area of the output minus that ideal step between the same levels over the period after each falling edge.
+
+| Transition | IOUTP (pV*s) | IOUTN (pV*s) | differential (pV*s) |
+|---|---|---|---|
+| 127 to 128 | 2.78, 2.32 | -0.86, -1.00 | 3.56, 3.24 |
+| 128 to 127 | -6.97, -8.04 | 6.38, 8.12 | -13.26, -16.08 |
+| 15 to 16 | 3.23, 5.67 | -5.41, -4.70 | 8.56, 10.29 |
+| 111 to 112 | 1.67, 1.69 | -1.24, -1.01 | 2.83, 2.62 |
+
+The glitch budget of 2 pV*s on either output at 127 to 128 and back is not met by the switches as built: 128 to 127 gives 7 to 8 pV*s on each output, the net switch charge at the major carry that the design review foresaw (R24). The glitch row and the switch_skew row come with the drawn segment row (segment_row_block in signoff/pending).
