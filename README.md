@@ -15,7 +15,7 @@ The reference is regulated. Sixteen unit sources inside the array form the refer
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 0281ca6 with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 20:24 to 22:33 UTC (exit 0; signoff/nunitsteer.toml, regulating_ota.toml, strongarm_comparator.toml, trim_array.toml and unit_array.toml all SIGNOFF PASS; all four planted faults of the DAC and the layout fault of the array caught; reports `build/signoff/NAME/spec/table.md`, figures read from each run's folder). The DAC rows ran on the whole DAC with the four drawn blocks extracted from their layouts (unit_array, regulating_ota, strongarm_comparator, trim_array) and the latch drivers, the decoder and the clock cells on their schematic netlists with wire estimates. The model rows ran on parameters from block runs on the same extracted blocks, and the logic rows in Icarus and the OpenROAD flow. Each block's own row ran on that block extracted. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, the array, the comparator and the trim array, 5 for trim). The commits after 0281ca6 change the README and the record script only.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 0281ca6 with an empty HOME, held to two cores (`taskset -c 0,1`), on 2026-12-26 from 20:24 to 22:33 UTC (exit 0; signoff/nunitsteer.toml, regulating_ota.toml, strongarm_comparator.toml, trim_array.toml and unit_array.toml all SIGNOFF PASS; all four planted faults of the DAC and the layout fault of the array caught; reports `build/signoff/NAME/spec/table.md`, figures read from each run's folder). The DAC rows ran on the whole DAC with the four drawn blocks extracted from their layouts (unit_array, regulating_ota, strongarm_comparator, trim_array) and the latch drivers, the decoder and the clock cells on their schematic netlists with wire estimates. The model rows ran on parameters from block runs on the same extracted blocks, and the logic rows in Icarus and the OpenROAD flow. Each block's own row ran on that block extracted. "Where" names the corner, and the mismatch sample where the row has samples (fixed seeds, 10 a corner for dc, the array, the comparator and the trim array, 5 for trim). The commits after 0281ca6 change documents, the datasheet plots, the pending list and the record script only.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
