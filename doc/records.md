@@ -27,6 +27,35 @@ No sample had a sizing-rule violation. The largest drain difference is about 4.3
 | fs_hot_res_high | fs | 1.98 V | 105 C | high |
 | ss_hot_res_high_low_supply | ss | 1.62 V | 105 C | high |
 
+The crossings of this record, with the decision and startup benches also at sf_cold_low_supply (sf, 1.62 V, -40 C, typical resistors):
+
+Run of 2026-12-26 from 22:15 to 23:11 UTC on commit c9d0844 (the circuits of 0281ca6), with the four drawn blocks extracted (unit_array, regulating_ota, strongarm_comparator, trim_array), in two lanes of benches side by side on six cores, the first 18 minutes beside the end of a CI run, and beside `make dynamic`. No run failed (0 runs failed in build/study/crossings.log), and every figure below meets the limit of its row where the row has one. The startup bench is the merged supply-ramp run: its start-up figures are taken at the reset code before ready and its search after ready. A range is over the five mismatch samples.
+
+| Bench (block) | Figure | ss_cold_res_low | ff_hot_low_supply | ff_cold_res_high |
+|---|---|---|---|---|
+| array (unit_array, no mismatch) | inl_lsb / dnl_lsb | 0.0001 / 0.0001 | 0.0000 / 0.0000 | 0.0000 / 0.0001 |
+| loop (regulating_ota) | phase margin (deg) | 60.0 | 61.4 | 64.3 |
+| comparator (strongarm_comparator) | offset (mV) / wrong held decisions | -0.02 / 0 | -0.41 / 0 | -0.45 / 0 |
+| startup (whole DAC with the control logic) | settled_us / overshoot_pct / bias_up_us | 4.56 / 0.71 / 0.58 | 4.48 / 0.97 / 0.31 | 5.01 / 1.12 / 0.28 |
+| startup | drain_difference_mv / VREG at the end (V) | 0.236 / 0.505 | 0.246 / 0.764 | 0.137 / 1.002 |
+| startup, power-on search | trim_code / fs_error_pct | 29 / 0.14 | 21 / 0.20 | 7 / 0.68 |
+| settle (whole DAC) | settling_ns | 12.78 | 15.75 | 19.05 |
+
+| Bench | Figure | ss_cold_res_low | ff_hot_low_supply | ff_cold_res_high | sf_cold_low_supply | fs_hot_res_high | ss_hot_res_high_low_supply |
+|---|---|---|---|---|---|---|---|
+| dc | trim_code | 28 to 29 | 21 | 7 | not run | 2 | 3 to 4 |
+| dc | inl_lsb | 0.073 to 0.120 | 0.066 | 0.017 | not run | 0.142 to 0.174 | 0.094 to 0.119 |
+| dc | dnl_lsb | 0.055 to 0.086 | 0.075 | 0.013 | not run | 0.147 to 0.170 | 0.085 to 0.097 |
+| dc | sat_margin_mv | 85.2 to 100.4 | 189.1 | 170.3 | not run | 262.5 to 275.8 | 144.9 to 159.5 |
+| dc | drain_difference_mv | 0.86 to 3.32 | 0.11 | 0.13 | not run | 0.79 to 3.21 | 0.99 to 3.31 |
+| trim | trim_code | 29 to 30 | not run | 7 | 17 to 18 | 2 to 3 | 3 to 4 |
+| trim | fs_error_pct | 0.02 to 0.55 | not run | 0.71 | 0.09 to 0.47 | 0.00 to 0.71 | 0.29 to 0.78 |
+| trim | fs_error_untrimmed_pct | -20.7 to -19.6 | not run | 11.1 | -7.0 to -5.7 | 19.2 to 20.6 | 16.5 to 17.8 |
+| decision | wrong_decisions | not run | not run | not run | 0 | not run | not run |
+| startup | trim_code / fs_error_pct / settled_us | 29 / 0.14 / 4.56 | 21 / 0.20 / 4.48 | 7 / 0.68 / 5.01 | 17 / 0.19 / 4.58 | not run / not run / not run | not run / not run / not run |
+
+The stored codes run from 2 (fs_hot_res_high) to 30 (ss_cold_res_low, trim sample), so one sample at ss_cold_res_low stores one code from the top end, and trim_saturated stayed low in every trim run. The least saturation margin is 85.2 mV at ss_cold_res_low (against 50 mV), where the trim raises the current to 1.25 of nominal. The tables below are the earlier run with only the unit array drawn.
+
 Run of 2026-12-26, 05:35 to 06:27 UTC, on commit f2d768c (trim range 31.4 uA x (51 + code) / 64, power sequencing in the logic), extracted array, on six cores beside a CI run. No run failed, and every figure below meets the limit of its row where the row has one.
 
 | Bench (block) | Figure | ss_cold_res_low | ff_hot_low_supply | ff_cold_res_high |
