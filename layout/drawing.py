@@ -84,6 +84,9 @@ def fresh_folder(block):
 
 
 def run_magic(block, tcl):
+    for line in (f"load {block}", "select top cell", f"save {block}", "writeall force",
+                 f"gds write {block}.gds", "quit -noprompt"):
+        tcl.add(line)
     folder = os.path.join(OUT, block)
     script = os.path.join(folder, f"{block}.tcl")
     with open(script, "w") as handle:

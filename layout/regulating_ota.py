@@ -383,12 +383,6 @@ def main():
         device_tcl(tcl, index, model, width, length)
     mim_tcl(tcl)
     facts = build(tcl, layout_rows, device_kinds, shapes)
-    tcl.add("load regulating_ota")
-    tcl.add("select top cell")
-    tcl.add("save regulating_ota")
-    tcl.add("writeall force")
-    tcl.add("gds write regulating_ota.gds")
-    tcl.add("quit -noprompt")
     run_magic("regulating_ota", tcl)
     with open(os.path.join(folder, "regulating_ota.json"), "w") as handle:
         json.dump(facts, handle, indent=1)

@@ -283,12 +283,6 @@ def main():
     tcl.add("magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cap_cell {*}$p")
     tcl.add("set cap_cell [lindex [cellname list children sa_scratch_cap] 0]")
     facts = build(tcl)
-    tcl.add("load strongarm_comparator")
-    tcl.add("select top cell")
-    tcl.add("save strongarm_comparator")
-    tcl.add("writeall force")
-    tcl.add("gds write strongarm_comparator.gds")
-    tcl.add("quit -noprompt")
 
     run_magic("strongarm_comparator", tcl)
     with open(os.path.join(folder, "strongarm_comparator.json"), "w") as handle:

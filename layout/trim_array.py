@@ -349,12 +349,6 @@ def main():
     right = max(row["right"] for row in facts["rows"].values())
     facts.update({"left_um": left, "right_um": right, "bottom_um": low, "top_um": y - ROW_GAP})
 
-    tcl.add("load trim_array")
-    tcl.add("select top cell")
-    tcl.add("save trim_array")
-    tcl.add("writeall force")
-    tcl.add("gds write trim_array.gds")
-    tcl.add("quit -noprompt")
     run_magic("trim_array", tcl)
 
     with open(os.path.join(folder, "trim_array.json"), "w") as handle:

@@ -300,12 +300,6 @@ def main():
     device(tcl, "ua_scratch_diode", "diode_cell", "sky130_fd_pr__pfet_01v8_lvt", 1.5, 4, 1, 0)
     build_unit_cells(tcl)
     facts = build_top(tcl, cells)
-    tcl.add("load unit_array")
-    tcl.add("select top cell")
-    tcl.add("save unit_array")
-    tcl.add("writeall force")
-    tcl.add("gds write unit_array.gds")
-    tcl.add("quit -noprompt")
 
     run_magic("unit_array", tcl)
 
