@@ -268,3 +268,9 @@ covers it. Where the covering part is not built yet, the row says so and the par
        (doc/design_notes/trim-top-end-confirm.md).
      - logic bench at the targets of R23, with trial checked on every edge; trim bench at tt with
        IREF lowered (``make trim_top_end``, doc/records.md).
+   * - R27
+     - A trim holds only at its search's temperature and supply, and a register faster than
+       0.3 ns shrinks the decoder hold margin.
+     - low
+     - The datasheet's Trim and Timing state both.
+     - no bench: each search is read at its corner.

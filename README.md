@@ -23,7 +23,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | DNL, endpoint fit, DC code sweep, trimmed | at most 0.5 LSB | 0.162 LSB | ss_cold sample 8 |
 | least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | 129.2 mV | ss_cold sample 3 |
 | reference-to-array drain difference at full scale | at most 10 mV | 3.38 mV | ss_cold sample 2 |
-| full-scale error after trim, comparator offset included | at most 3 % | 0.88 % | ff_hot sample 2 |
+| full-scale error after trim, searched at the same corner, comparator offset included | at most 3 % | 0.88 % | ff_hot sample 2 |
 | comparator decisions at +-2 mV with the search benches' step settings | none wrong | 0 wrong | every corner |
 | full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | 19.88 ns | ss_cold |
 | phase margin of the regulation loop | at least 55 deg | 60.7 deg | ff_hot |

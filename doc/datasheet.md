@@ -91,7 +91,7 @@ The figures come from the CI run named in the README: `bash .ci/run` in a clean 
 | INL within half an LSB (stretch) | at most 0.5 LSB | LSB | 0.130 | 0.152 | 0.129 | transistors, four drawn blocks extracted |
 | least VDS - Vdsat of unit and cascode devices at full scale | at least 50 mV | mV | 162.2 | 129.2 | 187.1 | transistors, four drawn blocks extracted |
 | reference-to-array drain difference at full scale | at most 10 mV | mV | 3.27 | 3.38 | 3.16 | transistors, four drawn blocks extracted |
-| full-scale error after trim, comparator offset included | at most 3 % | % | 0.74 | 0.83 | 0.88 | transistors, four drawn blocks extracted, logic in d_cosim |
+| full-scale error after trim, searched at the same corner, comparator offset included | at most 3 % | % | 0.74 | 0.83 | 0.88 | transistors, four drawn blocks extracted, logic in d_cosim |
 | full-scale error before trim (printed only) | none | % | -1.50 to -0.21 | +5.61 to +7.17 | -10.28 to -9.23 | transistors, four drawn blocks extracted |
 | full-scale step settled to 0.5 LSB, from the falling CLK edge | at most 40 ns | ns | 16.25 | 19.88 | 14.45 | transistors, four drawn blocks extracted |
 | phase margin of the regulation loop | at least 55 deg | deg | 62.9 | 65.3 | 60.7 | transistors, four drawn blocks extracted |
@@ -134,7 +134,7 @@ Records too long for CI are in doc/records.md, each with its run: the crossings 
 
 ## Trim
 
-A search is asked for by a rising edge on trim_start, or by trim_start high at reset release, and it starts when ready is high. The logic forces code 255, raises SEARCH, which gates the latch clock low, and TRIAL, which turns the half-step cell off, and loads the trim register with 10000. Each of the five trials keeps the bits already decided, sets the next one and clears the bits below it, waits for VBP to settle, clocks the comparator once and reads its held decision two cycles later. A decision of 1 (IOUTP above VREF) clears the bit. The first trial settles for 16 clock cycles and the four others for 12, so the search takes 74 cycles (3.7 us at 20 MHz). After bit 0 the code is stored, SEARCH and TRIAL fall, trim_done rises and the half-step cell turns back on, so the stored code is the one nearest to 0.5 V.
+A search is asked for by a rising edge on trim_start, or by trim_start high at reset release, and it starts when ready is high. The logic forces code 255, raises SEARCH, which gates the latch clock low, and TRIAL, which turns the half-step cell off, and loads the trim register with 10000. Each of the five trials keeps the bits already decided, sets the next one and clears the bits below it, waits for VBP to settle, clocks the comparator once and reads its held decision two cycles later. A decision of 1 (IOUTP above VREF) clears the bit. The first trial settles for 16 clock cycles and the four others for 12, so the search takes 74 cycles (3.7 us at 20 MHz). After bit 0 the code is stored, SEARCH and TRIAL fall, trim_done rises and the half-step cell turns back on, so the stored code is the one nearest to 0.5 V. The stored code trims the full scale at the temperature and supply of its search. The full scale then follows the load resistor's temperature coefficient and the supply, so the search is repeated, with a trim_start edge, after either has moved.
 
 ITRIM is 31.4 uA x (51 + code) / 64. One step is 1.56 % of the nominal current, codes 0 to 31 span 0.80 to 1.28 of nominal, and reset loads code 13. The crossings of the specification's ranges need 0.83 to 1.25 of nominal, codes 2 to 29 before mismatch.
 
@@ -236,7 +236,7 @@ Leakage orders these as expected, highest at ff_hot, where the 19 segment latche
 | search | 74 cycles from ready or from the trim_start edge (88 when it ends at code 0, 92 at code 31) |
 | bias wait and ready wait | 48 and 64 cycles after reset release or power_down falling |
 
-The latency from the registering edge to the output is therefore half a clock period plus the settling time. The decoder's inputs pass through kit delay buffers, because the register and the latch clock share the rising edge and the new code must not reach the latches before they have closed. With a clock-to-output time of 0.3 ns for the register, the first decoder output moves at least 300 ps after the latch clock's rising edge at every corner and crossing run, and the last within 1.01 ns of it (doc/design_notes/thermometer_decoder-delay-cells.md).
+The latency from the registering edge to the output is therefore half a clock period plus the settling time. The decoder's inputs pass through kit delay buffers, because the register and the latch clock share the rising edge and the new code must not reach the latches before they have closed. With a clock-to-output time of 0.3 ns for the register, the first decoder output moves at least 300 ps after the latch clock's rising edge at every corner and crossing run, and the last within 1.01 ns of it (doc/design_notes/thermometer_decoder-delay-cells.md). The margin shrinks as the register's clock-to-output time does. The kit flip-flop of the control logic is faster than 0.3 ns at the fast corners, so there the margin is less than 300 ps, and the skew between the logic's clock and CLK must stay well within it.
 
 ![Full-scale step and return at 20 MS/s, ss_cold](plots/settle.png)
 

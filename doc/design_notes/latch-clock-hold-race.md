@@ -11,7 +11,7 @@ The code register and the latch clock share the rising CLK edge. The code left t
 ## Fix
 
 - Every decoder input passes a kit delay gate (dlygate4sd3_1) before any logic, so the code reaches the latches well after they have closed. The decoder still settles within the 25 ns of CLK high.
-- The benches give the register a clock-to-output delay of 300 ps, near a kit flip-flop's.
+- The benches give the register a clock-to-output delay of 300 ps. That is slower than the kit flip-flop of the control logic at the fast corners, where the hold margin is therefore less than these benches show (doc/datasheet.md, Timing).
 
 The function bench then measured 0.0005 LSB at tt.
 
